@@ -1,0 +1,178 @@
+import os
+
+import numpy as np
+
+from . import plans
+from .errors import FormatError, MeasureError
+from .measure import FALL, RISE, access_times, crossing, sample_words, split_at_sense, worst_access, wrong_bits
+from .netlist import run_statistics, transistors
+from .upset import measure_upset
+from .wrdata import read_wrdata
+
+WORD_BITS = 16
+
+
+def _column(traces, name, path):
+    if name not in traces:
+        raise FormatError(f"{path}: no column {name}")
+    return traces[name]
+
+
+def statistics(folder):
+    """Transistors, time points and CPU seconds of the run in folder."""
+    texts = []
+    for name in ("run.sp", "cells.spice"):
+        try:
+            texts.append((folder / name).read_text())
+        except OSError as error:
+            raise FormatError(f"{folder / name}: {error.strerror}") from None
+    yield "transistors", transistors(*texts)
+    try:
+        log = (folder / "run.log").read_text()
+    except OSError as error:
+        raise FormatError(f"{folder / 'run.log'}: {error.strerror}") from None
+    points, seconds = run_statistics(log)
+    yield "time_points", points
+    yield "cpu_s", seconds
+
+
+def _edges(traces, path, vdd, count):
+    """Up to count CLK rising edges at 0.5 VDD, the idle reset cycle's first."""
+    t, clk = traces["time"], _column(traces, "v(clk)", path)
+    edges, after = [], t[0]
+    while len(edges) < count:
+        try:
+            edges.append(crossing(t, clk, 0.5 * vdd, RISE, after))
+        except MeasureError:
+            break
+        after = edges[-1] + 1e-15
+    return edges
+
+
+def _read_errors(traces, path, vdd, cycles):
+    """Wrong bits over every read of the plan, each sampled just before the next CLK edge or at the trace end."""
+    t = traces["time"]
+    douts = [_column(traces, f"v(dout{bit})", path) for bit in range(WORD_BITS)]
+    edges = _edges(traces, path, vdd, len(cycles) + 2)
+    if len(edges) < len(cycles) + 1:
+        raise MeasureError(f"{path}: {len(edges)} CLK edges, the plan needs {len(cycles) + 1}")
+
+    # the deck stops short of the CLK edge of its trailing idle cycle, so a read
+    # with no later edge is sampled at the trace end
+    ends = [edge - 1e-12 for edge in edges[2:]] + [float(t[-1])]
+    reads = plans.reads(cycles)
+    words = sample_words(t, douts, [ends[index] for index, _ in reads], vdd)
+    return wrong_bits(words, [cycle.word for _, cycle in reads]), edges, douts
+
+
+def measure_checkerboard(folder, vdd):
+    """Checkerboard bench: wrong bits over the reads of one part."""
+    part = int(float(os.environ.get("SIGNOFF_PART", "0")))
+    path = folder / "checkerboard.txt"
+    traces = read_wrdata(path)
+    errors, _, _ = _read_errors(traces, path, vdd, plans.checkerboard(part))
+    yield "errors", errors
+    yield from statistics(folder)
+
+
+def measure_pattern(folder, vdd):
+    """Pattern bench: the written cells start at the inverse data, then wrong bits over the reads."""
+    path = folder / "pattern.txt"
+    traces = read_wrdata(path)
+    cycles = plans.pattern()
+    for row, word in plans.initial_words(cycles).items():
+        for bit in range(WORD_BITS):
+            level = _column(traces, f"v(xdut.xcolumn{bit}.xcell{row}.q)", path)[0]
+            if (level > 0.5 * vdd) != bool(word >> bit & 1):
+                raise MeasureError(f"cell of row {row} bit {bit} does not start at its inverse data (Q = {level:.3g} V)")
+    errors, _, _ = _read_errors(traces, path, vdd, cycles)
+    yield "errors", errors
+    yield from statistics(folder)
+
+
+def measure_read(folder, vdd):
+    """Read bench: wrong bits, then the worst CLK to DOUT access over both edges of every bit."""
+    path = folder / "read.txt"
+    traces = read_wrdata(path)
+    cycles = plans.read()
+    errors, edges, douts = _read_errors(traces, path, vdd, cycles)
+    yield "wrong_bits", errors
+
+    t, clk = traces["time"], _column(traces, "v(clk)", path)
+    timed = plans.timed_reads(cycles)
+    worst = max(
+        worst_access(access_times(t, clk, dout, vdd, [(edges[index + 1] - 1e-12, cycle.word >> bit & 1) for index, cycle in timed])).delay
+        for bit, dout in enumerate(douts)
+    )
+    yield "taa_ns", worst * 1e9
+    yield from statistics(folder)
+
+
+def measure_split(folder, vdd):
+    """Split bench: the signed split at each SAE rise, a stored 0 read first, the smaller one as the figure."""
+    path = folder / "split.txt"
+    traces = read_wrdata(path)
+    t = traces["time"]
+    bl, bln, sae = (_column(traces, name, path) for name in ("v(bl)", "v(bln)", "v(sae)"))
+    splits, after = [], t[0]
+    for stored in (0, 1):
+        split, time = split_at_sense(t, bl, bln, sae, vdd, stored, after)
+        splits.append(split)
+        after = time + 1e-12
+        yield f"split{stored}_mv", split * 1e3
+    yield "split_mv", min(splits) * 1e3
+
+    # the first and third cycles are writes, and the cycle ends when DONE falls
+    done, falls, after = _column(traces, "v(done)", path), [], t[0]
+    for _ in range(3):
+        falls.append(crossing(t, done, 0.5 * vdd, FALL, after))
+        after = falls[-1] + 1e-15
+    residue = max(vdd - float(np.interp(time, t, line)) for time in falls[0::2] for line in (bl, bln))
+    yield "recharge_mv", residue * 1e3
+    yield from statistics(folder)
+
+
+def measure_sa_offset(folder, vdd):
+    """Offset bench: the input difference at SAE where the decision first turns from 0 to 1."""
+    path = folder / "sa_offset.txt"
+    traces = read_wrdata(path)
+    t = traces["time"]
+    bl, bln, sae, dout = (_column(traces, name, path) for name in ("v(bl)", "v(bln)", "v(sae)", "v(dout)"))
+
+    # each decision is read just before the next SAE rise
+    rises, after = [], t[0]
+    while True:
+        try:
+            rises.append(crossing(t, sae, 0.5 * vdd, RISE, after))
+        except MeasureError:
+            break
+        after = rises[-1] + 1e-15
+    if len(rises) < 3:
+        raise MeasureError(f"{path}: only {len(rises)} SAE edges")
+    differences = [float(np.interp(time, t, bl) - np.interp(time, t, bln)) for time in rises[:-1]]
+    decisions = sample_words(t, [dout], [later - 1e-12 for later in rises[1:]], vdd)
+
+    turns = [index for index in range(1, len(decisions)) if decisions[index] != decisions[index - 1]]
+    if decisions[0] != 0 or decisions[-1] != 1 or not turns:
+        raise MeasureError(f"{path}: the decisions do not run from 0 to 1 over the ramp")
+    first = turns[0]
+    yield "offset_mv", 0.5 * (differences[first - 1] + differences[first]) * 1e3
+    yield "decision_turns", len(turns)
+    yield from statistics(folder)
+
+
+def measure_statistics(folder, vdd):
+    """Benches whose figures come from the deck: only the run's statistics."""
+    yield from statistics(folder)
+
+
+BENCHES = {
+    "checkerboard": measure_checkerboard,
+    "pattern": measure_pattern,
+    "read": measure_read,
+    "sa_offset": measure_sa_offset,
+    "split": measure_split,
+    "standby": measure_statistics,
+    "energy": measure_statistics,
+    "upset": measure_upset,
+}

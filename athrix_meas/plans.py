@@ -1,0 +1,77 @@
+"""Cycle plans of the whole-macro benches, shared by the deck generator and the post steps."""
+
+import dataclasses
+
+WORDS = 16
+BITS = 16
+MASK = (1 << BITS) - 1
+EVEN = 0x5555
+ODD = 0xAAAA
+
+
+@dataclasses.dataclass(frozen=True)
+class Cycle:
+    write: bool
+    address: int
+    word: int
+
+
+def checkerboard_word(row):
+    return EVEN if row % 2 == 0 else ODD
+
+
+def checkerboard(part):
+    rows = [part + 4 * step for step in range(4)]
+    cycles = [Cycle(True, row, checkerboard_word(row)) for row in rows]
+    cycles += [Cycle(False, row, checkerboard_word(row)) for row in rows]
+    cycles += [Cycle(True, row, checkerboard_word(row) ^ MASK) for row in rows]
+    cycles += [Cycle(False, row, checkerboard_word(row) ^ MASK) for row in rows]
+    return cycles
+
+
+def pattern():
+    return [Cycle(True, 0, EVEN), Cycle(True, 15, ODD), Cycle(False, 0, EVEN), Cycle(False, 15, ODD)]
+
+
+def read():
+    # the second and third reads invert every bit, so both DOUT edges are timed
+    return [Cycle(True, 5, EVEN), Cycle(True, 10, ODD), Cycle(False, 5, EVEN), Cycle(False, 10, ODD), Cycle(False, 5, EVEN)]
+
+
+def fill():
+    return [Cycle(True, row, checkerboard_word(row) ^ (0x0F0F if row & 2 else 0)) for row in range(WORDS)]
+
+
+def standby():
+    return fill()
+
+
+def energy():
+    # the measured read is the last, and every DOUT toggles in it
+    return fill() + [Cycle(False, 0, fill()[0].word), Cycle(False, 1, fill()[1].word)]
+
+
+def initial_words(cycles):
+    """Each written row starts latched at the inverse of its first write, so every write overturns a held bit."""
+    start = {}
+    for cycle in cycles:
+        if cycle.write and cycle.address not in start:
+            start[cycle.address] = cycle.word ^ MASK
+    return start
+
+
+def reads(cycles):
+    return [(index, cycle) for index, cycle in enumerate(cycles) if not cycle.write]
+
+
+def timed_reads(cycles):
+    """The reads whose every bit starts at the opposite rail, so both edges of each DOUT are timed."""
+    timed, last = [], None
+    for index, cycle in reads(cycles):
+        if last is not None and cycle.word ^ last == MASK:
+            timed.append((index, cycle))
+        last = cycle.word
+    return timed
+
+
+PLANS = {"pattern": pattern, "read": read, "standby": standby, "energy": energy}

@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, and a second reading of the
+plan and the specification added three cases. Each row below gives the failing case, its severity, the
+fix or the reason for none, and the test or run that covers it. A run that is not built yet is listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The low one of Q and QB is pulled down only through P5 or P6, so after a 20 fC strike it returns to
+       about a PMOS threshold quickly and then by subthreshold current. Its settled hold level already lies
+       outside the 0.1 VDD band.
+     - blocks the specification
+     - None found. The one-cell study measured the hold level and the strike at tt, ss_cold and ff_hot and
+       recorded three attempts. The own n-well of P5 and P6 is kept, since it brings the settled level
+       inside the band at tt and ff_hot. The recovery rows stay pending with their best figures.
+     - ``cell`` bench, recorded in the one-cell study; ``upset`` bench
+   * - 2
+     - With one wordline a read ties the low Q or QB to a bitline at VDD and leaves it near VDD/2, so P1 and
+       P3 lose gate drive and a following strike at QB flips the cell at ss_cold, 0.90 V.
+     - blocks the specification
+     - Split wordline. WLS opens N8 and N10 on every access, WLQ opens N7 and N9 on writes only, and the row
+       driver raises WLQ only when WE_Q is high.
+     - ``upset`` bench, strikes right after a read of the struck cell
+   * - 3
+     - A high Q or QB struck low is held only by P2 or P3. If that device sources less than the 63 uA peak
+       the cell flips.
+     - blocks the specification
+     - P2 and P3 sized from the QB strike at ss, 0.90 V, -40 C. At 0.6/0.25 um the cell flipped, at 1/0.25 um
+       QB dips to 0.51 V and recovers in 0.47 ns.
+     - ``cell`` bench; ``upset`` bench, Q and QB strikes toward 0
+   * - 4
+     - Reset cleared only ACT, so the SR latches and input registers start unknown and a read bench can see
+       no DOUT edge or one from mid-rail.
+     - blocks a locked row
+     - RST_N clears every input register, ACT and the sense amplifiers' SR latches, so DOUT is 0 after
+       reset. Benches hold RST_N low through the operating point. The read bench reads a word and its
+       inverse back to back, and the access measure fails unless DOUT starts at the opposite rail.
+     - ``read`` bench; measurement tests; the Icarus reset test (pending)
+   * - 5
+     - The replica wordline came straight from WLEN while a data wordline passes predecoder, NAND2 and
+       driver, so RBL started one decode delay early and the split shrank.
+     - costs margin
+     - The replica wordline is driven by a predecoder and a row driver as for row 0, with the fanout and
+       wordline loads of a data row.
+     - ``read`` and ``split`` benches print ``wl_skew_ps``
+   * - 6
+     - A whole checkerboard in one run exceeds the run limit, and the CPU table left out stretch, model and
+       fault runs.
+     - costs time, fails CI
+     - The checkerboard runs as four parts, whole-macro benches set ``minutes``, decks save only what they
+       measure, and every bench logs its transistors, time points and CPU seconds.
+     - bench logs; CI wall time
+   * - 7
+     - A strike source of the wrong sign or charge, or on a node that does not exist, lets the recovery
+       measure pass a strike that never happened.
+     - false pass on binding rows
+     - The bench integrates each source, and the measure fails unless the charge is within 5 % with the
+       expected sign and the struck node left its band toward the opposite rail.
+     - measurement tests: no excursion, reversed excursion, truncated trace, wrong charge
+   * - 8
+     - The split was judged on nominal devices only, and the offset was never measured at 0.90 V.
+     - can hide a miss
+     - The split bench runs with mismatch over 20 samples at tt and ss_cold in both modes, and the offset
+       bench at 0.90 and 1.08 V.
+     - ``split_fast``, ``split_slow``, ``sa_offset_sigma`` and the split goals
+   * - 9
+     - Slow process at 125 C, the kit's slow timing corner, was never simulated for access time.
+     - can hide a miss
+     - Access rows also run at slow process and 125 C.
+     - ``taa_fast_hot``, ``taa_slow_hot``
+   * - 10
+     - The standby budget left out the replica cells and the wide P2 and P3.
+     - costs margin
+     - The replica cells are counted, and the cell's hold current at ff_hot was taken from a one-cell
+       transient (25.5 nA at first, 10.3 nA after lengthening P1 to P6).
+     - ``cell`` bench; ``standby`` row
+   * - 11
+     - The kit-cell control overran its delay and energy items.
+     - costs margin
+     - Budgets updated. Gating the clock of the DIN and WE registers on reads is the first energy lever.
+     - ``taa`` rows; ``read_energy``
+   * - R1
+     - The double-strike row is judged on freshly written cells, whose low Q is still near 0 V, while a
+       cell that holds its value for long sits at its settled level.
+     - can hide a miss
+     - Every strike starts from the settled hold levels of a converged operating point, and the band stays
+       referred to the rails.
+     - ``upset`` bench
+   * - R2
+     - No bench overwrites an opposite stored value away from typical, so a cell that cannot be written at
+       sf_cold would still pass the pattern rows.
+     - can hide a miss
+     - Every whole-macro bench starts each written cell latched at the inverse of its first write, and the
+       pattern bench checks this before the first write.
+     - ``pattern`` bench at every corner
+   * - R3
+     - DONE low did not show that the bitlines had recharged after a write, so a read of opposite data at
+       the earliest allowed edge could start from a leftover difference.
+     - can hide a miss
+     - A write also empties RBL through a copy of the write driver, so RBL recharges from 0 V through a copy
+       of the bitline precharge, and DONE falls only a delay after RBL has passed the detector on its way
+       up. The split bench reads opposite data directly after a write at its cycle period.
+     - ``split`` bench

@@ -1,0 +1,443 @@
+import re
+
+import numpy as np
+import pytest
+
+from athrix_meas import FormatError, MeasureError, plans
+from athrix_meas.benches import (
+    measure_checkerboard,
+    measure_pattern,
+    measure_read,
+    measure_sa_offset,
+    measure_split,
+    measure_statistics,
+    statistics,
+)
+
+VDD = 1.2
+NS = 1e-9
+STEP = 0.01
+PERIOD = 6.0
+EVEN = 0x5555
+ODD = 0xAAAA
+
+CELLS = """\
+.subckt inv a y vdd vss
+XMN y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMP y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+.ends inv
+.subckt buf a y vdd vss
+x1 a mid vdd vss inv
+x2 mid y vdd vss inv
+.ends buf
+"""
+RUN = """\
+* run at tt, 1.20 V, 27 C
+.include cells.spice
+xbuf a b vdd 0 buf
+xinv b c vdd 0 inv
+xcload c 0 cparasitic c=10f
+.end
+"""
+LOG = """\
+Transient timepoints = 744
+Accepted timepoints = 625
+Rejected timepoints = 119
+Total analysis time (seconds) = 23.8186
+"""
+STATISTICS = {"transistors": 6, "time_points": 625, "cpu_s": 23.8186}
+
+
+def grid(end):
+    return np.arange(round(end / STEP) + 1) * STEP * NS
+
+
+def pwl(t, points):
+    times, levels = zip(*points)
+    return np.interp(t, np.array(times) * NS, levels)
+
+
+def write_run(folder, name=None, columns=None):
+    """Run folder with a six-transistor netlist, its log and optionally one trace."""
+    (folder / "run.sp").write_text(RUN)
+    (folder / "cells.spice").write_text(CELLS)
+    (folder / "run.log").write_text(LOG)
+    if name:
+        rows = np.column_stack(list(columns.values()))
+        np.savetxt(folder / name, rows, fmt="%.10e", header=" ".join(columns), comments=" ")
+
+
+def cut(columns, end):
+    keep = columns["time"] < end * NS
+    return {name: values[keep] for name, values in columns.items()}
+
+
+def figures_before_failure(measure, folder):
+    figures = {}
+    with pytest.raises(MeasureError) as failure:
+        for name, value in measure(folder, VDD):
+            figures[name] = value
+    return figures, str(failure.value)
+
+
+# statistics
+
+def test_statistics(tmp_path):
+    write_run(tmp_path)
+    assert dict(statistics(tmp_path)) == STATISTICS
+    assert dict(measure_statistics(tmp_path, VDD)) == STATISTICS
+
+
+@pytest.mark.parametrize("name", ["run.sp", "cells.spice", "run.log"])
+def test_statistics_missing_file_fails(tmp_path, name):
+    write_run(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(FormatError, match=re.escape(name)):
+        dict(statistics(tmp_path))
+
+
+def test_statistics_log_without_rusage_fails(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27.000000\nngspice-45 done\n")
+    figures, message = figures_before_failure(measure_statistics, tmp_path)
+    assert figures == {"transistors": 6}
+    assert "rusage" in message
+
+
+# whole-macro traces
+
+def edge(cycle):
+    """Start of the CLK rise of deck cycle `cycle`, where the idle reset cycle is 0 and plan cycle k is k + 1."""
+    return 2.5 + PERIOD * cycle
+
+
+def macro_columns(count, words, delays=None, levels=None, tail=0):
+    """CLK and DOUT of a deck of count plan cycles, DOUT taking words[k] delays[(k, bit)] ns after the CLK of plan cycle k.
+
+    Like the deck's own trace, it ends 0.5 ns before the CLK edge of the trailing idle cycle, or tail periods later.
+    """
+    delays, levels = delays or {}, levels or {}
+    t = grid(2 + PERIOD * (count + 1 + tail))
+    clock = [(0, 0)]
+    for cycle in range(count + 2 + tail):
+        start = edge(cycle)
+        clock += [(start, 0), (start + 0.1, VDD), (start + PERIOD / 2, VDD), (start + PERIOD / 2 + 0.1, 0)]
+    columns = {"time": t, "v(clk)": pwl(t, clock)}
+    for bit in range(plans.BITS):
+        level, points = 0.0, [(0, 0.0)]
+        for index, word in sorted(words.items()):
+            new = levels.get((index, bit), VDD * (word >> bit & 1))
+            if new != level:
+                middle = edge(index + 1) + 0.05 + delays.get((index, bit), 1.0)
+                points += [(middle - 0.1, level), (middle + 0.1, new)]
+                level = new
+        columns[f"v(dout{bit})"] = pwl(t, points)
+    return columns
+
+
+# read
+
+READ = plans.read()
+READ_WORDS = {index: cycle.word for index, cycle in plans.reads(READ)}
+
+# the first read follows the reset and is not timed, so its slow DOUT must not count
+FIRST_READ = {(2, bit): 3.0 for bit in range(plans.BITS)}
+
+
+def read_columns(delays=None, words=READ_WORDS, **options):
+    return macro_columns(len(READ), words, {**FIRST_READ, **(delays or {})}, **options)
+
+
+def test_read_plan():
+    assert READ_WORDS == {2: EVEN, 3: ODD, 4: EVEN}
+    assert [index for index, _ in plans.timed_reads(READ)] == [3, 4]
+
+
+@pytest.mark.parametrize(
+    "delays, worst",
+    [
+        ({(3, 0): 1.9, (4, 0): 1.6}, 1.9),
+        ({(3, 0): 1.6, (4, 0): 1.9}, 1.9),
+        ({(3, 15): 1.8, (4, 2): 1.4}, 1.8),
+        ({(3, 15): 1.4, (4, 2): 1.8}, 1.8),
+        ({}, 1.0),
+    ],
+    ids=["fall", "rise", "bit 15", "bit 2", "even"],
+)
+def test_read_worst_access_over_both_edges(tmp_path, delays, worst):
+    write_run(tmp_path, "read.txt", read_columns(delays))
+    figures = dict(measure_read(tmp_path, VDD))
+    assert list(figures) == ["wrong_bits", "taa_ns", *STATISTICS]
+    assert figures == pytest.approx({"wrong_bits": 0, "taa_ns": worst, **STATISTICS}, abs=1e-6)
+
+
+def test_read_trace_with_the_trailing_edge(tmp_path):
+    write_run(tmp_path, "read.txt", read_columns({(4, 7): 1.5}, tail=1))
+    assert dict(measure_read(tmp_path, VDD)) == pytest.approx({"wrong_bits": 0, "taa_ns": 1.5, **STATISTICS}, abs=1e-6)
+
+
+@pytest.mark.parametrize("level", [0.75 * VDD, 0.2 * VDD], ids=["high", "low"])
+def test_read_dout_off_the_opposite_rail_fails(tmp_path, level):
+    # bit 6 of EVEN is 1 and bit 7 is 0, and either level reads as the right bit but lies too far from the rail
+    bit = 6 if level > 0.5 * VDD else 7
+    write_run(tmp_path, "read.txt", read_columns(levels={(2, bit): level}))
+    figures, message = figures_before_failure(measure_read, tmp_path)
+    assert figures == {"wrong_bits": 0}
+    assert "not within 0.1 VDD" in message
+
+
+@pytest.mark.parametrize("flips, count", [({4: 1 << 3}, 1), ({3: 1 << 0, 4: 1 << 9 | 1 << 12}, 3)])
+def test_read_wrong_bits_are_counted(tmp_path, flips, count):
+    words = {index: word ^ flips.get(index, 0) for index, word in READ_WORDS.items()}
+    write_run(tmp_path, "read.txt", read_columns(words=words))
+    figures, message = figures_before_failure(measure_read, tmp_path)
+    assert figures == {"wrong_bits": count}
+    assert "DOUT does not" in message
+
+
+@pytest.mark.parametrize("name", ["v(clk)", "v(dout0)", "v(dout15)"])
+def test_read_missing_column_fails(tmp_path, name):
+    columns = read_columns()
+    del columns[name]
+    write_run(tmp_path, "read.txt", columns)
+    with pytest.raises(FormatError, match=re.escape(name)):
+        dict(measure_read(tmp_path, VDD))
+
+
+def test_read_truncated_trace_fails(tmp_path):
+    write_run(tmp_path, "read.txt", cut(read_columns(), edge(len(READ))))
+    with pytest.raises(MeasureError, match="5 CLK edges"):
+        dict(measure_read(tmp_path, VDD))
+
+
+def test_read_missing_or_garbled_trace_fails(tmp_path):
+    write_run(tmp_path)
+    with pytest.raises(FormatError, match="no such file"):
+        dict(measure_read(tmp_path, VDD))
+    write_run(tmp_path, "read.txt", read_columns())
+    path = tmp_path / "read.txt"
+    lines = path.read_text().splitlines()
+    lines[900] = lines[900].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(FormatError, match="not a number"):
+        dict(measure_read(tmp_path, VDD))
+
+
+# checkerboard
+
+def checkerboard_words(part, flips=None):
+    """Reads of part p: rows p, p+4, p+8 and p+12 read back in plan cycles 4 to 7, their inverse in 12 to 15."""
+    flips = flips or {}
+    word = EVEN if part % 2 == 0 else ODD
+    words = {4 + step: word for step in range(4)} | {12 + step: word ^ plans.MASK for step in range(4)}
+    return {index: value ^ flips.get(index, 0) for index, value in words.items()}
+
+
+@pytest.mark.parametrize("part", [None, "1", "2", "3"])
+def test_checkerboard_part(tmp_path, monkeypatch, part):
+    if part is None:
+        monkeypatch.delenv("SIGNOFF_PART", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_PART", part)
+    write_run(tmp_path, "checkerboard.txt", macro_columns(16, checkerboard_words(int(part or 0))))
+    assert dict(measure_checkerboard(tmp_path, VDD)) == {"errors": 0, **STATISTICS}
+
+
+@pytest.mark.parametrize("trace_part, part", [(1, None), (0, "3")])
+def test_checkerboard_of_another_part_reads_every_bit_wrong(tmp_path, monkeypatch, trace_part, part):
+    monkeypatch.delenv("SIGNOFF_PART", raising=False)
+    if part:
+        monkeypatch.setenv("SIGNOFF_PART", part)
+    write_run(tmp_path, "checkerboard.txt", macro_columns(16, checkerboard_words(trace_part)))
+    assert dict(measure_checkerboard(tmp_path, VDD))["errors"] == 8 * 16
+
+
+def test_checkerboard_wrong_bits_are_counted(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PART", "2")
+    words = checkerboard_words(2, {5: 1 << 2, 15: 1 << 0 | 1 << 15})
+    write_run(tmp_path, "checkerboard.txt", macro_columns(16, words))
+    assert dict(measure_checkerboard(tmp_path, VDD))["errors"] == 3
+
+
+def test_checkerboard_truncated_or_incomplete_trace_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_PART", raising=False)
+    columns = macro_columns(16, checkerboard_words(0))
+    write_run(tmp_path, "checkerboard.txt", cut(columns, edge(12)))
+    with pytest.raises(MeasureError, match="CLK edges"):
+        dict(measure_checkerboard(tmp_path, VDD))
+    del columns["v(dout9)"]
+    write_run(tmp_path, "checkerboard.txt", columns)
+    with pytest.raises(FormatError, match=re.escape("v(dout9)")):
+        dict(measure_checkerboard(tmp_path, VDD))
+
+
+# pattern
+
+PATTERN_WORDS = {2: EVEN, 3: ODD}
+
+# rows 0 and 15 are written in plan cycles 0 and 1 over their inverse data
+PATTERN_START = {0: ODD, 15: EVEN}
+
+
+def pattern_columns(start=PATTERN_START, words=PATTERN_WORDS):
+    columns = macro_columns(4, words)
+    t = columns["time"]
+    for cycle, (row, word) in enumerate(start.items()):
+        flip = edge(cycle + 1) + 1.0
+        for bit in range(plans.BITS):
+            level = VDD * (word >> bit & 1)
+            columns[f"v(xdut.xcolumn{bit}.xcell{row}.q)"] = pwl(t, [(0, level), (flip, level), (flip + 0.2, VDD - level)])
+    return columns
+
+
+def test_pattern(tmp_path):
+    assert plans.initial_words(plans.pattern()) == PATTERN_START
+    write_run(tmp_path, "pattern.txt", pattern_columns())
+    assert dict(measure_pattern(tmp_path, VDD)) == {"errors": 0, **STATISTICS}
+
+
+@pytest.mark.parametrize("row, bit", [(0, 0), (15, 9)])
+def test_pattern_cell_at_the_wrong_start_fails(tmp_path, row, bit):
+    start = {**PATTERN_START, row: PATTERN_START[row] ^ 1 << bit}
+    write_run(tmp_path, "pattern.txt", pattern_columns(start))
+    with pytest.raises(MeasureError, match=f"row {row} bit {bit} "):
+        dict(measure_pattern(tmp_path, VDD))
+
+
+def test_pattern_wrong_bits_are_counted(tmp_path):
+    write_run(tmp_path, "pattern.txt", pattern_columns(words={2: EVEN, 3: ODD ^ 1 << 4 ^ 1 << 11}))
+    assert dict(measure_pattern(tmp_path, VDD))["errors"] == 2
+
+
+def test_pattern_missing_cell_fails(tmp_path):
+    columns = pattern_columns()
+    del columns["v(xdut.xcolumn3.xcell15.q)"]
+    write_run(tmp_path, "pattern.txt", columns)
+    with pytest.raises(FormatError, match=re.escape("v(xdut.xcolumn3.xcell15.q)")):
+        dict(measure_pattern(tmp_path, VDD))
+
+
+# bitline split
+
+SLOPE = 0.2
+
+
+def split_columns(*splits, residues=(0.004, 0.007), done_falls=(3, 11, 13, 21)):
+    """Reads of a stored 0 and then a stored 1, where one bitline falls at SLOPE V/ns and SAE rises at the signed split.
+
+    Each read follows a write, whose bitline still lacks residues[k] below VDD when DONE falls.
+    """
+    t = grid(25)
+    lines = {"v(bl)": [(0, VDD)], "v(bln)": [(0, VDD)]}
+    for line, fall, residue in zip(("v(bl)", "v(bln)"), done_falls[0::2], residues):
+        lines[line] += [(fall - 0.5, VDD), (fall, VDD - residue), (fall + 0.5, VDD)]
+    done = [(0, 0)]
+    for fall in done_falls:
+        done += [(fall - 0.6, 0), (fall - 0.5, VDD), (fall - 0.05, VDD), (fall + 0.05, 0)]
+    sae = [(0, 0)]
+    for stored, split in enumerate(splits):
+        start = 5 + 10 * stored
+        sense = start + abs(split) / SLOPE
+        falling = "v(bl)" if (stored == 0) == (split > 0) else "v(bln)"
+        lines[falling] += [(start, VDD), (start + 4, VDD - 4 * SLOPE), (start + 5, VDD - 4 * SLOPE), (start + 5.2, VDD)]
+        sae += [(sense - 0.05, 0), (sense + 0.05, VDD), (sense + 1, VDD), (sense + 1.1, 0)]
+    lines = {name: sorted(points) for name, points in lines.items()}
+    return {"time": t, **{name: pwl(t, points) for name, points in lines.items()}, "v(sae)": pwl(t, sae), "v(done)": pwl(t, done)}
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.2), (0.2, 0.3), (0.25, -0.1), (-0.1, 0.25)])
+def test_split_signed_by_the_stored_bit(tmp_path, first, second):
+    write_run(tmp_path, "split.txt", split_columns(first, second))
+    expected = {"split0_mv": first * 1e3, "split1_mv": second * 1e3, "split_mv": min(first, second) * 1e3, "recharge_mv": 7.0}
+    assert dict(measure_split(tmp_path, VDD)) == pytest.approx({**expected, **STATISTICS}, abs=1e-6)
+
+
+@pytest.mark.parametrize("residues, expected", [((0.004, 0.007), 7.0), ((0.009, 0.002), 9.0)])
+def test_recharge_after_each_write(tmp_path, residues, expected):
+    write_run(tmp_path, "split.txt", split_columns(0.3, 0.2, residues=residues))
+    assert dict(measure_split(tmp_path, VDD))["recharge_mv"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_recharge_without_the_last_cycle_end_fails(tmp_path):
+    write_run(tmp_path, "split.txt", split_columns(0.3, 0.2, done_falls=(3, 11)))
+    figures, message = figures_before_failure(measure_split, tmp_path)
+    assert "recharge_mv" not in figures
+    assert "no fall crossing" in message
+
+
+def test_split_with_one_sae_rise_fails(tmp_path):
+    write_run(tmp_path, "split.txt", cut(split_columns(0.3, 0.2), 15))
+    figures, message = figures_before_failure(measure_split, tmp_path)
+    assert figures == pytest.approx({"split0_mv": 300.0})
+    assert "no rise crossing" in message
+
+
+def test_split_missing_column_fails(tmp_path):
+    columns = split_columns(0.3, 0.2)
+    del columns["v(bln)"]
+    write_run(tmp_path, "split.txt", columns)
+    with pytest.raises(FormatError, match=re.escape("v(bln)")):
+        dict(measure_split(tmp_path, VDD))
+
+
+# sense amplifier offset
+
+STEPS = 24
+TCLK = 1.5
+SPAN = 0.12
+
+
+def offset_columns(decisions):
+    """BL ramps through BLN by SPAN over one SAE period per decision, and DOUT takes each decision 0.3 ns after SAE rises.
+
+    The difference at SAE rise k is (5 k - 57.5) mV. The last decision is never read, because no SAE rise follows it.
+    """
+    count = len(decisions)
+    t = grid(2 + count * TCLK)
+    common = VDD - 0.1
+    bl = pwl(t, [(0, common - SPAN / 2), (2, common - SPAN / 2), (2 + count * TCLK, common + SPAN / 2)])
+    sae, dout, level = [(0, 0)], [(0, 0.0)], 0.0
+    for index, decision in enumerate(decisions):
+        rise = 2 + (index + 0.5) * TCLK
+        sae += [(rise - 0.05, 0), (rise + 0.05, VDD), (rise + TCLK / 2 - 0.05, VDD), (rise + TCLK / 2 + 0.05, 0)]
+        if decision * VDD != level:
+            dout += [(rise + 0.2, level), (rise + 0.4, decision * VDD)]
+            level = decision * VDD
+    return {"time": t, "v(bl)": bl, "v(bln)": np.full_like(t, common), "v(sae)": pwl(t, sae), "v(dout)": pwl(t, dout)}
+
+
+@pytest.mark.parametrize(
+    "decisions, offset, turns",
+    [
+        ([0] * 14 + [1] * 10, 10.0, 1),
+        ([0] * 10 + [1] * 14, -10.0, 1),
+        ([0] * 10 + [1, 0, 1] + [1] * 11, -10.0, 3),
+    ],
+    ids=["positive", "negative", "chatter"],
+)
+def test_sa_offset_where_the_decision_turns(tmp_path, decisions, offset, turns):
+    write_run(tmp_path, "sa_offset.txt", offset_columns(decisions))
+    expected = {"offset_mv": offset, "decision_turns": turns, **STATISTICS}
+    assert dict(measure_sa_offset(tmp_path, VDD)) == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize(
+    "decisions",
+    [[0] * STEPS, [1] * STEPS, [1] * 12 + [0] * 12, [0] * 12 + [1] * 10 + [0, 1]],
+    ids=["never 1", "always 1", "1 to 0", "last read 0"],
+)
+def test_sa_offset_without_a_turn_to_1_fails(tmp_path, decisions):
+    write_run(tmp_path, "sa_offset.txt", offset_columns(decisions))
+    with pytest.raises(MeasureError, match="from 0 to 1"):
+        dict(measure_sa_offset(tmp_path, VDD))
+
+
+def test_sa_offset_short_or_incomplete_trace_fails(tmp_path):
+    columns = offset_columns([0] * 14 + [1] * 10)
+    write_run(tmp_path, "sa_offset.txt", cut(columns, 2 + 2 * TCLK))
+    with pytest.raises(MeasureError, match="only 2 SAE edges"):
+        dict(measure_sa_offset(tmp_path, VDD))
+    del columns["v(dout)"]
+    write_run(tmp_path, "sa_offset.txt", columns)
+    with pytest.raises(FormatError, match=re.escape("v(dout)")):
+        dict(measure_sa_offset(tmp_path, VDD))

@@ -1,0 +1,26 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def generator(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize(
+    "name, folder, files",
+    [
+        ("gen_netlists", "spice", ["athrix.sp", "athrix_column.sp", "row_decoder.sp"]),
+        ("gen_benches", "benches", ["checkerboard.sp", "pattern.sp", "read.sp", "standby.sp", "energy.sp"]),
+    ],
+)
+def test_committed_output_is_current(tmp_path, name, folder, files):
+    generator(name).main(tmp_path)
+    for file in files:
+        assert (tmp_path / file).read_text() == (ROOT / folder / file).read_text(), f"{folder}/{file} is stale, rerun scripts/{name}.py"
