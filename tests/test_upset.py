@@ -310,12 +310,18 @@ def test_strike_table_matches_the_deck():
         )
     }
     meters = dict(re.findall(r"^vam_(\w+) strike_\w+ (xcolumn\.xcell\d+\.\w+) 0$", text, re.M))
-    nodesets = dict(re.findall(r"^\.nodeset v\(xcolumn\.xcell(\d+)\.q\)=(\S+)", text, re.M))
+    # the rail nodes of each cell are held by .ic, and its low Q or QB is left free
+    held = {cell: dict(re.findall(r"v\(xcolumn\.xcell\d+\.(\w+)\)=(\S+)", line))
+            for line, cell in re.findall(r"^\.ic (v\(xcolumn\.xcell(\d+)\..*)$", text, re.M)}
+    free = dict(re.findall(r"^\.nodeset v\(xcolumn\.xcell(\d+)\.(q|qb)\)=0$", text, re.M))
 
     assert len(sources) == len(meters) == sum(len(strike.struck) for strike in STRIKES)
     starts = []
     for strike in STRIKES:
-        assert nodesets[str(strike.cell)] == ("{vdd}" if strike.stored else "0")
+        rails = cell_rails(strike.stored)
+        low = "qb" if strike.stored else "q"
+        assert free[str(strike.cell)] == low
+        assert held[str(strike.cell)] == {node.lower(): "{vdd}" if rail else "0" for node, rail in rails.items() if node.lower() != low}
         for name in strike.struck:
             tag = strike.current(name)[len("i(vam_"):-1]
             positive, charge, start = sources[tag]
