@@ -27,9 +27,10 @@ Recovery after a strike
 Standby current
 ---------------
 
-``standby`` is 10.3 uA at ff_hot against 5 uA (``signoff sim signoff/athrix.toml standby --corner
-ff_hot``, every word written, clock stopped, average from 10 to 20 ns after the last edge). A split of the
-supply by block, from the operating point at ff_hot with every cell held by ``.ic`` and the control in
+``standby`` is 9.58 uA at ff_hot against 5 uA in the whole sign-off run (every word written, clock
+stopped, average from 10 to 20 ns after the last edge). An earlier run of the same bench, with the
+control that still held its registers through multiplexers, gave 10.3 uA. A split of the
+supply by block, with the earlier control,, from the operating point at ff_hot with every cell held by ``.ic`` and the control in
 reset, gave 7.7 uA in all:
 
 ==========================  ========
@@ -55,8 +56,8 @@ are the next levers.
 Read energy
 -----------
 
-``read_energy`` is 4.32 pJ against 4 pJ (``signoff sim signoff/athrix.toml energy --corner tt``, the
-second of two reads, every DOUT toggling). The bitlines swing by about 0.9 V instead of the 100 mV of the
+``read_energy`` is 4.34 pJ against 4 pJ in the whole sign-off run (the second of two reads, every DOUT
+toggling). The bitlines swing by about 0.9 V instead of the 100 mV of the
 budget, because the wordline stays open about 0.7 ns after the detector trips, through the gates from
 det to WLEN and the decode path back to the wordline. That costs about 0.86 pJ where the budget has
 0.2 pJ. A wordline that closes within 0.2 ns of the detector, for example by one AOI gate from det to

@@ -27,7 +27,9 @@ slow mode (0.90 to 1.32 V, twice the bitline split). Both modes run from -40 to 
 A cycle starts on the rising edge of CLK when CE is high and times itself. The replica bitline, pulled
 down by four replica cells in the fast mode and two in the slow mode, decides when the sense amplifiers
 fire and when the wordlines fall. A new edge may come once DONE is low again, which also covers the
-recharge of a bitline that a write emptied.
+recharge of a bitline that a write emptied. The benches run at a cycle of 6 ns in the fast mode and 12 ns
+in the slow mode with 0.5 ns of input setup, and these stand as the minimum cycle and setup time until the
+datasheet measures them.
 
 ## Ports
 
@@ -45,7 +47,45 @@ recharge of a bitline that a write emptied.
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematic, with estimated wire loads, in the whole `signoff run
+signoff/athrix.toml` that `.ci/run` made on a clean clone on 2026-12-24 (46 min of wall time on 8 cores).
+The worst corner is named. Rows marked open stand in `signoff/pending`, with their analysis in the
+document on rows not met.
+
+| Row | Limit | Figure | Worst at | State |
+|---|---|---|---|---|
+| function_typical: checkerboard and inverse, both modes | 0 wrong bits | 0 in 8 runs | tt | met |
+| function_fast: pattern at every corner | 0 wrong bits | 0 | every corner | met |
+| function_slow: pattern at 0.90 and 1.32 V | 0 wrong bits | 0 | every corner | met |
+| taa_fast: fast-mode access, 1.08 V | 5 ns | 2.34 ns | ss_cold | met |
+| taa_fast_hot: the same, slow process, 125 C | 5 ns | 2.30 ns | ss, 125 C | met |
+| taa_slow: slow-mode access, 0.90 V | 12 ns | 4.98 ns | ss_cold | met |
+| taa_slow_hot: the same, slow process, 125 C | 12 ns | 4.01 ns | ss, 125 C | met |
+| taa_slow_cold (stretch): 0.90 V, -40 C | 8 ns | 4.98 ns | ss_cold | met |
+| split_fast: split at SAE, mean less 3 sigma, 20 samples | over 6 offset sigma | 491 mV, 52 sigma | ss_cold | met |
+| split_slow: the same at 0.90 V | over 6 offset sigma | 452 mV, 48 sigma | ss_cold | met |
+| sa_offset_sigma (stretch): 30 samples, untrimmed | 12 mV | 9.4 mV | tt, 1.08 V | met |
+| snu_recovery: 20 fC at one node, 1.08 to 1.32 V | 2 ns | 10 ns (window), not measurable at 1.32 V | every corner | open |
+| snu_recovery_low: the same at 0.90 V | 4 ns | 10 ns (window) | every corner | open |
+| dnu_recovery: 20 fC at S0 and S1 | 2 ns | 0.73 to 1.45 ns at tt, ff_hot, fs_hot; 10 ns | ss_cold, sf_cold | open |
+| dnu_recovery_low: the same at 0.90 V | 4 ns | 1.45 to 1.98 ns; 10 ns | ss_cold | open |
+| dnu_40fc, dnu_40fc_low (stretch) | 2 ns, 4 ns | 1.05 to 1.59 ns, 2.12 ns at 0.90 V; 10 ns | ss_cold, sf_cold | missed |
+| standby: clock stopped, ff_hot | 5 uA | 9.58 uA | ff_hot | open |
+| read_energy: one fast read, tt | 4 pJ | 4.34 pJ | tt | open |
+| model_taa, logic_bench, logic_reset, flow rows | | not built yet | | open |
+
+The replica wordline rises 27 to 41 ps after the data wordline (`wl_skew_ps` of the read and split
+benches). After a write the bitlines are back within 0.02 mV of VDD when DONE falls (`recharge_mv` of the
+split bench), so the opposite-data read that follows at the 6 ns and 12 ns cycle of the benches sees no
+leftover difference. The planted fault (read access devices on the wrong bitlines) fails split_fast.
+
+![read cycle](doc/plots/read_cycle.png)
+
+![strikes](doc/plots/strikes.png)
+
+The plots are drawn by `scripts/plot_figures.py` from the same sign-off run: the read bench at ss_cold,
+1.08 V, fast mode, and the upset bench at tt, 1.08 V. The strike at the low Q leaves Q at 0.29 V after
+10 ns, above its 0.108 V band, while the double strike on S0 and S1 recovers in 1.39 ns.
 
 ## Building and checking
 
