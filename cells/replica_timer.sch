@@ -52,7 +52,8 @@ C {devices/lab_pin.sym} 420 120 0 0 {name=l21 lab=det}
 C {devices/lab_pin.sym} 380 150 0 0 {name=l22 lab=RBL}
 C {devices/lab_pin.sym} 420 180 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l24 lab=VSS}
-T {done delay, long devices so it tracks the sense amplifier and the recharge} 600 -100 0 0 0.2 0.2 {}
+T {done delay, six stages} 600 -100 0 0 0.2 0.2 {}
+T {covers SAE to the latched DOUT} 640 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPD1 model=sg13_lv_pmos w=0.6u l=0.2u ng=1 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l26 lab=det}
@@ -63,6 +64,7 @@ C {devices/lab_pin.sym} 620 120 0 0 {name=l29 lab=delay1}
 C {devices/lab_pin.sym} 580 150 0 0 {name=l30 lab=det}
 C {devices/lab_pin.sym} 620 180 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 620 150 0 0 {name=l32 lab=VSS}
+T {0.2 um, tracks the cell corners} 840 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MPD2 model=sg13_lv_pmos w=0.6u l=0.2u ng=1 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l34 lab=delay1}
@@ -73,6 +75,7 @@ C {devices/lab_pin.sym} 820 120 0 0 {name=l37 lab=delay2}
 C {devices/lab_pin.sym} 780 150 0 0 {name=l38 lab=delay1}
 C {devices/lab_pin.sym} 820 180 0 0 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 820 150 0 0 {name=l40 lab=VSS}
+T {as stage 2} 1040 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MPD3 model=sg13_lv_pmos w=0.6u l=0.2u ng=1 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l42 lab=delay2}
@@ -83,6 +86,7 @@ C {devices/lab_pin.sym} 1020 120 0 0 {name=l45 lab=delay3}
 C {devices/lab_pin.sym} 980 150 0 0 {name=l46 lab=delay2}
 C {devices/lab_pin.sym} 1020 180 0 0 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 1020 150 0 0 {name=l48 lab=VSS}
+T {as stage 2} 1240 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPD4 model=sg13_lv_pmos w=0.6u l=0.2u ng=1 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l50 lab=delay3}
@@ -93,6 +97,7 @@ C {devices/lab_pin.sym} 1220 120 0 0 {name=l53 lab=delay4}
 C {devices/lab_pin.sym} 1180 150 0 0 {name=l54 lab=delay3}
 C {devices/lab_pin.sym} 1220 180 0 0 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 1220 150 0 0 {name=l56 lab=VSS}
+T {as stage 2} 1440 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MPD5 model=sg13_lv_pmos w=0.6u l=0.2u ng=1 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -30 0 0 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l58 lab=delay4}
@@ -103,6 +108,7 @@ C {devices/lab_pin.sym} 1420 120 0 0 {name=l61 lab=delay5}
 C {devices/lab_pin.sym} 1380 150 0 0 {name=l62 lab=delay4}
 C {devices/lab_pin.sym} 1420 180 0 0 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 1420 150 0 0 {name=l64 lab=VSS}
+T {also times the recharge after det falls} 1640 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MPD6 model=sg13_lv_pmos w=0.6u l=0.2u ng=1 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l66 lab=delay5}

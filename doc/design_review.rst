@@ -110,4 +110,5 @@ fix or the reason for none, and the test or run that covers it. A run that is no
      - A write also empties RBL through a copy of the write driver, so RBL recharges from 0 V through a copy
        of the bitline precharge, and DONE falls only a delay after RBL has passed the detector on its way
        up. The split bench reads opposite data directly after a write at its cycle period.
-     - ``split`` bench
+     - ``split`` bench: the split of those reads, and ``recharge_mv``, the bitlines' distance from VDD when
+       DONE falls after each write (under 0.02 mV in the sign-off run)
