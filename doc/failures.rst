@@ -7,16 +7,16 @@ Strike skipped by the time step
   The first 20 fC strike in the one-cell deck integrated to 0.1 fC. After a 2 us hold ngspice took steps
   of about 2 ns and jumped over the 200 ps pulse, because a current source's EXP waveform sets no
   breakpoint. A PWL marker source with corners at the strike start and a few hundred ps later now forces
-  small steps there, and the integrated charge is within 1 % of 20 fC.
+  small steps there, and the integrated charge is within 1 % of 20 fC (``cell`` bench, schematic).
 
 Strike pulling a high QB low flipped the cell
   With P2 and P3 at 0.6/0.25 um a 20 fC strike at the high QB at ss, 0.90 V and -40 C flipped the cell.
   P3 could not source the strike current once lengthened against leakage. P2 and P3 were widened to
-  1/0.25 um, and QB now dips to 0.51 V and recovers in 0.47 ns.
+  1/0.25 um, and QB now dips to 0.51 V and recovers in 0.47 ns (``cell`` bench, schematic).
 
 Standby current over budget
   The first cell drew 25.5 nA at ff_hot, so the 272 cells alone took 6.9 uA against the 5 uA limit. P1 and
-  P4 (0.3 um), P2 and P3 (0.25 um) and P5 and P6 (0.2 um) were lengthened, which gave 10.3 nA a cell.
+  P4 (0.3 um), P2 and P3 (0.25 um) and P5 and P6 (0.2 um) were lengthened, which gave 10.3 nA a cell (``cell`` bench at ff_hot, schematic).
 
 Cells left metastable by the operating point
   In the split bench the cells given a ``.nodeset`` came out at mid-rail or in the wrong state, because
@@ -33,7 +33,7 @@ Late sense enable
   NAND3 of ACT, det and the read qualifier into an eight-fold inverter, and the detector also fed a delay
   chain of 0.5 um devices. ACT and the read qualifier are now combined ahead of det, det drives a NAND2 of
   double strength, the detector PMOS was doubled and the delay devices shortened to 0.2 um. SAE now
-  follows det by 0.21 ns and the cycle ends 2.9 ns after CLK.
+  follows det by 0.21 ns and the cycle ends 2.9 ns after CLK (``split`` bench at tt, 1.08 V, schematic).
 
 xschem run without the kit's settings
   On this machine PDK names another kit, so the kit's xschemrc tried to read that kit's files and
@@ -50,13 +50,14 @@ Sense amplifier offset of 39 mV
   With the bitlines near VDD the input pair of the StrongARM latch works in triode, so the cross-coupled
   NMOS of the latch set most of the offset, and the first sizing gave a sigma of about 39 mV. A wide input
   pair, long and wide latch NMOS, a moderate tail and NMOS capacitors on the internal nodes brought it to
-  about 7 mV in a slow-ramp mismatch run.
+  about 7 mV in a slow-ramp mismatch run of the sense amplifier alone (30 samples, schematic).
 
 Sense amplifier memory of its last decision
   The SR latch loaded the two StrongARM outputs unequally depending on its state, which gave about 11 mV
   of hysteresis from one decision to the next. Two small PMOS loads now balance the outputs, and the
-  hysteresis is below 1 mV.
+  hysteresis is below 1 mV (the same runs).
 
 Offset bench clocked too fast at 0.90 V
   With a 1.5 ns sense clock the amplifier had 0.65 ns to resolve at 0.90 V, which is too short for a split
-  of a few mV, so many samples never turned over the ramp. The bench now clocks at 3 ns.
+  of a few mV, so many samples never turned over the ramp. The bench now clocks at 3 ns, and every one of the
+  120 samples of the sign-off run turns over the ramp.
