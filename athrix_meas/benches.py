@@ -36,17 +36,21 @@ def statistics(folder):
     yield "cpu_s", seconds
 
 
-def _edges(traces, path, vdd, count):
-    """Up to count CLK rising edges at 0.5 VDD, the idle reset cycle's first."""
-    t, clk = traces["time"], _column(traces, "v(clk)", path)
+def _rises(t, signal, vdd, count=None):
+    """The rising crossings of 0.5 VDD in order, at most count of them."""
     edges, after = [], t[0]
-    while len(edges) < count:
+    while count is None or len(edges) < count:
         try:
-            edges.append(crossing(t, clk, 0.5 * vdd, RISE, after))
+            edges.append(crossing(t, signal, 0.5 * vdd, RISE, after))
         except MeasureError:
             break
         after = edges[-1] + 1e-15
     return edges
+
+
+def _edges(traces, path, vdd, count):
+    """Up to count CLK rising edges, the idle reset cycle's first."""
+    return _rises(traces["time"], _column(traces, "v(clk)", path), vdd, count)
 
 
 def _read_errors(traces, path, vdd, cycles):
@@ -140,13 +144,7 @@ def measure_sa_offset(folder, vdd):
     bl, bln, sae, dout = (_column(traces, name, path) for name in ("v(bl)", "v(bln)", "v(sae)", "v(dout)"))
 
     # each decision is read just before the next SAE rise
-    rises, after = [], t[0]
-    while True:
-        try:
-            rises.append(crossing(t, sae, 0.5 * vdd, RISE, after))
-        except MeasureError:
-            break
-        after = rises[-1] + 1e-15
+    rises = _rises(t, sae, vdd)
     if len(rises) < 3:
         raise MeasureError(f"{path}: only {len(rises)} SAE edges")
     differences = [float(np.interp(time, t, bl) - np.interp(time, t, bln)) for time in rises[:-1]]
