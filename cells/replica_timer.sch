@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 620 120 0 0 {name=l29 lab=delay1}
 C {devices/lab_pin.sym} 580 150 0 0 {name=l30 lab=det}
 C {devices/lab_pin.sym} 620 180 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 620 150 0 0 {name=l32 lab=VSS}
-T {0.2 um, tracks the cell corners} 840 -60 0 0 0.2 0.2 {}
+T {0.2 um, so DONE follows det by 0.46 ns at tt, 1.08 V} 840 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MPD2 model=sg13_lv_pmos w=0.6u l=0.2u ng=1 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l34 lab=delay1}

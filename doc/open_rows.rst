@@ -17,10 +17,11 @@ Recovery after a strike
   analysis and three attempts.
 
 ``dnu_recovery``, ``dnu_recovery_low``
-  A double strike on S0 and S1 recovers in 0.73 to 1.98 ns at tt, ff_hot and fs_hot (1.39 ns at tt,
-  1.08 V, and 1.94 ns at tt, 0.90 V). At ss_cold and sf_cold the figure is 10 ns, because the settled
+  In the whole sign-off run a double strike on S0 and S1 recovers in 0.73 to 1.97 ns at tt, ff_hot and
+  fs_hot (1.39 ns at tt, 1.08 V, and 1.94 ns at tt, 0.90 V) and in 1.98 ns at sf_cold, 0.90 V. At ss_cold,
+  and at sf_cold from 1.08 V up, the figure is 10 ns, because the settled
   hold level of the low Q is already outside the band before the strike (0.16 V against 0.108 V at ss,
-  1.08 V, -40 C). In the one-cell study a P5 of 4 um lowered it to 0.144 V only, and longer P2, P3, N7
+  1.08 V, -40 C). In the one-cell bench (``signoff sim ... cell``) a P5 of 4 um lowered it to 0.144 V only, and longer P2, P3, N7
   and N9 did not lower it at all, because at -40 C P5 needs about 0.15 V of gate drive in subthreshold to
   balance the off current of P2.
 
