@@ -102,10 +102,12 @@ def measure_read(folder, vdd):
     errors, edges, douts = _read_errors(traces, path, vdd, cycles)
     yield "wrong_bits", errors
 
+    # every bit that changes is timed, in the first read after the writes too
     t, clk = traces["time"], _column(traces, "v(clk)", path)
-    timed = plans.timed_reads(cycles)
+    toggling = plans.toggling_reads(cycles)
     worst = max(
-        worst_access(access_times(t, clk, dout, vdd, [(edges[index + 1] - 1e-12, cycle.word >> bit & 1) for index, cycle in timed])).delay
+        worst_access(access_times(t, clk, dout, vdd, [(edges[index + 1] - 1e-12, cycle.word >> bit & 1)
+                                                      for index, cycle, mask in toggling if mask >> bit & 1])).delay
         for bit, dout in enumerate(douts)
     )
     yield "taa_ns", worst * 1e9

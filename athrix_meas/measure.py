@@ -8,6 +8,9 @@ from .errors import MeasureError
 RISE = "rise"
 FALL = "fall"
 
+# a stiff node struck at 1.32 V moves about 128 mV, and a neighbouring cell microvolts
+MIN_EXCURSION = 30e-3
+
 
 @dataclass(frozen=True)
 class Access:
@@ -249,18 +252,21 @@ def recovery(t, nodes, stored_rails, vdd, strike_start, window_end, struck, char
 
     windows = {node: _window(t, trace, strike_start, window_end) for node, trace in traces.items()}
 
-    # struck nodes leave their band toward the other rail
+    # struck nodes move toward the other rail, and one that stays inside its band counts as recovered at once
+    levels_before = {node: _at(t, trace, strike_start) for node, trace in traces.items()}
     for node in struck:
         levels = windows[node][1]
         if stored_rails[node]:
-            moved = levels.min() < vdd - band
+            excursion = levels_before[node] - levels.min()
         else:
-            moved = levels.max() > band
-        if not moved:
-            raise MeasureError(f"struck node {node} never leaves its band toward the other rail")
+            excursion = levels.max() - levels_before[node]
+        if excursion < MIN_EXCURSION:
+            raise MeasureError(
+                f"struck node {node} moves {excursion * 1e3:.1f} mV toward the other rail, "
+                f"less than the {MIN_EXCURSION * 1e3:.0f} mV of a strike on it"
+            )
 
     # settling at the stored rails and at the levels before the strike
-    levels_before = {node: _at(t, trace, strike_start) for node, trace in traces.items()}
     node_times = {}
     node_return_times = {}
     for node, (times, levels) in windows.items():

@@ -64,14 +64,13 @@ def reads(cycles):
     return [(index, cycle) for index, cycle in enumerate(cycles) if not cycle.write]
 
 
-def timed_reads(cycles):
-    """The reads whose every bit starts at the opposite rail, so both edges of each DOUT are timed."""
-    timed, last = [], None
+def toggling_reads(cycles):
+    """(index, cycle, mask) of every read, mask holding the bits that DOUT must change, from 0 after reset."""
+    toggling, last = [], 0
     for index, cycle in reads(cycles):
-        if last is not None and cycle.word ^ last == MASK:
-            timed.append((index, cycle))
+        toggling.append((index, cycle, cycle.word ^ last))
         last = cycle.word
-    return timed
+    return toggling
 
 
 PLANS = {"pattern": pattern, "read": read, "standby": standby, "energy": energy}

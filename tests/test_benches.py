@@ -140,17 +140,15 @@ def macro_columns(count, words, delays=None, levels=None, tail=0):
 READ = plans.read()
 READ_WORDS = {index: cycle.word for index, cycle in plans.reads(READ)}
 
-# the first read follows the reset and is not timed, so its slow DOUT must not count
-FIRST_READ = {(2, bit): 3.0 for bit in range(plans.BITS)}
 
 
 def read_columns(delays=None, words=READ_WORDS, **options):
-    return macro_columns(len(READ), words, {**FIRST_READ, **(delays or {})}, **options)
+    return macro_columns(len(READ), words, delays or {}, **options)
 
 
 def test_read_plan():
     assert READ_WORDS == {2: EVEN, 3: ODD, 4: EVEN}
-    assert [index for index, _ in plans.timed_reads(READ)] == [3, 4]
+    assert [(index, mask) for index, _, mask in plans.toggling_reads(READ)] == [(2, EVEN), (3, 0xFFFF), (4, 0xFFFF)]
 
 
 @pytest.mark.parametrize(
@@ -160,9 +158,11 @@ def test_read_plan():
         ({(3, 0): 1.6, (4, 0): 1.9}, 1.9),
         ({(3, 15): 1.8, (4, 2): 1.4}, 1.8),
         ({(3, 15): 1.4, (4, 2): 1.8}, 1.8),
+        ({(2, 0): 2.35, (3, 0): 1.9, (4, 0): 1.6}, 2.35),
+        ({(2, 14): 1.6, (4, 14): 2.35}, 2.35),
         ({}, 1.0),
     ],
-    ids=["fall", "rise", "bit 15", "bit 2", "even"],
+    ids=["fall", "rise", "bit 15", "bit 2", "first read", "first read, then later", "even"],
 )
 def test_read_worst_access_over_both_edges(tmp_path, delays, worst):
     write_run(tmp_path, "read.txt", read_columns(delays))
@@ -176,14 +176,16 @@ def test_read_trace_with_the_trailing_edge(tmp_path):
     assert dict(measure_read(tmp_path, VDD)) == pytest.approx({"wrong_bits": 0, "taa_ns": 1.5, **STATISTICS}, abs=1e-6)
 
 
-@pytest.mark.parametrize("level", [0.75 * VDD, 0.2 * VDD], ids=["high", "low"])
-def test_read_dout_off_the_opposite_rail_fails(tmp_path, level):
-    # bit 6 of EVEN is 1 and bit 7 is 0, and either level reads as the right bit but lies too far from the rail
+@pytest.mark.parametrize("level, reason", [(0.75 * VDD, "does not reach"), (0.2 * VDD, "not within 0.1 VDD")],
+                         ids=["high", "low"])
+def test_read_dout_off_the_opposite_rail_fails(tmp_path, level, reason):
+    # bit 6 of EVEN is 1 and bit 7 is 0, and either level reads as the right bit but lies too far from the rail;
+    # bit 6 rises in the first read and fails its own timing, bit 7 fails at the start of the next read
     bit = 6 if level > 0.5 * VDD else 7
     write_run(tmp_path, "read.txt", read_columns(levels={(2, bit): level}))
     figures, message = figures_before_failure(measure_read, tmp_path)
     assert figures == {"wrong_bits": 0}
-    assert "not within 0.1 VDD" in message
+    assert reason in message
 
 
 @pytest.mark.parametrize("flips, count", [({4: 1 << 3}, 1), ({3: 1 << 0, 4: 1 << 9 | 1 << 12}, 3)])

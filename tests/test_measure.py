@@ -255,18 +255,35 @@ def test_node_stuck_off_rail_is_not_recovered_but_returns():
     assert result.return_time == pytest.approx(1.34 * NS, abs=1e-15)
 
 
-def test_strike_without_excursion_fails():
+def test_strike_inside_the_band_recovers_at_once():
     shallow = [(0, VDD), (2, VDD), (2.1, 1.1), (2.5, VDD)]
-    with pytest.raises(MeasureError, match="never leaves"):
-        strike_q(*cell(Q=shallow))
+    result = strike_q(*cell(Q=shallow, QB=QB_BUMP))
+    assert result.recovered
+    assert result.node_times["Q"] == 0
+    assert result.time == pytest.approx(0.56 * NS, abs=1e-15)
+
+
+@pytest.mark.parametrize("dip, moves", [(0.031, True), (0.029, False), (1e-6, False), (0, False)])
+def test_strike_must_move_its_node_30_mv(dip, moves):
+    shallow = [(0, VDD), (2, VDD), (2.1, VDD - dip), (2.5, VDD)]
+    if moves:
+        assert strike_q(*cell(Q=shallow)).time == 0
+    else:
+        with pytest.raises(MeasureError, match="less than the 30 mV"):
+            strike_q(*cell(Q=shallow))
+
+
+def test_flat_trace_with_the_right_charge_fails():
+    with pytest.raises(MeasureError, match="moves 0.0 mV"):
+        strike_q(*cell())
 
 
 def test_reversed_excursion_fails():
     above = [(0, VDD), (2, VDD), (2.1, 1.6), (2.5, VDD)]
-    with pytest.raises(MeasureError, match="never leaves"):
+    with pytest.raises(MeasureError, match="less than the 30 mV"):
         strike_q(*cell(Q=above))
     below = [(0, 0), (2, 0), (2.1, -0.4), (2.5, 0)]
-    with pytest.raises(MeasureError, match="never leaves"):
+    with pytest.raises(MeasureError, match="less than the 30 mV"):
         strike_q(*cell(S0=below), struck="S0", charge=CHARGE, direction="rise")
 
 

@@ -146,12 +146,22 @@ def test_one_failed_strike_voids_its_group_and_keeps_the_others(tmp_path, monkey
     assert run_cli(tmp_path, monkeypatch) == 0
     output = capsys.readouterr()
     figures = read_figures(output.out)
-    assert "strike s10 not measured, so snu_ns is not given: struck node S1 never leaves" in output.err
+    assert "strike s10 not measured, so snu_ns is not given: struck node S1 moves 0.0 mV toward the other rail" in output.err
     assert "snu_s10_ns" not in figures and "snu_ns" not in figures
     assert figures["strikes_measured"] == 13
     assert figures["dnu_ns"] == pytest.approx(1.16, abs=1e-4)
     assert figures["snu_s11_ns"] == pytest.approx(0.86, abs=1e-4)
     assert figures["dnu40_1_ns"] == pytest.approx(1.52, abs=1e-4)
+
+
+def test_stiff_node_inside_its_band_prints_zero(monkeypatch):
+    traces = upset_traces()
+    start = START["s10"]
+    traces[node(BY_TAG["s10"], "s1")] = pwl((0, HOLD_LOW), (start, HOLD_LOW), (start + 0.1, 0.1), (start + 0.4, HOLD_LOW))
+    figures = measure(monkeypatch, traces)
+    assert figures["snu_s10_ns"] == 0
+    assert figures["strikes_measured"] == 14
+    assert figures["snu_ns"] == pytest.approx(0.86, abs=1e-4)
 
 
 @pytest.mark.parametrize(
@@ -236,7 +246,7 @@ def test_strike_without_current_fails(monkeypatch):
 def test_strike_without_excursion_fails(monkeypatch, capsys):
     traces = upset_traces()
     traces[node(BY_TAG["s10"], "s1")] = np.full_like(T, HOLD_LOW)
-    assert_voided(monkeypatch, capsys, traces, "never leaves", 'snu')
+    assert_voided(monkeypatch, capsys, traces, "less than the 30 mV", 'snu')
 
 
 @pytest.mark.parametrize("fall", [-0.25, 0.05])
