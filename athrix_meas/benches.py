@@ -86,7 +86,7 @@ def measure_pattern(folder, vdd):
     cycles = plans.pattern()
     for row, word in plans.initial_words(cycles).items():
         for bit in range(WORD_BITS):
-            level = _column(traces, f"v(xdut.xcolumn{bit}.xcell{row}.q)", path)[0]
+            level = _column(traces, f"v({plans.cell_node(f'xdut.xcolumn{bit}', row, 'q')})", path)[0]
             if (level > 0.5 * vdd) != bool(word >> bit & 1):
                 raise MeasureError(f"cell of row {row} bit {bit} does not start at its inverse data (Q = {level:.3g} V)")
     errors, _, _ = _read_errors(traces, path, vdd, cycles)

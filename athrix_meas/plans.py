@@ -8,6 +8,14 @@ MASK = (1 << BITS) - 1
 EVEN = 0x5555
 ODD = 0xAAAA
 
+# the drawn column is extracted flat, so xcell0.q becomes the single name xcell0_q under its column
+DRAWN = False
+
+
+def cell_node(column, row, node):
+    """A storage node of cell `row` under the column instance path `column`."""
+    return f"{column}.xcell{row}{'_' if DRAWN else '.'}{node.lower()}"
+
 
 @dataclasses.dataclass(frozen=True)
 class Cycle:

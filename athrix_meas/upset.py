@@ -4,6 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .errors import FormatError, MeasureError
+from .plans import cell_node
 from .measure import FALL, RISE, cell_rails, crossing, integrate, recovery, sample_words
 from .wrdata import read_wrdata
 
@@ -104,7 +105,7 @@ def measure_strike(traces, path, strike, start, vdd):
     t = traces["time"]
     end = start + WINDOW
     rails = cell_rails(strike.stored)
-    nodes = {node: _column(traces, f"v(xcolumn.xcell{strike.cell}.{node.lower()})", path) for node in rails}
+    nodes = {node: _column(traces, f"v({cell_node('xcolumn', strike.cell, node)})", path) for node in rails}
     check_hold(t, nodes, rails, vdd, start, strike.cell)
 
     charges = {node: _charge(t, _column(traces, strike.current(node), path), start, end) for node in strike.struck}

@@ -66,10 +66,9 @@ def nodesets(words):
         word = words.get(row, 0)
         for bit in range(plans.BITS):
             stored = word >> bit & 1
-            cell = f"xdut.xcolumn{bit}.xcell{row}"
             high, low = "{vdd}", "0"
-            q, qb = (high, low) if stored else (low, high)
-            lines.append(f".ic v({cell}.q)={q} v({cell}.qb)={qb} v({cell}.s0)={qb} v({cell}.s1)={q}")
+            levels = {"q": high, "qb": low, "s0": low, "s1": high} if stored else {"q": low, "qb": high, "s0": high, "s1": low}
+            lines.append(".ic " + " ".join(f"v({plans.cell_node(f'xdut.xcolumn{bit}', row, node)})={level}" for node, level in levels.items()))
     return lines
 
 
@@ -122,7 +121,7 @@ def decks():
     cycles = plans.pattern()
     out["pattern"] = deck("athrix pattern on rows 0 and 15 over held opposite data, whole macro", SPEED_PARAMS,
                           fields_of(cycles), len(cycles) + 1, plans.initial_words(cycles),
-                          BASE + [f"v(xdut.xcolumn{bit}.xcell{row}.q)" for row in (0, 15) for bit in range(plans.BITS)], [])
+                          BASE + [f"v({plans.cell_node(f'xdut.xcolumn{bit}', row, 'q')})" for row in (0, 15) for bit in range(plans.BITS)], [])
     cycles = plans.read()
     skew = [f".meas tran wls_rise when v(xdut.wls10)={{vdd/2}} rise=1",
             f".meas tran rwl_rise when v(xdut.xreplica.rwl)={{vdd/2}} rise=2",

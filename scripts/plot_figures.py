@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from athrix_meas import read_wrdata  # noqa: E402
+from athrix_meas import plans, read_wrdata  # noqa: E402
 from athrix_meas.upset import STRIKES, strike_starts  # noqa: E402
 
 NS = 1e-9
@@ -49,7 +49,7 @@ def strikes(folder, vdd, output):
         strike = BY_TAG[tag]
         keep = (t >= starts[tag] - 0.5 * NS) & (t <= starts[tag] + 10 * NS)
         for node in ("q", "qb", "s0", "s1"):
-            axis.plot((t[keep] - starts[tag]) / NS, traces[f"v(xcolumn.xcell{strike.cell}.{node})"][keep], label=node.upper())
+            axis.plot((t[keep] - starts[tag]) / NS, traces[f"v({plans.cell_node('xcolumn', strike.cell, node)})"][keep], label=node.upper())
         axis.axhspan(-0.05, 0.1 * vdd, color="grey", alpha=0.2)
         axis.axhspan(0.9 * vdd, vdd + 0.05, color="grey", alpha=0.2)
         axis.set_title(title, fontsize=9)

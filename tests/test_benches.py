@@ -288,7 +288,7 @@ def pattern_columns(start=PATTERN_START, words=PATTERN_WORDS):
         flip = edge(cycle + 1) + 1.0
         for bit in range(plans.BITS):
             level = VDD * (word >> bit & 1)
-            columns[f"v(xdut.xcolumn{bit}.xcell{row}.q)"] = pwl(t, [(0, level), (flip, level), (flip + 0.2, VDD - level)])
+            columns[f"v({plans.cell_node(f'xdut.xcolumn{bit}', row, 'q')})"] = pwl(t, [(0, level), (flip, level), (flip + 0.2, VDD - level)])
     return columns
 
 
@@ -313,9 +313,10 @@ def test_pattern_wrong_bits_are_counted(tmp_path):
 
 def test_pattern_missing_cell_fails(tmp_path):
     columns = pattern_columns()
-    del columns["v(xdut.xcolumn3.xcell15.q)"]
+    name = f"v({plans.cell_node('xdut.xcolumn3', 15, 'q')})"
+    del columns[name]
     write_run(tmp_path, "pattern.txt", columns)
-    with pytest.raises(FormatError, match=re.escape("v(xdut.xcolumn3.xcell15.q)")):
+    with pytest.raises(FormatError, match=re.escape(name)):
         dict(measure_pattern(tmp_path, VDD))
 
 

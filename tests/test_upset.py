@@ -7,6 +7,7 @@ import pytest
 from athrix_meas import FormatError, MeasureError, cell_rails, read_figures
 from athrix_meas import __main__ as cli
 from athrix_meas import upset
+from athrix_meas.plans import cell_node
 from athrix_meas.upset import PEAK_DELAY, STRIKES, WINDOW, measure_upset
 
 VDD = 1.2
@@ -61,13 +62,13 @@ def upset_traces(recoveries=RECOVERY):
     for strike in STRIKES:
         rails = cell_rails(strike.stored)
         for node, rail in rails.items():
-            name = f"v(xcolumn.xcell{strike.cell}.{node.lower()})"
+            name = f"v({cell_node('xcolumn', strike.cell, node)})"
             traces[name] = np.full_like(T, VDD if rail else HOLD_LOW)
         for index, node in enumerate(strike.struck):
             # the second node of a double strike is 0.2 ns faster
             settle = recoveries[strike.tag] - 0.2 * index
             start = START[strike.tag]
-            traces[f"v(xcolumn.xcell{strike.cell}.{node.lower()})"] = struck_node(start, rails[node], settle)
+            traces[f"v({cell_node('xcolumn', strike.cell, node)})"] = struck_node(start, rails[node], settle)
             sign = -1 if rails[node] else 1
             traces[strike.current(node)] = sign * pulse(start, strike.charge)
 
@@ -81,7 +82,7 @@ def upset_traces(recoveries=RECOVERY):
 
 
 def node(strike, name):
-    return f"v(xcolumn.xcell{strike.cell}.{name})"
+    return f"v({cell_node('xcolumn', strike.cell, name)})"
 
 
 def measure(monkeypatch, traces):
