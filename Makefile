@@ -2,9 +2,9 @@ CELLS := hrlp16t replica_cell replica_timer predecoder row_driver precharge writ
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := spice/athrix.sp spice/athrix_column.sp spice/row_decoder.sp
 
-.PHONY: all cells ctrl netlists test check demo signoff cell-study clean
+.PHONY: all cells ctrl netlists nodeset test check demo signoff cell-study crossings clean
 
-all: cells ctrl netlists
+all: cells ctrl netlists nodeset
 
 cells: $(CELLS:%=build/cells/%.spice)
 
@@ -30,6 +30,11 @@ netlists: $(NETLISTS)
 $(NETLISTS) &: scripts/gen_netlists.py
 	python3 scripts/gen_netlists.py spice
 
+nodeset: build/nodeset/athrix.spice
+
+build/nodeset/athrix.spice: $(CELLS:%=build/cells/%.spice) build/ctrl/athrix_ctrl.spice $(NETLISTS) spice/replica_column.sp scripts/gen_nodeset.py scripts/gen_benches.py
+	python3 scripts/gen_nodeset.py build/nodeset
+
 test:
 	python3 -m pytest -q tests
 
@@ -45,6 +50,17 @@ demo: all
 cell-study: cells
 	for corner in tt ss_cold ff_hot; do signoff sim signoff/athrix.toml cell --corner $$corner; done
 	signoff sim signoff/athrix.toml cell --corner ss_cold --at vdd=0.9
+
+# shortest benches at the crossings of the ranges, outside CI, logs in build/crossings;
+# each entry is corner:vdd:temp:speeds, given with --at so that no row moves it back to its own supply
+CROSSINGS := ss_cold_high:1.32:-40:0,1 ff_hot_low:0.9:125:0 ff_wcs:1.08:27:0,1 ss_bcs:1.08:27:0,1 sf_hot_low:0.9:125:0 fs_cold_low:0.9:-40:0
+crossings: all
+	@mkdir -p build/crossings
+	for entry in $(CROSSINGS); do \
+	  set -- $$(echo $$entry | tr ':' ' '); \
+	  signoff sim crossings/athrix_crossings.toml cell pattern read --corner $$1 -j 4 --samples 0 \
+	    --at vdd=$$2 --at temp=$$3 --at speed=$$4 --out build/crossings/$$1 > build/crossings/$$1.log 2>&1 || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -13,6 +13,7 @@ START = "2n"
 SETUP = "0.5n"
 EDGE = "100p"
 INCLUDES = ["spice/athrix.sp", "spice/athrix_column.sp", "spice/row_decoder.sp", "spice/replica_column.sp", "build/ctrl/athrix_ctrl.spice"]
+NODESET = "build/nodeset/athrix.spice"
 
 
 def start(index):
@@ -102,7 +103,8 @@ def deck(title, params, fields, count, words, saves, measures, tail="0", minutes
     tstop = f"{START}+{count + 1}*period+{tail}"
     lines = [title, NOTE, "", params, "", *[f".include {path}" for path in INCLUDES], "",
              "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "", *inputs(fields, count + 1), "", *macro(), "", *nodesets(words), "",
-             f".tran 20p {{{tstop}}} 0 100p", *measures, "", "* quit ends the control section, since batch mode would run the .tran line again", ".control", "save " + " ".join(saves), "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
+             "* the periphery starts from its reset levels, so the operating point needs no gmin stepping", f".include {NODESET}", "",
+             f".tran 20p {{{tstop}}} 0 1n", *measures, "", "* quit ends the control section, since batch mode would run the .tran line again", ".control", "save " + " ".join(saves), "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
              f"wrdata {{name}}.txt " + " ".join(saves), "quit", ".endc", ".end"]
     return "\n".join(lines).replace("{name}", title.split()[1]) + "\n"
 
