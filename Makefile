@@ -1,10 +1,11 @@
 CELLS := hrlp16t replica_cell replica_timer predecoder row_driver precharge write_driver sense_amp
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := spice/athrix.sp spice/athrix_column.sp spice/row_decoder.sp
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all cells ctrl netlists test check demo signoff cell-study clean
+.PHONY: all cells ctrl netlists layout layout-plot test check demo signoff cell-study clean
 
-all: cells ctrl netlists
+all: cells ctrl netlists layout
 
 cells: $(CELLS:%=build/cells/%.spice)
 
@@ -25,6 +26,21 @@ build/ctrl/athrix_ctrl.v: build/ctrl/athrix_ctrl.json
 build/ctrl/athrix_ctrl.spice: build/ctrl/athrix_ctrl.json scripts/netlist_to_spice.py
 	python3 scripts/netlist_to_spice.py $< $@
 
+layout: build/layout/athrix_column.gds
+
+# magic would load a stale .mag of the same name and paint over it
+build/layout/athrix_column.gds: layout/athrix_column.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/athrix_column.tcl </dev/null >magic.log 2>&1 || { cat magic.log; exit 1; }
+	@grep -E '^(tile|column|spacing)' build/layout/magic.log
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+layout-plot: doc/plots/column_layout.png
+
+doc/plots/column_layout.png: build/layout/athrix_column.gds scripts/plot_layout.py
+	klayout -zz -r scripts/plot_layout.py -rd gds=$< -rd png=$@
+
 netlists: $(NETLISTS)
 
 $(NETLISTS) &: scripts/gen_netlists.py
@@ -35,6 +51,7 @@ test:
 
 signoff: all
 	signoff run signoff/athrix.toml
+	signoff run signoff/athrix_column.toml
 
 check: all test signoff
 
