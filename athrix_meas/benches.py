@@ -161,6 +161,23 @@ def measure_sa_offset(folder, vdd):
     yield from statistics(folder)
 
 
+# the column bench reads cells 15, 0, 0, 15, 15 in turn
+COLUMN_READS = (1, 0, 1, 0, 1)
+
+
+def measure_column(folder, vdd):
+    """Column bench: wrong bits over its reads, each sampled at a rising edge of the strobe."""
+    path = folder / "column.txt"
+    traces = read_wrdata(path)
+    t = traces["time"]
+    strobes = _rises(t, _column(traces, "v(strobe)", path), vdd)
+    if len(strobes) != len(COLUMN_READS):
+        raise MeasureError(f"{path}: {len(strobes)} strobe edges, the deck reads {len(COLUMN_READS)} times")
+    words = sample_words(t, [_column(traces, "v(dout)", path)], strobes, vdd)
+    yield "errors", wrong_bits(words, COLUMN_READS)
+    yield from statistics(folder)
+
+
 def measure_statistics(folder, vdd):
     """Benches whose figures come from the deck: only the run's statistics."""
     yield from statistics(folder)
@@ -168,6 +185,7 @@ def measure_statistics(folder, vdd):
 
 BENCHES = {
     "checkerboard": measure_checkerboard,
+    "column": measure_column,
     "pattern": measure_pattern,
     "read": measure_read,
     "sa_offset": measure_sa_offset,

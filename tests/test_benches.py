@@ -5,7 +5,9 @@ import pytest
 
 from athrix_meas import FormatError, MeasureError, plans
 from athrix_meas.benches import (
+    COLUMN_READS,
     measure_checkerboard,
+    measure_column,
     measure_pattern,
     measure_read,
     measure_sa_offset,
@@ -381,6 +383,56 @@ def test_split_missing_column_fails(tmp_path):
     write_run(tmp_path, "split.txt", columns)
     with pytest.raises(FormatError, match=re.escape("v(bln)")):
         dict(measure_split(tmp_path, VDD))
+
+
+# drawn column
+
+COLUMN_PERIOD = 6.0
+
+
+def column_columns(reads=COLUMN_READS, strobes=None):
+    """DOUT takes each read's value 3 ns into its cycle, and the strobe rises 0.3 ns before the next cycle."""
+    t = grid(1 + 2 * COLUMN_PERIOD * len(reads))
+    dout, strobe = [(0, 0)], [(0, 0)]
+    for index, bit in enumerate(reads):
+        start = 1 + 2 * COLUMN_PERIOD * index
+        dout += [(start + 3, dout[-1][1]), (start + 3.2, VDD * bit)]
+        if strobes is None or index < strobes:
+            edge = start + COLUMN_PERIOD - 0.3
+            strobe += [(edge, 0), (edge + 0.1, VDD), (edge + 0.2, VDD), (edge + 0.3, 0)]
+    return {"time": t, "v(dout)": pwl(t, dout), "v(strobe)": pwl(t, strobe)}
+
+
+def test_column(tmp_path):
+    write_run(tmp_path, "column.txt", column_columns())
+    assert dict(measure_column(tmp_path, VDD)) == {"errors": 0, **STATISTICS}
+
+
+@pytest.mark.parametrize("reads, count", [((1, 1, 1, 0, 1), 1), ((0, 1, 0, 1, 0), 5), ((1, 0, 0, 0, 1), 1)])
+def test_column_wrong_bits_are_counted(tmp_path, reads, count):
+    write_run(tmp_path, "column.txt", column_columns(reads))
+    assert dict(measure_column(tmp_path, VDD))["errors"] == count
+
+
+def test_column_with_a_strobe_missing_fails(tmp_path):
+    write_run(tmp_path, "column.txt", column_columns(strobes=4))
+    with pytest.raises(MeasureError, match="4 strobe edges"):
+        dict(measure_column(tmp_path, VDD))
+
+
+@pytest.mark.parametrize("name", ["v(dout)", "v(strobe)"])
+def test_column_missing_column_fails(tmp_path, name):
+    columns = column_columns()
+    del columns[name]
+    write_run(tmp_path, "column.txt", columns)
+    with pytest.raises(FormatError, match=re.escape(name)):
+        dict(measure_column(tmp_path, VDD))
+
+
+def test_column_missing_trace_fails(tmp_path):
+    write_run(tmp_path)
+    with pytest.raises(FormatError, match="no such file"):
+        dict(measure_column(tmp_path, VDD))
 
 
 # sense amplifier offset

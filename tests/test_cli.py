@@ -50,7 +50,7 @@ def run(folder, monkeypatch, capsys, *arguments):
 
 
 def test_bench_names():
-    assert set(BENCHES) == {"checkerboard", "pattern", "read", "standby", "energy", "split", "sa_offset", "upset"}
+    assert set(BENCHES) == {"checkerboard", "column", "pattern", "read", "standby", "energy", "split", "sa_offset", "upset"}
 
 
 @pytest.mark.parametrize("bench", ["standby", "energy"])
