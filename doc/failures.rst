@@ -61,3 +61,25 @@ Offset bench clocked too fast at 0.90 V
   With a 1.5 ns sense clock the amplifier had 0.65 ns to resolve at 0.90 V, which is too short for a split
   of a few mV, so many samples never turned over the ramp. The bench now clocks at 3 ns, and every one of the
   120 samples of the sign-off run turns over the ramp.
+
+P5 and P6 extracted as pnp devices
+  The first column failed LVS with 32 pnpMPA devices and 32 PMOS missing. Magic writes nBuLay under every
+  tapped n-well, and on reading the GDS it takes pdiff in an n-well island under 2.28 um with nBuLay for a
+  pnp. The Q and QB wells, 1.62 um high, were such islands. Both wells now reach at least 2.30 um in each
+  direction, and LVS matches (``signoff extract signoff/athrix_column.toml athrix_column``).
+
+Bitlines coupled through their Metal3 lanes
+  The first column extracted 19.4 fF between BL and BLN, because their Metal3 lanes ran 0.3 um apart over
+  the width of every tile, and BLN carried 59.7 fF of wiring. N9 moved beside N7 to shorten the BLN lane,
+  and the two lanes are now 1.5 um apart, which gives 7.9 fF between them and 32.9 and 37.3 fF on BL and
+  BLN (extracted column, capacitance only).
+
+Layout painted over a stale cell
+  A second run of the layout script in the same folder loaded the ``.mag`` files of the first and painted
+  over them. The make target deletes them first, and the script only writes GDS.
+
+Column row judged on periphery without layout
+  With precharge, write driver and sense amplifier listed as cells of the analog configuration, the
+  column_function row failed with 0 wrong bits, because a listed cell without layout makes the row a
+  schematic figure. The column bench now includes their schematic netlists, and only the HRLP16T cell is
+  listed beside the column.

@@ -87,6 +87,18 @@ The plots are drawn by `scripts/plot_figures.py` from the same sign-off run: the
 1.08 V, fast mode, and the upset bench at tt, 1.08 V. The strike at the low Q leaves Q at 0.29 V after
 10 ns, above its 0.108 V band, while the double strike on S0 and S1 recovers in 1.39 ns.
 
+## Drawn column
+
+The array column is drawn in Magic and signed off alone in `signoff/athrix_column.toml`. Its tile is
+20.10 by 4.70 um (94.5 um2 a cell), every diffusion and well of QB lies at least 2 um from S0 and S1, and
+the extracted bitlines carry 32.9 fF (BL) and 37.3 fF (BLN) of wiring. The column writes and reads both
+values in its first and last cells with no wrong bit at every corner at 0.90 and 1.32 V, on the extracted
+netlist. The document on the drawn column gives the tile, the node spacing and the run. The whole-macro
+results above still come from the schematic column, with the 16 fF estimate on each bitline that the
+SPICE column no longer carries.
+
+![column layout](doc/plots/column_layout.png)
+
 ## Building and checking
 
 The sign-off command `signoff` is a tool this project needs. It is installed on the machine, and its last
@@ -95,9 +107,10 @@ in `signoff/pending`, so the macro is not signed off yet.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem leaf cells, synthesises the control with Yosys onto sg13g2 cells and writes it as SPICE |
+| `make` | netlists the xschem leaf cells, synthesises the control with Yosys onto sg13g2 cells and writes it as SPICE, and draws the array column in Magic |
 | `make demo` | runs the read bench at the typical corner and prints its figures |
-| `make check` | runs the Python tests, then `signoff run signoff/athrix.toml` whole |
+| `make check` | runs the Python tests, then `signoff run` whole on `signoff/athrix.toml` and `signoff/athrix_column.toml` |
+| `make layout-plot` | draws the lowest two tiles of the column from its GDS with KLayout |
 
 `make check` is the test command, and `.ci/run` runs it after installing pytest and NumPy.
 
@@ -108,12 +121,13 @@ in `signoff/pending`, so the macro is not signed off yet.
 | cells | xschem leaf cells: `hrlp16t`, `replica_cell`, `replica_timer`, `predecoder`, `row_driver`, `precharge`, `write_driver`, `sense_amp` |
 | spice | SPICE levels above the leaves: `athrix_column`, `replica_column`, `row_decoder` and the top `athrix` |
 | rtl | the control `athrix_ctrl` in SystemVerilog |
+| layout | the Magic script that draws the array column `athrix_column` |
 | benches | ngspice benches, run by signoff |
 | athrix_meas | the measurement code that each bench runs as its post step, and the benches' cycle plans |
-| scripts | synthesis, the SPICE writer of the control, and the generators of the regular netlists and the whole-macro benches |
-| signoff | the configuration, the copy of the locked limits and the pending list |
-| doc | design review, one-cell study, design failures |
-| tests | tests of the measurement code, and the planted fault |
+| scripts | synthesis, the SPICE writer of the control, the generators of the regular netlists and the whole-macro benches, and the plots |
+| signoff | the configurations of the macro and of the drawn column, the copies of the locked limits and the pending list |
+| doc | design review, one-cell study, drawn column, design failures |
+| tests | tests of the measurement code, and the planted faults |
 
 The files `spice/athrix.sp`, `spice/athrix_column.sp` and `spice/row_decoder.sp` are written by
 `scripts/gen_netlists.py`, and the whole-macro benches by `scripts/gen_benches.py`. Both are committed
