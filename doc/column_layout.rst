@@ -147,8 +147,8 @@ column_function, every corner,       0 wrong bits in each of the 10 runs,       
 Planted fault (P5, P6 wells on VDD)  LVS fails                                        caught
 ===================================  ===============================================  =========
 
-The whole run, with its fault, took 2.3 CPU-minutes (2 min 14 s user and 3 s system) and 76 s of wall
-time. Each bench run took 8.7 to 12.7 CPU-s for about 1,500 time points.
+The whole run, with its fault, took 1.9 CPU-minutes (1 min 49 s user and 3 s system) and 64 s of wall
+time on two cores. Each bench run took 7.9 to 9.1 CPU-s for 1,480 to 1,615 time points.
 
 .. image:: plots/column_layout.png
 
