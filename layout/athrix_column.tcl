@@ -48,6 +48,8 @@ set lane_order {WLQ WLS S1 S0 QB Q}
 set rail_width 0.40
 set stub_width [expr {$rule(via) + 2 * $rule(via_side)}]
 set strap_width 0.60
+set tie_inset 0.35
+set bitline_lane_rise 0.5
 set rows 16
 
 # every coordinate stays on the 5 nm grid
@@ -88,10 +90,10 @@ foreach name [array names size] { set widest [expr {max($widest, [lindex $size($
 set well_top [expr {$device_y + $widest + $rule(nwell_enclosure)}]
 set tile_height [on_grid [expr {$well_top + $rule(nwell_other_net_space) / 2}]]
 set contact_y [expr {$device_y + $rule(contact_enclosure) + $rule(contact) / 2}]
-set tie_y [expr {$tile_height - 0.35}]
+set tie_y [expr {$tile_height - $tie_inset}]
 
 # BL and BLN lanes on metal3 are kept far apart to avoid coupling between them
-set lane(BL) [expr {$contact_y + 0.5}]
+set lane(BL) [expr {$contact_y + $bitline_lane_rise}]
 set lane(BLN) [on_grid [expr {($rail_width / 2 + $lane(BL)) / 2}]]
 if {$tile_height - $rail_width / 2 - $lane(BL) - $stub_width / 2 < $rule(wide_metal_space)
         || $lane(BLN) - $stub_width / 2 - $rail_width / 2 < $rule(wide_metal_space)} {
