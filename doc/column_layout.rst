@@ -9,8 +9,9 @@ equals the schematic of the cell. ``make layout`` writes ``build/layout/athrix_c
 Tile
 ----
 
-The tile is 20.10 um wide and 4.70 um high (94.47 um2). The column of 16 tiles is 20.10 um by 75.60 um
-including the half rails at both ends (1519.6 um2, the area figure of the sign-off run).
+The tile is 20.10 um wide and 4.70 um high (94.47 um2), as ``make layout`` prints it. The column of 16
+tiles is 20.10 um by 75.60 um including the half rails at both ends (1519.6 um2, the area figure of the
+sign-off run below).
 
 The transistors sit in one row of horizontal diffusion strips with vertical gates, in this order from the
 left edge:
@@ -65,8 +66,8 @@ substrate tie (LU.b).
 Node spacing
 ------------
 
-The script prints the smallest drawn spacing between the diffusions of each pair of storage nodes, and
-the same with the Q and QB wells included. The figures include the mirrored rows above and below and the
+``make layout`` prints the smallest drawn spacing between the diffusions of each pair of storage nodes,
+and the same with the Q and QB wells included. The figures include the mirrored rows above and below and the
 columns that abut on either side. Every diffusion and well of QB is at least 2 um from every diffusion of
 S0 and S1, and the script stops if it is not. The smallest QB to S0 figure (2.00 um) is from the QB well
 to the S0 diffusion of the next column.
