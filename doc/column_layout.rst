@@ -138,15 +138,14 @@ read, and the same for cell 15. Every cell starts at 1, the opposite of the firs
 read returns the opposite of the read before it. The post step samples DOUT at each strobe edge and
 prints the wrong bits as ``errors``.
 
-===================================  ===============================================  =========
-Item                                 Result                                           State
-===================================  ===============================================  =========
-DRC                                  0 errors                                         met
-LVS                                  match, 256 transistors                           met
-column_function, every corner,       0 wrong bits in each of the 10 runs,             met
-0.90 and 1.32 V                      extracted column
-Planted fault (P5, P6 wells on VDD)  LVS fails                                        caught
-===================================  ===============================================  =========
+=========================================  ==============================================  =========
+Item                                       Result                                          State
+=========================================  ==============================================  =========
+DRC                                        0 errors                                        met
+LVS                                        match, 256 transistors and 36 ports             met
+column_function, 0.90 and 1.32 V           0 wrong bits at every corner, extracted column  met
+Planted fault, P5 and P6 wells on VDD      LVS fails                                       caught
+=========================================  ==============================================  =========
 
 The whole run, with its fault, took 1.9 CPU-minutes (1 min 49 s user and 3 s system) and 64 s of wall
 time on two cores. Each bench run took 7.9 to 9.1 CPU-s for 1,480 to 1,615 time points.
