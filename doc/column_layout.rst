@@ -147,8 +147,9 @@ column_function, 0.90 and 1.32 V           0 wrong bits at every corner, extract
 Planted fault, P5 and P6 wells on VDD      LVS fails                                       caught
 =========================================  ==============================================  =========
 
-The whole run, with its fault, took 1.9 CPU-minutes (1 min 49 s user and 3 s system) and 64 s of wall
-time on two cores. Each bench run took 7.9 to 9.1 CPU-s for 1,480 to 1,615 time points.
+The whole run, with its fault, took 2.3 CPU-minutes (2 min 13 s user and 3 s system) and 71 s of wall
+time on two cores of a shared machine. Each bench run took 8.5 to 12.0 CPU-s for 1,480 to 1,615 time
+points.
 
 .. image:: plots/column_layout.png
 
