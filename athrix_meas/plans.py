@@ -9,12 +9,12 @@ EVEN = 0x5555
 ODD = 0xAAAA
 
 # the drawn column is extracted flat, so xcell0.q becomes the single name xcell0_q under its column
-DRAWN = False
+DRAWN = True
 
 
-def cell_node(column, row, node):
+def cell_node(column, row, node, drawn=DRAWN):
     """A storage node of cell `row` under the column instance path `column`."""
-    return f"{column}.xcell{row}{'_' if DRAWN else '.'}{node.lower()}"
+    return f"{column}.xcell{row}{'_' if drawn else '.'}{node.lower()}"
 
 
 @dataclasses.dataclass(frozen=True)

@@ -63,22 +63,22 @@ xload load dout vbench 0 sg13g2_buf_1
 xcdout dout 0 cparasitic c=10f
 
 * every cell holds 1, the opposite of the first data written
-.ic v(xcolumn.xcell0.q)={vdd} v(xcolumn.xcell0.qb)=0 v(xcolumn.xcell0.s0)=0 v(xcolumn.xcell0.s1)={vdd}
-.ic v(xcolumn.xcell1.q)={vdd} v(xcolumn.xcell1.qb)=0 v(xcolumn.xcell1.s0)=0 v(xcolumn.xcell1.s1)={vdd}
-.ic v(xcolumn.xcell2.q)={vdd} v(xcolumn.xcell2.qb)=0 v(xcolumn.xcell2.s0)=0 v(xcolumn.xcell2.s1)={vdd}
-.ic v(xcolumn.xcell3.q)={vdd} v(xcolumn.xcell3.qb)=0 v(xcolumn.xcell3.s0)=0 v(xcolumn.xcell3.s1)={vdd}
-.ic v(xcolumn.xcell4.q)={vdd} v(xcolumn.xcell4.qb)=0 v(xcolumn.xcell4.s0)=0 v(xcolumn.xcell4.s1)={vdd}
-.ic v(xcolumn.xcell5.q)={vdd} v(xcolumn.xcell5.qb)=0 v(xcolumn.xcell5.s0)=0 v(xcolumn.xcell5.s1)={vdd}
-.ic v(xcolumn.xcell6.q)={vdd} v(xcolumn.xcell6.qb)=0 v(xcolumn.xcell6.s0)=0 v(xcolumn.xcell6.s1)={vdd}
-.ic v(xcolumn.xcell7.q)={vdd} v(xcolumn.xcell7.qb)=0 v(xcolumn.xcell7.s0)=0 v(xcolumn.xcell7.s1)={vdd}
-.ic v(xcolumn.xcell8.q)={vdd} v(xcolumn.xcell8.qb)=0 v(xcolumn.xcell8.s0)=0 v(xcolumn.xcell8.s1)={vdd}
-.ic v(xcolumn.xcell9.q)={vdd} v(xcolumn.xcell9.qb)=0 v(xcolumn.xcell9.s0)=0 v(xcolumn.xcell9.s1)={vdd}
-.ic v(xcolumn.xcell10.q)={vdd} v(xcolumn.xcell10.qb)=0 v(xcolumn.xcell10.s0)=0 v(xcolumn.xcell10.s1)={vdd}
-.ic v(xcolumn.xcell11.q)={vdd} v(xcolumn.xcell11.qb)=0 v(xcolumn.xcell11.s0)=0 v(xcolumn.xcell11.s1)={vdd}
-.ic v(xcolumn.xcell12.q)={vdd} v(xcolumn.xcell12.qb)=0 v(xcolumn.xcell12.s0)=0 v(xcolumn.xcell12.s1)={vdd}
-.ic v(xcolumn.xcell13.q)={vdd} v(xcolumn.xcell13.qb)=0 v(xcolumn.xcell13.s0)=0 v(xcolumn.xcell13.s1)={vdd}
-.ic v(xcolumn.xcell14.q)={vdd} v(xcolumn.xcell14.qb)=0 v(xcolumn.xcell14.s0)=0 v(xcolumn.xcell14.s1)={vdd}
-.ic v(xcolumn.xcell15.q)={vdd} v(xcolumn.xcell15.qb)=0 v(xcolumn.xcell15.s0)=0 v(xcolumn.xcell15.s1)={vdd}
+.ic v(xcolumn.xcell0_q)={vdd} v(xcolumn.xcell0_qb)=0 v(xcolumn.xcell0_s0)=0 v(xcolumn.xcell0_s1)={vdd}
+.ic v(xcolumn.xcell1_q)={vdd} v(xcolumn.xcell1_qb)=0 v(xcolumn.xcell1_s0)=0 v(xcolumn.xcell1_s1)={vdd}
+.ic v(xcolumn.xcell2_q)={vdd} v(xcolumn.xcell2_qb)=0 v(xcolumn.xcell2_s0)=0 v(xcolumn.xcell2_s1)={vdd}
+.ic v(xcolumn.xcell3_q)={vdd} v(xcolumn.xcell3_qb)=0 v(xcolumn.xcell3_s0)=0 v(xcolumn.xcell3_s1)={vdd}
+.ic v(xcolumn.xcell4_q)={vdd} v(xcolumn.xcell4_qb)=0 v(xcolumn.xcell4_s0)=0 v(xcolumn.xcell4_s1)={vdd}
+.ic v(xcolumn.xcell5_q)={vdd} v(xcolumn.xcell5_qb)=0 v(xcolumn.xcell5_s0)=0 v(xcolumn.xcell5_s1)={vdd}
+.ic v(xcolumn.xcell6_q)={vdd} v(xcolumn.xcell6_qb)=0 v(xcolumn.xcell6_s0)=0 v(xcolumn.xcell6_s1)={vdd}
+.ic v(xcolumn.xcell7_q)={vdd} v(xcolumn.xcell7_qb)=0 v(xcolumn.xcell7_s0)=0 v(xcolumn.xcell7_s1)={vdd}
+.ic v(xcolumn.xcell8_q)={vdd} v(xcolumn.xcell8_qb)=0 v(xcolumn.xcell8_s0)=0 v(xcolumn.xcell8_s1)={vdd}
+.ic v(xcolumn.xcell9_q)={vdd} v(xcolumn.xcell9_qb)=0 v(xcolumn.xcell9_s0)=0 v(xcolumn.xcell9_s1)={vdd}
+.ic v(xcolumn.xcell10_q)={vdd} v(xcolumn.xcell10_qb)=0 v(xcolumn.xcell10_s0)=0 v(xcolumn.xcell10_s1)={vdd}
+.ic v(xcolumn.xcell11_q)={vdd} v(xcolumn.xcell11_qb)=0 v(xcolumn.xcell11_s0)=0 v(xcolumn.xcell11_s1)={vdd}
+.ic v(xcolumn.xcell12_q)={vdd} v(xcolumn.xcell12_qb)=0 v(xcolumn.xcell12_s0)=0 v(xcolumn.xcell12_s1)={vdd}
+.ic v(xcolumn.xcell13_q)={vdd} v(xcolumn.xcell13_qb)=0 v(xcolumn.xcell13_s0)=0 v(xcolumn.xcell13_s1)={vdd}
+.ic v(xcolumn.xcell14_q)={vdd} v(xcolumn.xcell14_qb)=0 v(xcolumn.xcell14_s0)=0 v(xcolumn.xcell14_s1)={vdd}
+.ic v(xcolumn.xcell15_q)={vdd} v(xcolumn.xcell15_qb)=0 v(xcolumn.xcell15_s0)=0 v(xcolumn.xcell15_s1)={vdd}
 
 .tran 10p {start+9*period} 0 50p
 

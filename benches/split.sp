@@ -49,16 +49,16 @@ xload load dout vbench 0 sg13g2_buf_1
 xcdout dout 0 cparasitic c=10f
 
 * the other fifteen columns on the shared lines, wire included
-xcwls0 wls0 0 cparasitic c=30f
-xcwls1 wls1 0 cparasitic c=30f
-xcwls2 wls2 0 cparasitic c=30f
-xcwlq2 wlq2 0 cparasitic c=35f
+xcwls0 wls0 0 cparasitic c=115f
+xcwls1 wls1 0 cparasitic c=115f
+xcwls2 wls2 0 cparasitic c=115f
+xcwlq2 wlq2 0 cparasitic c=105f
 xcpre pre_n 0 cparasitic c=70f
 xcsae sae 0 cparasitic c=105f
 
-.ic v(xcolumn.xcell0.q)=0 v(xcolumn.xcell0.qb)={vdd} v(xcolumn.xcell0.s0)={vdd} v(xcolumn.xcell0.s1)=0
-.ic v(xcolumn.xcell1.q)={vdd} v(xcolumn.xcell1.qb)=0 v(xcolumn.xcell1.s0)=0 v(xcolumn.xcell1.s1)={vdd}
-.ic v(xcolumn.xcell2.q)=0 v(xcolumn.xcell2.qb)={vdd} v(xcolumn.xcell2.s0)={vdd} v(xcolumn.xcell2.s1)=0
+.ic v(xcolumn.xcell0_q)=0 v(xcolumn.xcell0_qb)={vdd} v(xcolumn.xcell0_s0)={vdd} v(xcolumn.xcell0_s1)=0
+.ic v(xcolumn.xcell1_q)={vdd} v(xcolumn.xcell1_qb)=0 v(xcolumn.xcell1_s0)=0 v(xcolumn.xcell1_s1)={vdd}
+.ic v(xcolumn.xcell2_q)=0 v(xcolumn.xcell2_qb)={vdd} v(xcolumn.xcell2_s0)={vdd} v(xcolumn.xcell2_s1)=0
 
 .meas tran wls_rise when v(wls0)={vdd/2} rise=1
 .meas tran rwl_rise when v(xreplica.rwl)={vdd/2} rise=2

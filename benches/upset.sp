@@ -89,38 +89,38 @@ xbwlq15 wlq15 idle vbench 0 sg13g2_buf_2
 
 * stored states. The three nodes held at a rail are set by .ic, which gmin stepping cannot lose, and the
 * low one of Q and QB is left free, so the operating point puts it at its settled hold level
-.ic v(xcolumn.xcell0.qb)={vdd} v(xcolumn.xcell0.s0)={vdd} v(xcolumn.xcell0.s1)=0
-.nodeset v(xcolumn.xcell0.q)=0
-.ic v(xcolumn.xcell1.qb)={vdd} v(xcolumn.xcell1.s0)={vdd} v(xcolumn.xcell1.s1)=0
-.nodeset v(xcolumn.xcell1.q)=0
-.ic v(xcolumn.xcell2.qb)={vdd} v(xcolumn.xcell2.s0)={vdd} v(xcolumn.xcell2.s1)=0
-.nodeset v(xcolumn.xcell2.q)=0
-.ic v(xcolumn.xcell3.qb)={vdd} v(xcolumn.xcell3.s0)={vdd} v(xcolumn.xcell3.s1)=0
-.nodeset v(xcolumn.xcell3.q)=0
-.ic v(xcolumn.xcell4.q)={vdd} v(xcolumn.xcell4.s1)={vdd} v(xcolumn.xcell4.s0)=0
-.nodeset v(xcolumn.xcell4.qb)=0
-.ic v(xcolumn.xcell5.q)={vdd} v(xcolumn.xcell5.s1)={vdd} v(xcolumn.xcell5.s0)=0
-.nodeset v(xcolumn.xcell5.qb)=0
-.ic v(xcolumn.xcell6.q)={vdd} v(xcolumn.xcell6.s1)={vdd} v(xcolumn.xcell6.s0)=0
-.nodeset v(xcolumn.xcell6.qb)=0
-.ic v(xcolumn.xcell7.q)={vdd} v(xcolumn.xcell7.s1)={vdd} v(xcolumn.xcell7.s0)=0
-.nodeset v(xcolumn.xcell7.qb)=0
-.ic v(xcolumn.xcell8.qb)={vdd} v(xcolumn.xcell8.s0)={vdd} v(xcolumn.xcell8.s1)=0
-.nodeset v(xcolumn.xcell8.q)=0
-.ic v(xcolumn.xcell9.q)={vdd} v(xcolumn.xcell9.s1)={vdd} v(xcolumn.xcell9.s0)=0
-.nodeset v(xcolumn.xcell9.qb)=0
-.ic v(xcolumn.xcell10.q)={vdd} v(xcolumn.xcell10.s1)={vdd} v(xcolumn.xcell10.s0)=0
-.nodeset v(xcolumn.xcell10.qb)=0
-.ic v(xcolumn.xcell11.qb)={vdd} v(xcolumn.xcell11.s0)={vdd} v(xcolumn.xcell11.s1)=0
-.nodeset v(xcolumn.xcell11.q)=0
-.ic v(xcolumn.xcell12.qb)={vdd} v(xcolumn.xcell12.s0)={vdd} v(xcolumn.xcell12.s1)=0
-.nodeset v(xcolumn.xcell12.q)=0
-.ic v(xcolumn.xcell13.q)={vdd} v(xcolumn.xcell13.s1)={vdd} v(xcolumn.xcell13.s0)=0
-.nodeset v(xcolumn.xcell13.qb)=0
-.ic v(xcolumn.xcell14.qb)={vdd} v(xcolumn.xcell14.s0)={vdd} v(xcolumn.xcell14.s1)=0
-.nodeset v(xcolumn.xcell14.q)=0
-.ic v(xcolumn.xcell15.q)={vdd} v(xcolumn.xcell15.s1)={vdd} v(xcolumn.xcell15.s0)=0
-.nodeset v(xcolumn.xcell15.qb)=0
+.ic v(xcolumn.xcell0_qb)={vdd} v(xcolumn.xcell0_s0)={vdd} v(xcolumn.xcell0_s1)=0
+.nodeset v(xcolumn.xcell0_q)=0
+.ic v(xcolumn.xcell1_qb)={vdd} v(xcolumn.xcell1_s0)={vdd} v(xcolumn.xcell1_s1)=0
+.nodeset v(xcolumn.xcell1_q)=0
+.ic v(xcolumn.xcell2_qb)={vdd} v(xcolumn.xcell2_s0)={vdd} v(xcolumn.xcell2_s1)=0
+.nodeset v(xcolumn.xcell2_q)=0
+.ic v(xcolumn.xcell3_qb)={vdd} v(xcolumn.xcell3_s0)={vdd} v(xcolumn.xcell3_s1)=0
+.nodeset v(xcolumn.xcell3_q)=0
+.ic v(xcolumn.xcell4_q)={vdd} v(xcolumn.xcell4_s1)={vdd} v(xcolumn.xcell4_s0)=0
+.nodeset v(xcolumn.xcell4_qb)=0
+.ic v(xcolumn.xcell5_q)={vdd} v(xcolumn.xcell5_s1)={vdd} v(xcolumn.xcell5_s0)=0
+.nodeset v(xcolumn.xcell5_qb)=0
+.ic v(xcolumn.xcell6_q)={vdd} v(xcolumn.xcell6_s1)={vdd} v(xcolumn.xcell6_s0)=0
+.nodeset v(xcolumn.xcell6_qb)=0
+.ic v(xcolumn.xcell7_q)={vdd} v(xcolumn.xcell7_s1)={vdd} v(xcolumn.xcell7_s0)=0
+.nodeset v(xcolumn.xcell7_qb)=0
+.ic v(xcolumn.xcell8_qb)={vdd} v(xcolumn.xcell8_s0)={vdd} v(xcolumn.xcell8_s1)=0
+.nodeset v(xcolumn.xcell8_q)=0
+.ic v(xcolumn.xcell9_q)={vdd} v(xcolumn.xcell9_s1)={vdd} v(xcolumn.xcell9_s0)=0
+.nodeset v(xcolumn.xcell9_qb)=0
+.ic v(xcolumn.xcell10_q)={vdd} v(xcolumn.xcell10_s1)={vdd} v(xcolumn.xcell10_s0)=0
+.nodeset v(xcolumn.xcell10_qb)=0
+.ic v(xcolumn.xcell11_qb)={vdd} v(xcolumn.xcell11_s0)={vdd} v(xcolumn.xcell11_s1)=0
+.nodeset v(xcolumn.xcell11_q)=0
+.ic v(xcolumn.xcell12_qb)={vdd} v(xcolumn.xcell12_s0)={vdd} v(xcolumn.xcell12_s1)=0
+.nodeset v(xcolumn.xcell12_q)=0
+.ic v(xcolumn.xcell13_q)={vdd} v(xcolumn.xcell13_s1)={vdd} v(xcolumn.xcell13_s0)=0
+.nodeset v(xcolumn.xcell13_qb)=0
+.ic v(xcolumn.xcell14_qb)={vdd} v(xcolumn.xcell14_s0)={vdd} v(xcolumn.xcell14_s1)=0
+.nodeset v(xcolumn.xcell14_q)=0
+.ic v(xcolumn.xcell15_q)={vdd} v(xcolumn.xcell15_s1)={vdd} v(xcolumn.xcell15_s0)=0
+.nodeset v(xcolumn.xcell15_qb)=0
 
 * the bitlines and controls get their levels too, because without them (SAE above all) the first
 * Newton solve fails and the gmin stepping that follows ignores every nodeset
@@ -131,71 +131,71 @@ xbwlq15 wlq15 idle vbench 0 sg13g2_buf_2
 
 * single nodes, stored 0
 istrike_q0 0 strike_q0 exp(0 {qs/(ta-tb)} {tq0} {tb} {tq0} {ta})
-vam_q0 strike_q0 xcolumn.xcell0.q 0
+vam_q0 strike_q0 xcolumn.xcell0_q 0
 vmark_q0 mark_q0 0 pwl(0 0 {tq0} 0 {tq0+1p} 1 {tq0+100p} 0 {tq0+300p} 1 {tq0+700p} 0 {tq0+1.5n} 1)
 istrike_qb0 strike_qb0 0 exp(0 {qs/(ta-tb)} {tqb0} {tb} {tqb0} {ta})
-vam_qb0 strike_qb0 xcolumn.xcell1.qb 0
+vam_qb0 strike_qb0 xcolumn.xcell1_qb 0
 vmark_qb0 mark_qb0 0 pwl(0 0 {tqb0} 0 {tqb0+1p} 1 {tqb0+100p} 0 {tqb0+300p} 1 {tqb0+700p} 0 {tqb0+1.5n} 1)
 istrike_s00 strike_s00 0 exp(0 {qs/(ta-tb)} {ts00} {tb} {ts00} {ta})
-vam_s00 strike_s00 xcolumn.xcell2.s0 0
+vam_s00 strike_s00 xcolumn.xcell2_s0 0
 vmark_s00 mark_s00 0 pwl(0 0 {ts00} 0 {ts00+1p} 1 {ts00+100p} 0 {ts00+300p} 1 {ts00+700p} 0 {ts00+1.5n} 1)
 istrike_s10 0 strike_s10 exp(0 {qs/(ta-tb)} {ts10} {tb} {ts10} {ta})
-vam_s10 strike_s10 xcolumn.xcell3.s1 0
+vam_s10 strike_s10 xcolumn.xcell3_s1 0
 vmark_s10 mark_s10 0 pwl(0 0 {ts10} 0 {ts10+1p} 1 {ts10+100p} 0 {ts10+300p} 1 {ts10+700p} 0 {ts10+1.5n} 1)
 
 * single nodes, stored 1
 istrike_q1 strike_q1 0 exp(0 {qs/(ta-tb)} {tq1} {tb} {tq1} {ta})
-vam_q1 strike_q1 xcolumn.xcell4.q 0
+vam_q1 strike_q1 xcolumn.xcell4_q 0
 vmark_q1 mark_q1 0 pwl(0 0 {tq1} 0 {tq1+1p} 1 {tq1+100p} 0 {tq1+300p} 1 {tq1+700p} 0 {tq1+1.5n} 1)
 istrike_qb1 0 strike_qb1 exp(0 {qs/(ta-tb)} {tqb1} {tb} {tqb1} {ta})
-vam_qb1 strike_qb1 xcolumn.xcell5.qb 0
+vam_qb1 strike_qb1 xcolumn.xcell5_qb 0
 vmark_qb1 mark_qb1 0 pwl(0 0 {tqb1} 0 {tqb1+1p} 1 {tqb1+100p} 0 {tqb1+300p} 1 {tqb1+700p} 0 {tqb1+1.5n} 1)
 istrike_s01 0 strike_s01 exp(0 {qs/(ta-tb)} {ts01} {tb} {ts01} {ta})
-vam_s01 strike_s01 xcolumn.xcell6.s0 0
+vam_s01 strike_s01 xcolumn.xcell6_s0 0
 vmark_s01 mark_s01 0 pwl(0 0 {ts01} 0 {ts01+1p} 1 {ts01+100p} 0 {ts01+300p} 1 {ts01+700p} 0 {ts01+1.5n} 1)
 istrike_s11 strike_s11 0 exp(0 {qs/(ta-tb)} {ts11} {tb} {ts11} {ta})
-vam_s11 strike_s11 xcolumn.xcell7.s1 0
+vam_s11 strike_s11 xcolumn.xcell7_s1 0
 vmark_s11 mark_s11 0 pwl(0 0 {ts11} 0 {ts11+1p} 1 {ts11+100p} 0 {ts11+300p} 1 {ts11+700p} 0 {ts11+1.5n} 1)
 
 * S0 and S1 together
 istrike_dnu0_s0 strike_dnu0_s0 0 exp(0 {qs/(ta-tb)} {tdnu0} {tb} {tdnu0} {ta})
-vam_dnu0_s0 strike_dnu0_s0 xcolumn.xcell8.s0 0
+vam_dnu0_s0 strike_dnu0_s0 xcolumn.xcell8_s0 0
 istrike_dnu0_s1 0 strike_dnu0_s1 exp(0 {qs/(ta-tb)} {tdnu0} {tb} {tdnu0} {ta})
-vam_dnu0_s1 strike_dnu0_s1 xcolumn.xcell8.s1 0
+vam_dnu0_s1 strike_dnu0_s1 xcolumn.xcell8_s1 0
 vmark_dnu0 mark_dnu0 0 pwl(0 0 {tdnu0} 0 {tdnu0+1p} 1 {tdnu0+100p} 0 {tdnu0+300p} 1 {tdnu0+700p} 0 {tdnu0+1.5n} 1)
 istrike_dnu1_s0 0 strike_dnu1_s0 exp(0 {qs/(ta-tb)} {tdnu1} {tb} {tdnu1} {ta})
-vam_dnu1_s0 strike_dnu1_s0 xcolumn.xcell9.s0 0
+vam_dnu1_s0 strike_dnu1_s0 xcolumn.xcell9_s0 0
 istrike_dnu1_s1 strike_dnu1_s1 0 exp(0 {qs/(ta-tb)} {tdnu1} {tb} {tdnu1} {ta})
-vam_dnu1_s1 strike_dnu1_s1 xcolumn.xcell9.s1 0
+vam_dnu1_s1 strike_dnu1_s1 xcolumn.xcell9_s1 0
 vmark_dnu1 mark_dnu1 0 pwl(0 0 {tdnu1} 0 {tdnu1+1p} 1 {tdnu1+100p} 0 {tdnu1+300p} 1 {tdnu1+700p} 0 {tdnu1+1.5n} 1)
 
 * right after a read
 istrike_read1 strike_read1 0 exp(0 {qs/(ta-tb)} {tafter1} {tb} {tafter1} {ta})
-vam_read1 strike_read1 xcolumn.xcell10.q 0
+vam_read1 strike_read1 xcolumn.xcell10_q 0
 vmark_read1 mark_read1 0 pwl(0 0 {tafter1} 0 {tafter1+1p} 1 {tafter1+100p} 0 {tafter1+300p} 1 {tafter1+700p} 0 {tafter1+1.5n} 1)
 istrike_read0 strike_read0 0 exp(0 {qs/(ta-tb)} {tafter0} {tb} {tafter0} {ta})
-vam_read0 strike_read0 xcolumn.xcell11.qb 0
+vam_read0 strike_read0 xcolumn.xcell11_qb 0
 vmark_read0 mark_read0 0 pwl(0 0 {tafter0} 0 {tafter0+1p} 1 {tafter0+100p} 0 {tafter0+300p} 1 {tafter0+700p} 0 {tafter0+1.5n} 1)
 
 * S0 and S1 together at 40 fC
 istrike_dnu40_0_s0 strike_dnu40_0_s0 0 exp(0 {qd/(ta-tb)} {tdnu40_0} {tb} {tdnu40_0} {ta})
-vam_dnu40_0_s0 strike_dnu40_0_s0 xcolumn.xcell12.s0 0
+vam_dnu40_0_s0 strike_dnu40_0_s0 xcolumn.xcell12_s0 0
 istrike_dnu40_0_s1 0 strike_dnu40_0_s1 exp(0 {qd/(ta-tb)} {tdnu40_0} {tb} {tdnu40_0} {ta})
-vam_dnu40_0_s1 strike_dnu40_0_s1 xcolumn.xcell12.s1 0
+vam_dnu40_0_s1 strike_dnu40_0_s1 xcolumn.xcell12_s1 0
 vmark_dnu40_0 mark_dnu40_0 0 pwl(0 0 {tdnu40_0} 0 {tdnu40_0+1p} 1 {tdnu40_0+100p} 0 {tdnu40_0+300p} 1 {tdnu40_0+700p} 0 {tdnu40_0+1.5n} 1)
 istrike_dnu40_1_s0 0 strike_dnu40_1_s0 exp(0 {qd/(ta-tb)} {tdnu40_1} {tb} {tdnu40_1} {ta})
-vam_dnu40_1_s0 strike_dnu40_1_s0 xcolumn.xcell13.s0 0
+vam_dnu40_1_s0 strike_dnu40_1_s0 xcolumn.xcell13_s0 0
 istrike_dnu40_1_s1 strike_dnu40_1_s1 0 exp(0 {qd/(ta-tb)} {tdnu40_1} {tb} {tdnu40_1} {ta})
-vam_dnu40_1_s1 strike_dnu40_1_s1 xcolumn.xcell13.s1 0
+vam_dnu40_1_s1 strike_dnu40_1_s1 xcolumn.xcell13_s1 0
 vmark_dnu40_1 mark_dnu40_1 0 pwl(0 0 {tdnu40_1} 0 {tdnu40_1+1p} 1 {tdnu40_1+100p} 0 {tdnu40_1+300p} 1 {tdnu40_1+700p} 0 {tdnu40_1+1.5n} 1)
 
-.save v(xcolumn.xcell0.q) v(xcolumn.xcell0.qb) v(xcolumn.xcell0.s0) v(xcolumn.xcell0.s1) v(xcolumn.xcell1.q) v(xcolumn.xcell1.qb) v(xcolumn.xcell1.s0) v(xcolumn.xcell1.s1)
-+ v(xcolumn.xcell2.q) v(xcolumn.xcell2.qb) v(xcolumn.xcell2.s0) v(xcolumn.xcell2.s1) v(xcolumn.xcell3.q) v(xcolumn.xcell3.qb) v(xcolumn.xcell3.s0) v(xcolumn.xcell3.s1)
-+ v(xcolumn.xcell4.q) v(xcolumn.xcell4.qb) v(xcolumn.xcell4.s0) v(xcolumn.xcell4.s1) v(xcolumn.xcell5.q) v(xcolumn.xcell5.qb) v(xcolumn.xcell5.s0) v(xcolumn.xcell5.s1)
-+ v(xcolumn.xcell6.q) v(xcolumn.xcell6.qb) v(xcolumn.xcell6.s0) v(xcolumn.xcell6.s1) v(xcolumn.xcell7.q) v(xcolumn.xcell7.qb) v(xcolumn.xcell7.s0) v(xcolumn.xcell7.s1)
-+ v(xcolumn.xcell8.q) v(xcolumn.xcell8.qb) v(xcolumn.xcell8.s0) v(xcolumn.xcell8.s1) v(xcolumn.xcell9.q) v(xcolumn.xcell9.qb) v(xcolumn.xcell9.s0) v(xcolumn.xcell9.s1)
-+ v(xcolumn.xcell10.q) v(xcolumn.xcell10.qb) v(xcolumn.xcell10.s0) v(xcolumn.xcell10.s1) v(xcolumn.xcell11.q) v(xcolumn.xcell11.qb) v(xcolumn.xcell11.s0) v(xcolumn.xcell11.s1)
-+ v(xcolumn.xcell12.q) v(xcolumn.xcell12.qb) v(xcolumn.xcell12.s0) v(xcolumn.xcell12.s1) v(xcolumn.xcell13.q) v(xcolumn.xcell13.qb) v(xcolumn.xcell13.s0) v(xcolumn.xcell13.s1)
+.save v(xcolumn.xcell0_q) v(xcolumn.xcell0_qb) v(xcolumn.xcell0_s0) v(xcolumn.xcell0_s1) v(xcolumn.xcell1_q) v(xcolumn.xcell1_qb) v(xcolumn.xcell1_s0) v(xcolumn.xcell1_s1)
++ v(xcolumn.xcell2_q) v(xcolumn.xcell2_qb) v(xcolumn.xcell2_s0) v(xcolumn.xcell2_s1) v(xcolumn.xcell3_q) v(xcolumn.xcell3_qb) v(xcolumn.xcell3_s0) v(xcolumn.xcell3_s1)
++ v(xcolumn.xcell4_q) v(xcolumn.xcell4_qb) v(xcolumn.xcell4_s0) v(xcolumn.xcell4_s1) v(xcolumn.xcell5_q) v(xcolumn.xcell5_qb) v(xcolumn.xcell5_s0) v(xcolumn.xcell5_s1)
++ v(xcolumn.xcell6_q) v(xcolumn.xcell6_qb) v(xcolumn.xcell6_s0) v(xcolumn.xcell6_s1) v(xcolumn.xcell7_q) v(xcolumn.xcell7_qb) v(xcolumn.xcell7_s0) v(xcolumn.xcell7_s1)
++ v(xcolumn.xcell8_q) v(xcolumn.xcell8_qb) v(xcolumn.xcell8_s0) v(xcolumn.xcell8_s1) v(xcolumn.xcell9_q) v(xcolumn.xcell9_qb) v(xcolumn.xcell9_s0) v(xcolumn.xcell9_s1)
++ v(xcolumn.xcell10_q) v(xcolumn.xcell10_qb) v(xcolumn.xcell10_s0) v(xcolumn.xcell10_s1) v(xcolumn.xcell11_q) v(xcolumn.xcell11_qb) v(xcolumn.xcell11_s0) v(xcolumn.xcell11_s1)
++ v(xcolumn.xcell12_q) v(xcolumn.xcell12_qb) v(xcolumn.xcell12_s0) v(xcolumn.xcell12_s1) v(xcolumn.xcell13_q) v(xcolumn.xcell13_qb) v(xcolumn.xcell13_s0) v(xcolumn.xcell13_s1)
 + v(dout) v(wls10) v(wls11)
 .save i(vam_q0) i(vam_qb0) i(vam_s00) i(vam_s10) i(vam_q1) i(vam_qb1)
 + i(vam_s01) i(vam_s11) i(vam_dnu0_s0) i(vam_dnu0_s1) i(vam_dnu1_s0) i(vam_dnu1_s1)
@@ -247,13 +247,13 @@ meas tran charge_dnu40_1_s1 integ i(vam_dnu40_1_s1)
 
 set wr_singlescale
 set wr_vecnames
-wrdata upset.txt v(xcolumn.xcell0.q) v(xcolumn.xcell0.qb) v(xcolumn.xcell0.s0) v(xcolumn.xcell0.s1) v(xcolumn.xcell1.q) v(xcolumn.xcell1.qb) v(xcolumn.xcell1.s0) v(xcolumn.xcell1.s1)
-+ v(xcolumn.xcell2.q) v(xcolumn.xcell2.qb) v(xcolumn.xcell2.s0) v(xcolumn.xcell2.s1) v(xcolumn.xcell3.q) v(xcolumn.xcell3.qb) v(xcolumn.xcell3.s0) v(xcolumn.xcell3.s1)
-+ v(xcolumn.xcell4.q) v(xcolumn.xcell4.qb) v(xcolumn.xcell4.s0) v(xcolumn.xcell4.s1) v(xcolumn.xcell5.q) v(xcolumn.xcell5.qb) v(xcolumn.xcell5.s0) v(xcolumn.xcell5.s1)
-+ v(xcolumn.xcell6.q) v(xcolumn.xcell6.qb) v(xcolumn.xcell6.s0) v(xcolumn.xcell6.s1) v(xcolumn.xcell7.q) v(xcolumn.xcell7.qb) v(xcolumn.xcell7.s0) v(xcolumn.xcell7.s1)
-+ v(xcolumn.xcell8.q) v(xcolumn.xcell8.qb) v(xcolumn.xcell8.s0) v(xcolumn.xcell8.s1) v(xcolumn.xcell9.q) v(xcolumn.xcell9.qb) v(xcolumn.xcell9.s0) v(xcolumn.xcell9.s1)
-+ v(xcolumn.xcell10.q) v(xcolumn.xcell10.qb) v(xcolumn.xcell10.s0) v(xcolumn.xcell10.s1) v(xcolumn.xcell11.q) v(xcolumn.xcell11.qb) v(xcolumn.xcell11.s0) v(xcolumn.xcell11.s1)
-+ v(xcolumn.xcell12.q) v(xcolumn.xcell12.qb) v(xcolumn.xcell12.s0) v(xcolumn.xcell12.s1) v(xcolumn.xcell13.q) v(xcolumn.xcell13.qb) v(xcolumn.xcell13.s0) v(xcolumn.xcell13.s1)
+wrdata upset.txt v(xcolumn.xcell0_q) v(xcolumn.xcell0_qb) v(xcolumn.xcell0_s0) v(xcolumn.xcell0_s1) v(xcolumn.xcell1_q) v(xcolumn.xcell1_qb) v(xcolumn.xcell1_s0) v(xcolumn.xcell1_s1)
++ v(xcolumn.xcell2_q) v(xcolumn.xcell2_qb) v(xcolumn.xcell2_s0) v(xcolumn.xcell2_s1) v(xcolumn.xcell3_q) v(xcolumn.xcell3_qb) v(xcolumn.xcell3_s0) v(xcolumn.xcell3_s1)
++ v(xcolumn.xcell4_q) v(xcolumn.xcell4_qb) v(xcolumn.xcell4_s0) v(xcolumn.xcell4_s1) v(xcolumn.xcell5_q) v(xcolumn.xcell5_qb) v(xcolumn.xcell5_s0) v(xcolumn.xcell5_s1)
++ v(xcolumn.xcell6_q) v(xcolumn.xcell6_qb) v(xcolumn.xcell6_s0) v(xcolumn.xcell6_s1) v(xcolumn.xcell7_q) v(xcolumn.xcell7_qb) v(xcolumn.xcell7_s0) v(xcolumn.xcell7_s1)
++ v(xcolumn.xcell8_q) v(xcolumn.xcell8_qb) v(xcolumn.xcell8_s0) v(xcolumn.xcell8_s1) v(xcolumn.xcell9_q) v(xcolumn.xcell9_qb) v(xcolumn.xcell9_s0) v(xcolumn.xcell9_s1)
++ v(xcolumn.xcell10_q) v(xcolumn.xcell10_qb) v(xcolumn.xcell10_s0) v(xcolumn.xcell10_s1) v(xcolumn.xcell11_q) v(xcolumn.xcell11_qb) v(xcolumn.xcell11_s0) v(xcolumn.xcell11_s1)
++ v(xcolumn.xcell12_q) v(xcolumn.xcell12_qb) v(xcolumn.xcell12_s0) v(xcolumn.xcell12_s1) v(xcolumn.xcell13_q) v(xcolumn.xcell13_qb) v(xcolumn.xcell13_s0) v(xcolumn.xcell13_s1)
 + v(dout) v(wls10) v(wls11)
 + i(vam_q0) i(vam_qb0) i(vam_s00) i(vam_s10) i(vam_q1) i(vam_qb1)
 + i(vam_s01) i(vam_s11) i(vam_dnu0_s0) i(vam_dnu0_s1) i(vam_dnu1_s0) i(vam_dnu1_s1)

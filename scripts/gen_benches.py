@@ -60,7 +60,7 @@ def macro():
     return lines
 
 
-def nodesets(words):
+def nodesets(words, drawn=plans.DRAWN):
     # .ic holds the nodes through the operating point, where a .nodeset was lost to gmin stepping
     lines = ["* every cell latched before the first cycle"]
     for row in range(plans.WORDS):
@@ -69,7 +69,7 @@ def nodesets(words):
             stored = word >> bit & 1
             high, low = "{vdd}", "0"
             levels = {"q": high, "qb": low, "s0": low, "s1": high} if stored else {"q": low, "qb": high, "s0": high, "s1": low}
-            lines.append(".ic " + " ".join(f"v({plans.cell_node(f'xdut.xcolumn{bit}', row, node)})={level}" for node, level in levels.items()))
+            lines.append(".ic " + " ".join(f"v({plans.cell_node(f'xdut.xcolumn{bit}', row, node, drawn)})={level}" for node, level in levels.items()))
     return lines
 
 

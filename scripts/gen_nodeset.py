@@ -22,6 +22,7 @@ SOLUTION = re.compile(r"^(\S+)\s+(-?\d[-+0-9.eE]*)$")
 
 
 def deck(kit):
+    # the schematic column is enough here, since the column's own nodes are left out of the result
     models = kit / "libs.tech" / "ngspice" / "models"
     fields = gen_benches.fields_of([])
     lines = ["athrix operating point in reset, typical corner",
@@ -32,7 +33,7 @@ def deck(kit):
              *[f".include {ROOT / path}" for path in gen_benches.INCLUDES],
              ".option method=gear reltol=1e-3 klu", ".temp 27", f".param vdd={VDD} speed=1 period=6n",
              "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", *gen_benches.inputs(fields, 1), *gen_benches.macro(),
-             *gen_benches.nodesets({}), ".control", "tran 10p 10p", "quit", ".endc", ".end"]
+             *gen_benches.nodesets({}, drawn=False), ".control", "tran 10p 10p", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -320,11 +320,11 @@ def test_strike_table_matches_the_deck():
             r"^istrike_(\w+) (\S+) \S+ exp\(0 \{(\w+)/\(ta-tb\)\} \{(\w+)\}", text, re.M
         )
     }
-    meters = dict(re.findall(r"^vam_(\w+) strike_\w+ (xcolumn\.xcell\d+\.\w+) 0$", text, re.M))
+    meters = dict(re.findall(r"^vam_(\w+) strike_\w+ (xcolumn\.xcell\d+_\w+) 0$", text, re.M))
     # the rail nodes of each cell are held by .ic, and its low Q or QB is left free
-    held = {cell: dict(re.findall(r"v\(xcolumn\.xcell\d+\.(\w+)\)=(\S+)", line))
-            for line, cell in re.findall(r"^\.ic (v\(xcolumn\.xcell(\d+)\..*)$", text, re.M)}
-    free = dict(re.findall(r"^\.nodeset v\(xcolumn\.xcell(\d+)\.(q|qb)\)=0$", text, re.M))
+    held = {cell: dict(re.findall(r"v\(xcolumn\.xcell\d+_(\w+)\)=(\S+)", line))
+            for line, cell in re.findall(r"^\.ic (v\(xcolumn\.xcell(\d+)_.*)$", text, re.M)}
+    free = dict(re.findall(r"^\.nodeset v\(xcolumn\.xcell(\d+)_(q|qb)\)=0$", text, re.M))
 
     assert len(sources) == len(meters) == sum(len(strike.struck) for strike in STRIKES)
     starts = []
@@ -336,7 +336,7 @@ def test_strike_table_matches_the_deck():
         for name in strike.struck:
             tag = strike.current(name)[len("i(vam_"):-1]
             positive, charge, start = sources[tag]
-            assert meters[tag] == f"xcolumn.xcell{strike.cell}.{name.lower()}"
+            assert meters[tag] == cell_node("xcolumn", strike.cell, name)
             assert (positive == "0") == (cell_rails(strike.stored)[name] == 0)
             assert parameters[charge] == pytest.approx(strike.charge, rel=1e-9)
         starts.append(parameters[start])
