@@ -1,0 +1,70 @@
+athrix currents into a low Q held at 0.1 VDD, stored 0, for two sizings of the HRLP16T cell
+
+* every device terminal on Q gets its own ammeter, and the other nodes sit at their stored rails
+vdd vdd 0 {vdd}
+vq q 0 {0.1*vdd}
+vqb qb 0 {vdd}
+vs0 s0 0 {vdd}
+vs1 s1 0 0
+vbl bl 0 {vdd}
+
+* first-cut sizes, n-well of P5 on Q
+xp1a s0 a_p1 vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 m=1
+xp2a a_p2 qb vdd vdd sg13_lv_pmos w=1u l=0.25u ng=1 m=1
+xp3a qb a_p3 vdd vdd sg13_lv_pmos w=1u l=0.25u ng=1 m=1
+xn1a s0 a_n1 a_s0_foot 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
+xn2a a_s0_foot s1 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
+xp5a a_q_foot s1 a_p5 a_p5 sg13_lv_pmos w=1u l=0.2u ng=1 m=1
+xn3a a_q_foot qb 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+xn6a a_qb_foot a_n6 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+xn7a bl 0 a_n7 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+va_p1 q a_p1 0
+va_p2 q a_p2 0
+va_p3 q a_p3 0
+va_n1 q a_n1 0
+va_p5 q a_p5 0
+va_n6 q a_n6 0
+va_n7 q a_n7 0
+
+* adopted sizes, n-well of P5 on q_foot
+xp1b s0 b_p1 vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1
+xp2b b_p2 qb vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 m=1
+xp3b qb b_p3 vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 m=1
+xn1b s0 b_n1 b_s0_foot 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
+xn2b b_s0_foot s1 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
+xp5b b_q_foot s1 b_p5 b_q_foot sg13_lv_pmos w=4u l=0.2u ng=1 m=1
+xn3b b_q_foot qb 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
+xn6b b_qb_foot b_n6 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
+xn7b bl 0 b_n7 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+vb_p1 q b_p1 0
+vb_p2 q b_p2 0
+vb_p3 q b_p3 0
+vb_n1 q b_n1 0
+vb_p5 q b_p5 0
+vb_n6 q b_n6 0
+vb_n7 q b_n7 0
+
+.option abstol=1e-16
+.control
+op
+
+* currents into Q in fA, a negative figure pulls Q down
+let first_p1_fa = -i(va_p1)*1e15
+let first_p2_fa = -i(va_p2)*1e15
+let first_p3_fa = -i(va_p3)*1e15
+let first_n1_fa = -i(va_n1)*1e15
+let first_p5_fa = -i(va_p5)*1e15
+let first_n6_fa = -i(va_n6)*1e15
+let first_n7_fa = -i(va_n7)*1e15
+let adopted_p1_fa = -i(vb_p1)*1e15
+let adopted_p2_fa = -i(vb_p2)*1e15
+let adopted_p3_fa = -i(vb_p3)*1e15
+let adopted_n1_fa = -i(vb_n1)*1e15
+let adopted_p5_fa = -i(vb_p5)*1e15
+let adopted_n6_fa = -i(vb_n6)*1e15
+let adopted_n7_fa = -i(vb_n7)*1e15
+print first_p1_fa first_p2_fa first_p3_fa first_n1_fa first_p5_fa first_n6_fa first_n7_fa
+print adopted_p1_fa adopted_p2_fa adopted_p3_fa adopted_n1_fa adopted_p5_fa adopted_n6_fa adopted_n7_fa
+quit
+.endc
+.end
