@@ -1,12 +1,16 @@
 One-cell study
 ==============
 
-The HRLP16T cell alone was simulated with the ``cell`` bench (``benches/cell.sp``), which writes 0 into two
-cells, holds them for 2 us and then strikes the low Q of one and the high QB of the other with 20 fC
-(ta = 200 ps, tb = 50 ps). The settled hold level comes from the operating point with the stored state as
-``.nodeset``, which ngspice honoured in this one-cell deck. Every figure below comes from the schematic
-(``signoff sim signoff/athrix.toml cell --corner CORNER``, gear, reltol = 1e-4, sparse solver). A recovery
-time of "none" means that Q was still outside the band at the end of the 20 ns window.
+The HRLP16T cell alone is simulated with the ``cell`` bench (``benches/cell.sp``), run as
+``signoff sim signoff/athrix.toml cell --corner CORNER`` and, for the low supply, with ``--at vdd=0.9``
+(``make cell-study`` runs tt, ss_cold, ff_hot and ss_cold at 0.90 V). Every figure in this study comes from
+the schematic. A recovery time of "none" means that a node was still outside its band at the end of the
+20 ns window.
+
+The sections up to the first adopted sizes were made with the first version of the bench. It wrote 0 into
+two cells, held them for 2 us and then struck the low Q of one and the high QB of the other with 20 fC
+(ta = 200 ps, tb = 50 ps). The settled hold level came from an operating point with the stored state as
+``.nodeset``. At tt and ss_cold the written Q had not yet drifted up to that level when the strikes came.
 
 The band is 0.1 VDD around the stored value's rail, as the specification words it. "Pre-strike" is the
 time for every node to return within 0.1 VDD of its level just before the strike, which the datasheet
@@ -77,11 +81,11 @@ then only by subthreshold current, so the rows snu_recovery, snu_recovery_low, d
 dnu_recovery_low are expected out of reach for any sizing of this topology and stay pending with their
 best figures.
 
-Adopted sizes
--------------
+First adopted sizes
+-------------------
 
-The cell keeps the own n-well of P5 and P6 (1/0.2 um), and the devices that need no strength are
-lengthened against leakage: P1, P4 0.3/0.3, P2, P3 1/0.25. P2 and P3 were first tried at 0.6/0.25, and
+The cell kept the own n-well of P5 and P6 (1/0.2 um), and the devices that need no strength are
+were lengthened against leakage: P1, P4 0.3/0.3, P2, P3 1/0.25. P2 and P3 were first tried at 0.6/0.25, and
 a 20 fC strike pulling the high QB low at ss, 0.90 V and -40 C then flipped the cell. At 1/0.25 the QB dip
 is 0.51 V and the cell recovers in 0.47 ns.
 
@@ -94,5 +98,168 @@ ff_hot    0.040      0.796       11.2 ns         0.098      1.098 V, 0.30 ns
 ss 0.90   0.140      0.940       none            0.376      0.513 V, 0.47 ns
 ========  =========  ==========  ==============  =========  ======================
 
-The cell's hold current at ff_hot, from the 1.5 to 1.99 us average of the one-cell transient, is 10.3 nA
-(25.5 nA with the baseline sizes), so the 272 array and replica cells draw about 2.8 uA.
+The cell's hold current at ff_hot, from the 1.5 to 1.99 us average of the one-cell transient, was 10.3 nA
+(25.5 nA with the baseline sizes). These sizes were replaced as described in the next section.
+
+Cold hold level
+---------------
+
+The double-node rows were met at tt, ff_hot and fs_hot but missed at -40 C, where the settled level of the
+low Q (0.160 V at ss_cold, 1.08 V) lay outside the 0.108 V band before the strike. Three attempts were
+made to lower it, and the best one was adopted.
+
+Bench
+~~~~~
+
+The second version of the ``cell`` bench holds three cells from the operating point. QB, S0 and S1 are set
+by ``.ic`` and Q is left free, so every struck cell starts at its settled hold level, as in the upset bench.
+After 2 us the three cells are struck with 20 fC toward the opposite rail: one at the low Q, one at the
+high QB and one at S0 and S1 together. A fourth cell holding 1 is written to 0 at the start through N7 and
+N9. The held cells have their own supply, and the hold current a cell is its average from 1.5 to 1.99 us
+divided by three. The double-strike recovery is the time from the strike start to the last crossing of a
+band edge by Q, QB, S0 or S1, and it is "none" when a node is outside its band at the end of the window.
+The deck sets abstol to 1e-15 A, because the currents that set a low Q at -40 C are a few pA or less.
+
+The figures are the settled Q (``q_settled``), the double-strike recovery (``dnu_ns``), Q at the end of the
+window after the double strike (``dq_end``), and the dip of the high QB with its return into the band
+(``qb_dip``, ``qb_return_ns``). The hold current (``hold_na``) is given at ff_hot only.
+
+With the first adopted sizes this bench gives the following. Started from its settled level, the cell
+flips under the QB strike at ss_cold and 0.90 V (QB falls to -0.58 V and Q rises to 0.90 V), although it
+held when struck right after a write.
+
+========  =========  ==========  =========  ======================  =========
+corner    settled Q  double      Q at end   high QB strike          hold
+          (V)        strike      (V)        (dip, return)           (nA)
+========  =========  ==========  =========  ======================  =========
+tt        0.057      1.18 ns     0.099      0.947 V, 0.33 ns
+ss_cold   0.160      none        0.192      0.665 V, 0.45 ns
+ff_hot    0.040      0.72 ns     0.060      1.098 V, 0.29 ns        10.3
+ss 0.90   0.140      none        0.164      flips
+========  =========  ==========  =========  ======================  =========
+
+Where the leakage comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``cell_leakage`` deck holds Q at 0.1 VDD with the other nodes at their stored rails and measures the
+current of every device terminal on Q (``signoff sim signoff/athrix.toml cell_leakage --corner ss_cold``,
+first adopted sizes). At ss, 1.08 V and -40 C the gate current of P3, which is on with its gate at Q,
+is 2.42 pA into Q, and that of P1 is 0.67 pA. The off current of P2 is 0.096 pA, N1's gate brings
+0.047 pA and N7 0.001 pA. P5 sinks only 0.39 pA at that level, so Q settles higher. At -40 C the
+gate tunnelling current of the two PMOS gated by Q, not the off current of P2, sets the hold level. It
+grows with gate area, so a longer P2 and P3 raise the level.
+
+Attempt A, longer P2 and P3
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+P2 and P3 were lengthened to 0.5 um and more, with N3 left at 0.6/0.13, and widened until the QB strike at
+ss_cold and 0.90 V recovered. Every other device kept its first adopted size. The settled Q at ss_cold,
+1.08 V, rises with every step in length or width.
+
+=========  =========  ======================  =========
+P2, P3     settled Q  high QB strike,         hold
+W/L (um)   ss_cold    ss 0.90 (dip, return)   ff_hot
+=========  =========  ======================  =========
+1/0.5      0.171      flips                   8.9
+1.5/0.5    0.180      flips                   9.7
+2/0.5      0.186      0.364 V, 0.72 ns        10.5
+3/0.5      0.196      0.553 V, 0.55 ns        12.1
+2/0.8      0.196      0.288 V, 1.13 ns        9.9
+3/0.8      0.205      0.454 V, 0.77 ns        11.3
+3/1        0.210      0.431 V, 0.94 ns        11.1
+4/1        0.217      0.548 V, 0.80 ns        12.4
+=========  =========  ======================  =========
+
+At 4/1 the write of a 1 to 0 fails at ss_cold and 0.90 V, because N7 no longer overpowers P2. The
+narrowest sizing that holds the QB strike at 0.5 um, 2/0.5, gives:
+
+========  =========  ==========  =========
+corner    settled Q  double      Q at end
+                     strike
+========  =========  ==========  =========
+tt        0.082      1.04 ns     0.102
+ss_cold   0.186      none        0.202
+ff_hot    0.041      0.68 ns     0.054
+ss 0.90   0.166      none        0.178
+========  =========  ==========  =========
+
+Attempt B, other leakage into Q
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each change below was made alone on the first adopted sizes.
+
+=================================  =========  =========  ==========  =========  =========
+change                             settled Q  settled Q  double      QB strike  hold
+                                   tt         ss_cold    strike tt   ss 0.90    ff_hot
+=================================  =========  =========  ==========  =========  =========
+N7, N9 0.3/0.13                    0.057      0.160      1.18 ns     flips      10.3
+N7, N9 0.5/0.3                     0.061      0.160      1.18 ns     flips      10.5
+P1, P4 0.15/0.13                   0.054      0.155      0.96 ns     flips      12.1
+n-well of P5, P6 on q_foot         0.049      0.135      0.82 ns     flips      14.1
+n-well of P5, P6 on their gates    0.049      0.135      0.88 ns     flips      10.3
+=================================  =========  =========  ==========  =========  =========
+
+N7 and N9 carry about 1 fA into Q and change nothing. With its n-well on q_foot, which is near 0 V while
+Q is low, P5 gets a forward body bias of the Q level and sinks several times more current. The well
+on q_foot also draws current when its node is high. The source junction of P6 is then forward biased into
+the floating well, whose diode current and the collector current of the vertical PNP are set by the off
+current of N6. With the wells on S1 and S0 the hold current stays at 10.3 nA, but a double strike that
+drives S0 below ground forward biases the source of P6 into its well and pulls QB down. With the sizes of
+attempt C the cell flipped that way at ss_cold and 0.90 V (Q ended at 0.90 V), so this well connection
+was dropped. None of these changes brings the settled Q at ss_cold inside the band, and none holds the QB
+strike at 0.90 V.
+
+Attempt C, combination
+~~~~~~~~~~~~~~~~~~~~~~
+
+The combination keeps the well on q_foot and qb_foot, widens P5 and P6 against the gate current of P3,
+and shrinks the gate area of P1 and P3. N3 and N6 are narrowed to 0.2 um to cut the well current when the
+node is high. P1, P4 0.3/0.2, P2, P3 1/0.2, P5, P6 4/0.2 with the n-well on q_foot and qb_foot, N3, N6
+0.2/0.13. N1, N2, N4, N5, N7, N8, N9 and N10 keep their sizes.
+
+========  =========  ==========  =========  ======================  =========
+corner    settled Q  double      Q at end   high QB strike          hold
+          (V)        strike      (V)        (dip, return)           (nA)
+========  =========  ==========  =========  ======================  =========
+tt        0.026      0.73 ns     0.018      1.002 V, 0.28 ns
+ss_cold   0.106      3.15 ns     0.092      0.785 V, 0.39 ns
+ff_hot    0.019      0.54 ns     0.019      1.149 V, 0.22 ns        10.6
+ss 0.90   0.091      none        0.101      0.371 V, 0.62 ns
+========  =========  ==========  =========  ======================  =========
+
+The written cell reaches -0.05 V at ss_cold and -0.04 V at ss_cold, 0.90 V. The gate current of P3 is
+2.05 pA and that of P1 0.46 pA at Q = 0.108 V, and P5 now sinks 2.95 pA (``cell_leakage`` at ss_cold).
+Nearby sizings traded the cold level against the hold current. P5 and P6 at 5/0.2 gave 0.102 V at
+ss_cold, and P1, P4 at 0.15/0.13 with P2, P3 at 1/0.18 gave 0.102 V with 16.3 nA at ff_hot. The wide
+gates of P5 and P6 load S1 and S0, so a double strike moves them less at tt and ff_hot and S0 returns
+more slowly at -40 C.
+
+Adopted sizes
+~~~~~~~~~~~~~
+
+Attempt C is adopted in the schematic. Its hold current at ff_hot is 10.6 nA against 10.3 nA, so the 272
+array and replica cells draw about 2.9 uA. The upset bench gives the following with the first adopted
+sizes (earlier) and with attempt C (adopted) (``signoff sim signoff/athrix.toml upset --corner CORNER -j 2``, schematic, each
+corner at 0.90, 1.08 and 1.32 V). Figures in ns, 10 ns being the window length.
+
+=================  ============  ============  ============  ============
+figure             ss_cold       ss_cold       sf_cold       sf_cold
+                   earlier       adopted       earlier       adopted
+=================  ============  ============  ============  ============
+dnu_ns, 1.08 V     10            3.11          10            1.67
+dnu40_ns, 1.08 V   10            10            10            2.38
+snu_ns, 1.08 V     10            10            10            10
+dnu_ns, 0.90 V     10            10            1.98          2.95
+dnu40_ns, 0.90 V   10            10            2.12          10
+snu_ns, 0.90 V     10            10            10            10
+settled Q, 1.08 V  0.160 V       0.106 V       0.111 V       0.068 V
+settled Q, 0.90 V  0.140 V       0.091 V       0.093 V       0.055 V
+=================  ============  ============  ============  ============
+
+With attempt C the double-node row is met at sf_cold from 1.08 V (1.67 ns) and at 0.90 V (2.95 ns), and
+the strikes at the high Q and QB recover in 0.31 to 0.44 ns at ss_cold and sf_cold. At tt, ff_hot and
+fs_hot the double strike recovers in 0.53 to 2.80 ns (1.46 ns at tt, 1.08 V, 2.80 ns at tt, 0.90 V),
+within the 2 ns and 4 ns limits. At ss_cold the settled level lies 2 mV inside the band at 1.08 V and
+1 mV outside it at 0.90 V, and the double strike needs 3.11 ns at 1.08 V. None of the three attempts
+meets the double-node rows at ss_cold, so dnu_recovery and dnu_recovery_low stay pending there with the
+figures above. The 40 fC strike at sf_cold (dnu_40fc) and every single-node row also stay pending.
