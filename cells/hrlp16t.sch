@@ -10,13 +10,13 @@ C {devices/ipin.sym} -300 -60 0 0 {name=p3 lab=WLS}
 C {devices/ipin.sym} -300 -40 0 0 {name=p4 lab=WLQ}
 C {devices/iopin.sym} -300 -20 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -300 0 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 model=sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1 spiceprefix=X}
-T {restores S0 after a strike, small gate on Q} 60 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 model=sg13_lv_pmos w=0.4u l=0.2u ng=1 m=1 spiceprefix=X}
+T {restores S0 after a double strike against the gate of P6, small gate on Q} 60 -50 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=Q}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=S0}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP4 model=sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP4 model=sg13_lv_pmos w=0.4u l=0.2u ng=1 m=1 spiceprefix=X}
 T {as P1, for S1} 260 -50 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=QB}
