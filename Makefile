@@ -41,7 +41,7 @@ check: all test signoff
 demo: all
 	signoff sim signoff/athrix.toml read --corner tt
 
-# one cell alone: hold level, strikes at the low Q and the high QB, hold current
+# one cell alone: hold level, write, strikes at the low Q, the high QB and S0 with S1, hold current
 cell-study: cells
 	for corner in tt ss_cold ff_hot; do signoff sim signoff/athrix.toml cell --corner $$corner; done
 	signoff sim signoff/athrix.toml cell --corner ss_cold --at vdd=0.9

@@ -27,7 +27,7 @@ va_n6 q a_n6 0
 va_n7 q a_n7 0
 
 * adopted sizes, n-well of P5 on q_foot
-xp1b s0 b_p1 vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1
+xp1b s0 b_p1 vdd vdd sg13_lv_pmos w=0.4u l=0.2u ng=1 m=1
 xp2b b_p2 qb vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 m=1
 xp3b qb b_p3 vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 m=1
 xn1b s0 b_n1 b_s0_foot 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
