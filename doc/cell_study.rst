@@ -204,62 +204,69 @@ Q is low, P5 gets a forward body bias of the Q level and sinks several times mor
 on q_foot also draws current when its node is high. The source junction of P6 is then forward biased into
 the floating well, whose diode current and the collector current of the vertical PNP are set by the off
 current of N6. With the wells on S1 and S0 the hold current stays at 10.3 nA, but a double strike that
-drives S0 below ground forward biases the source of P6 into its well and pulls QB down. With the sizes of
-attempt C the cell flipped that way at ss_cold and 0.90 V (Q ended at 0.90 V), so this well connection
-was dropped. None of these changes brings the settled Q at ss_cold inside the band, and none holds the QB
+drives S0 below ground forward biases the source of P6 into its well and pulls QB down. With P5 and P6 at
+4/0.2 um and P2 and P3 at 1/0.2 um the cell flipped that way at ss_cold and 0.90 V (Q ended at 0.90 V),
+so this well connection was dropped. None of these changes brings the settled Q at ss_cold inside the band, and none holds the QB
 strike at 0.90 V.
 
 Attempt C, combination
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The combination keeps the well on q_foot and qb_foot, widens P5 and P6 against the gate current of P3,
-and shrinks the gate area of P1 and P3. N3 and N6 are narrowed to 0.2 um to cut the well current when the
-node is high. P1, P4 0.3/0.2, P2, P3 1/0.2, P5, P6 4/0.2 with the n-well on q_foot and qb_foot, N3, N6
-0.2/0.13. N1, N2, N4, N5, N7, N8, N9 and N10 keep their sizes.
+The combination keeps the wells on q_foot and qb_foot, widens P5 and P6 against the gate current of P3,
+and shrinks the gate area of P3. N3 and N6 are narrowed to 0.2 um to cut the well current when the node
+is high. The sizes are P1, P4 0.4/0.2, P2, P3 1/0.2, P5, P6 4/0.2 with the n-well on q_foot and qb_foot,
+and N3, N6 0.2/0.13. N1, N2, N4, N5, N7, N8, N9 and N10 keep their sizes.
 
 ========  =========  ==========  =========  ======================  =========
 corner    settled Q  double      Q at end   high QB strike          hold
           (V)        strike      (V)        (dip, return)           (nA)
 ========  =========  ==========  =========  ======================  =========
-tt        0.026      0.73 ns     0.018      1.002 V, 0.28 ns
-ss_cold   0.106      3.15 ns     0.092      0.785 V, 0.39 ns
-ff_hot    0.019      0.54 ns     0.019      1.149 V, 0.22 ns        10.6
-ss 0.90   0.091      none        0.101      0.371 V, 0.62 ns
+tt        0.0272     0.52 ns     0.024      1.002 V, 0.28 ns
+ss_cold   0.1075     2.39 ns     0.094      0.783 V, 0.39 ns
+ff_hot    0.0195     0.45 ns     0.020      1.149 V, 0.22 ns        11.0
+ss 0.90   0.0925     none        0.100      0.366 V, 0.64 ns
 ========  =========  ==========  =========  ======================  =========
 
-The written cell reaches -0.05 V at ss_cold and -0.04 V at ss_cold, 0.90 V. The gate current of P3 is
-2.05 pA and that of P1 0.46 pA at Q = 0.108 V, and P5 now sinks 2.95 pA (``cell_leakage`` at ss_cold).
-Nearby sizings traded the cold level against the hold current. P5 and P6 at 5/0.2 gave 0.102 V at
-ss_cold, and P1, P4 at 0.15/0.13 with P2, P3 at 1/0.18 gave 0.102 V with 16.3 nA at ff_hot. The wide
-gates of P5 and P6 load S1 and S0, so a double strike moves them less at tt and ff_hot and S0 returns
-more slowly at -40 C.
+The written cell reaches -0.05 V at ss_cold and -0.04 V at ss_cold, 0.90 V. At Q = 0.108 V the gate
+current of P3 is 2.05 pA and that of P1 0.68 pA, and P5 now sinks 2.95 pA (``cell_leakage`` at ss_cold).
+
+The wide gates of P5 and P6 load S1 and S0, so after a double strike S0 returns more slowly through P1.
+With P1 and P4 at 0.3/0.2 the settled Q at ss_cold was 0.106 V and the double strike took 3.15 ns there.
+In the upset bench the 40 fC double strike then took 2.11 ns at tt and 2.07 ns at fs_hot (1.08 V) and
+10 ns at fs_hot and sf_cold (0.90 V). Widening P1 and P4 to 0.4 um costs 1.6 mV of cold hold level and
+0.4 nA of hold current and brings those figures back within their limits except at sf_cold, 0.90 V. P5
+and P6 at 5 um gave 0.103 V at ss_cold and 0.088 V at ss_cold, 0.90 V, but the 20 fC double strike at
+sf_cold, 0.90 V no longer recovered within the window.
 
 Adopted sizes
 ~~~~~~~~~~~~~
 
-Attempt C is adopted in the schematic. Its hold current at ff_hot is 10.6 nA against 10.3 nA, so the 272
-array and replica cells draw about 2.9 uA. The upset bench gives the following with the first adopted
-sizes (earlier) and with attempt C (adopted) (``signoff sim signoff/athrix.toml upset --corner CORNER -j 2``, schematic, each
-corner at 0.90, 1.08 and 1.32 V). Figures in ns, 10 ns being the window length.
+Attempt C is adopted in the schematic. Its hold current at ff_hot is 11.0 nA against 10.3 nA, so the 272
+array and replica cells draw about 3.0 uA. The upset bench gives the following with the first adopted
+sizes (earlier) and with attempt C (adopted), from ``signoff sim signoff/athrix.toml upset --corner CORNER
+-j 2`` on the schematic. Each corner runs at 0.90, 1.08 and 1.32 V. Figures are in ns, and 10 ns is the
+window length.
 
-=================  ============  ============  ============  ============
-figure             ss_cold       ss_cold       sf_cold       sf_cold
-                   earlier       adopted       earlier       adopted
-=================  ============  ============  ============  ============
-dnu_ns, 1.08 V     10            3.11          10            1.67
-dnu40_ns, 1.08 V   10            10            10            2.38
-snu_ns, 1.08 V     10            10            10            10
-dnu_ns, 0.90 V     10            10            1.98          2.95
-dnu40_ns, 0.90 V   10            10            2.12          10
-snu_ns, 0.90 V     10            10            10            10
-settled Q, 1.08 V  0.160 V       0.106 V       0.111 V       0.068 V
-settled Q, 0.90 V  0.140 V       0.091 V       0.093 V       0.055 V
-=================  ============  ============  ============  ============
+==================  =======  =======  =======  =======  =======  =======  =======  =======
+figure              ss_cold  ss_cold  sf_cold  sf_cold  tt       tt       fs_hot   fs_hot
+                    earlier  adopted  earlier  adopted  earlier  adopted  earlier  adopted
+==================  =======  =======  =======  =======  =======  =======  =======  =======
+dnu_ns, 1.08 V      10       2.39     10       1.24     1.39     1.06     1.45     1.00
+dnu40_ns, 1.08 V    10       10       10       1.94     1.53     1.74     1.59     1.68
+snu_ns, 1.08 V      10       10       10       10       10       10       10       10
+dnu_ns, 0.90 V      10       10       1.98     2.46     1.94     2.29     1.97     2.13
+dnu40_ns, 0.90 V    10       10       2.12     10       2.08     2.69     2.12     2.68
+snu_ns, 0.90 V      10       10       10       10       10       10       10       10
+==================  =======  =======  =======  =======  =======  =======  =======  =======
 
-With attempt C the double-node row is met at sf_cold from 1.08 V (1.67 ns) and at 0.90 V (2.95 ns), and
-the strikes at the high Q and QB recover in 0.31 to 0.44 ns at ss_cold and sf_cold. At tt, ff_hot and
-fs_hot the double strike recovers in 0.53 to 2.80 ns (1.46 ns at tt, 1.08 V, 2.80 ns at tt, 0.90 V),
-within the 2 ns and 4 ns limits. At ss_cold the settled level lies 2 mV inside the band at 1.08 V and
-1 mV outside it at 0.90 V, and the double strike needs 3.11 ns at 1.08 V. None of the three attempts
-meets the double-node rows at ss_cold, so dnu_recovery and dnu_recovery_low stay pending there with the
-figures above. The 40 fC strike at sf_cold (dnu_40fc) and every single-node row also stay pending.
+The settled low Q in the upset bench is 0.1075 V at ss_cold and 0.070 V at sf_cold (1.08 V), and
+0.0925 V and 0.056 V at 0.90 V, against 0.160, 0.111, 0.140 and 0.093 V before. At ff_hot the adopted
+cell gives 0.62 ns (dnu_ns) and 1.34 ns (dnu40_ns) at 1.08 V and 1.47 and 2.03 ns at 0.90 V. The strikes
+at the high Q and QB recover in 0.31 to 0.45 ns at ss_cold and sf_cold.
+
+With attempt C the double-node row is met at sf_cold from 1.08 V (1.24 ns) and at 0.90 V (2.46 ns), and at
+tt, ff_hot and fs_hot. At ss_cold the settled Q lies 0.5 mV inside the band at 1.08 V and 2.5 mV outside
+it at 0.90 V, and the double strike takes 2.39 ns at 1.08 V. None of the three attempts meets the
+double-node rows at ss_cold, so dnu_recovery and dnu_recovery_low stay pending there with the figures
+above. The 40 fC double strike at ss_cold and at sf_cold, 0.90 V, and every single-node row also stay
+pending.

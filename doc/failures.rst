@@ -66,19 +66,20 @@ High QB strike flipped the cell from its settled level
   The first one-cell bench struck the high QB right after a write, while the low Q was still near 0 V, and
   the cell held at ss, 0.90 V and -40 C. Started from its settled level (Q at 0.140 V), the same cell
   flipped, because P3 had less gate drive. The bench now strikes cells held at their settled level, and the
-  adopted cell dips to 0.371 V and recovers in 0.62 ns (``cell`` bench at ss_cold, 0.90 V, schematic).
+  adopted cell dips to 0.366 V and recovers in 0.64 ns (``cell`` bench at ss_cold, 0.90 V, schematic).
 
 Cold hold level set by gate leakage, not by P2
   Lengthening P2 and P3 raised the settled low Q at ss_cold instead of lowering it (0.160 V at 1/0.25 um,
   0.186 V at 2/0.5 um). At -40 C the gate current of P3 and P1, both on with their gates at Q, is 3.1 pA
   at Q = 0.108 V against 0.096 pA of P2 off current (``cell_leakage`` bench at ss_cold). The gate area of
-  P1 and P3 was reduced and P5 widened with its n-well on q_foot, which gives 0.106 V.
+  P3 was reduced and P5 widened with its n-well on q_foot, which gives 0.1075 V (``cell`` bench at ss_cold,
+  schematic).
 
 Floating P5 well drew standby current
   With the n-wells of P5 and P6 on q_foot and qb_foot the hold current at ff_hot rose from 10.3 to 14.1 nA.
   On the side whose node is high the source junction is forward biased into the floating well, and the
   off current of N3 or N6 sets that diode current and the vertical PNP current to the substrate. N3 and N6
-  were narrowed to 0.2 um, which gives 10.6 nA (``cell`` bench at ff_hot, schematic).
+  were narrowed to 0.2 um, which gives 11.0 nA with the adopted sizes (``cell`` bench at ff_hot, schematic).
 
 P5 well on its gate flipped a double strike
   With the n-wells of P5 and P6 on S1 and S0 the hold current stayed at 10.3 nA, but a double strike drives
@@ -87,7 +88,9 @@ P5 well on its gate flipped a double strike
   schematic).
 
 40 fC double strike at 0.90 V lost with the floating well
-  With the adopted cell a 40 fC double strike at sf_cold and 0.90 V drives S0 below ground, and the wide
-  P6 pulls QB down to 0.33 V into qb_foot, which now carries the n-well of P6. P2 then lifts Q,
-  which is still at 0.163 V at the end of the 10 ns window, so dnu40_ns is 10 ns there against 2.12 ns
-  before (``signoff sim ... upset --corner sf_cold``, schematic). This stretch case is open.
+  With the adopted cell a 40 fC double strike at sf_cold and 0.90 V drives S0 to -0.52 V, and the wide P6
+  pulls QB down to 0.31 V into qb_foot, which now carries the n-well of P6. P2 then lifts Q, which is
+  still at 0.154 V at the end of the 10 ns window, so dnu40_ns is 10 ns there against 2.12 ns before
+  (``signoff sim ... upset --corner sf_cold``, schematic). With P1 and P4 at 0.3/0.2 um the 40 fC strike
+  also took 2.11 ns at tt and 2.07 ns at fs_hot (1.08 V), and widening them to 0.4/0.2 um brought those
+  back to 1.74 and 1.68 ns. The case at sf_cold, 0.90 V, is open.

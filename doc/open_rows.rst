@@ -10,7 +10,7 @@ Recovery after a strike
 ``snu_recovery``, ``snu_recovery_low``
   The upset bench (``signoff run``, whole, and ``signoff sim ... upset``) gave 10 ns, the length of each
   strike's window, at every corner and supply where the figure is measured. On the adopted cell
-  ``signoff sim ... upset`` gives 3.63 ns at ff_hot, 1.08 V, 5.22 ns at ff_hot, 0.90 V, and 10 ns at tt,
+  ``signoff sim ... upset`` gives 3.70 ns at ff_hot, 1.08 V, 5.33 ns at ff_hot, 0.90 V, and 10 ns at tt,
   ss_cold, sf_cold and fs_hot. The low one of Q and QB is
   lifted to 0.7 to 0.9 V by the strike, returns quickly to about one PMOS threshold and then only by
   subthreshold current through P5 or P6, and is still at 0.29 V 10 ns later at tt, 1.08 V. At 1.32 V the
@@ -20,9 +20,9 @@ Recovery after a strike
 
 ``dnu_recovery``, ``dnu_recovery_low``
   The upset bench on the adopted cell (``signoff sim signoff/athrix.toml upset --corner CORNER -j 2``) gives
-  1.46 ns at tt, 1.08 V, 2.80 ns at tt, 0.90 V, 0.54 to 2.68 ns at ff_hot and fs_hot, and 1.67 ns and
-  2.95 ns at sf_cold, 1.08 and 0.90 V. At ss_cold it gives 3.11 ns at 1.08 V and 10 ns at 0.90 V. The
-  settled low Q at ss_cold is 0.106 V against the 0.108 V band at 1.08 V and 0.091 V against 0.090 V at
+  1.06 ns at tt, 1.08 V, 2.29 ns at tt, 0.90 V, 0.45 to 2.13 ns at ff_hot and fs_hot, and 1.24 ns and
+  2.46 ns at sf_cold, 1.08 and 0.90 V. At ss_cold it gives 2.39 ns at 1.08 V and 10 ns at 0.90 V. The
+  settled low Q at ss_cold is 0.1075 V against the 0.108 V band at 1.08 V and 0.0925 V against 0.090 V at
   0.90 V, and after the strike S0 returns slowly through P1. The one-cell study records the three attempts
   on the cold hold level, which at -40 C is set by the gate current of P3 and P1 into the low Q.
 
