@@ -123,6 +123,9 @@ The deck sets abstol to 1e-15 A, because the currents that set a low Q at -40 C 
 The figures are the settled Q (``q_settled``), the double-strike recovery (``dnu_ns``), Q at the end of the
 window after the double strike (``dq_end``), and the dip of the high QB with its return into the band
 (``qb_dip``, ``qb_return_ns``). The hold current (``hold_na``) is given at ff_hot only.
+Every table of this section comes from ``signoff sim signoff/athrix.toml cell --corner CORNER`` at tt,
+ss_cold and ff_hot and from ``--corner ss_cold --at vdd=0.9`` for the rows marked ss 0.90, on the
+schematic, with the configuration's gear integration, reltol = 1e-3 and KLU.
 
 With the first adopted sizes this bench gives the following. Started from its settled level, the cell
 flips under the QB strike at ss_cold and 0.90 V (QB falls to -0.58 V and Q rises to 0.90 V), although it

@@ -21,8 +21,10 @@ fix or the reason for none, and the test or run that covers it. A run that is no
        outside the 0.1 VDD band.
      - blocks the specification
      - None found. The one-cell study measured the hold level and the strike at tt, ss_cold and ff_hot and
-       recorded three attempts. The own n-well of P5 and P6 is kept, since it brings the settled level
-       inside the band at tt and ff_hot. The recovery rows stay pending with their best figures.
+       recorded three attempts, and three more on the cold hold level followed. P5 and P6 now sit in n-wells
+       on q_foot and qb_foot, which brings the settled level inside the band at every corner at 1.08 V
+       (0.1075 V at ss_cold) but not at ss_cold, 0.90 V. The recovery rows stay pending with their best
+       figures.
      - ``cell`` bench, recorded in the one-cell study; ``upset`` bench
    * - 2
      - With one wordline a read ties the low Q or QB to a bitline at VDD and leaves it near VDD/2, so P1 and
@@ -82,7 +84,7 @@ fix or the reason for none, and the test or run that covers it. A run that is no
      - The standby budget left out the replica cells and the wide P2 and P3.
      - costs margin
      - The replica cells are counted, and the cell's hold current at ff_hot was taken from a one-cell
-       transient (25.5 nA at first, 10.3 nA after lengthening P1 to P6).
+       transient (25.5 nA at first, 10.3 nA after lengthening P1 to P6, 11.0 nA with the adopted cell).
      - ``cell`` bench; ``standby`` row
    * - 11
      - The kit-cell control overran its delay and energy items.
