@@ -74,6 +74,12 @@ document on rows not met.
 | read_energy: one fast read, tt | 4 pJ | 4.34 pJ | tt | open |
 | model_taa, logic_bench, logic_reset, flow rows | | not built yet | | open |
 
+The HRLP16T cell was resized after that run for a lower hold level at -40 C. With the new sizes the
+upset bench (`signoff sim signoff/athrix.toml upset --corner CORNER -j 2`, schematic) gives dnu_recovery
+figures of 0.62 to 1.24 ns at 1.08 V and 1.47 to 2.46 ns at 0.90 V at every corner but ss_cold, where they
+are 2.39 ns and 10 ns. The one-cell study gives every figure of the new cell. A whole run has not been
+made with it yet.
+
 The replica wordline rises 27 to 41 ps after the data wordline (`wl_skew_ps` of the read and split
 benches). After a write the bitlines are back within 0.02 mV of VDD when DONE falls (`recharge_mv` of the
 split bench), so the opposite-data read that follows at the 6 ns and 12 ns cycle of the benches sees no
