@@ -267,6 +267,12 @@ The settled low Q in the upset bench is 0.1075 V at ss_cold and 0.070 V at sf_co
 cell gives 0.62 ns (dnu_ns) and 1.34 ns (dnu40_ns) at 1.08 V and 1.47 and 2.03 ns at 0.90 V. The strikes
 at the high Q and QB recover in 0.31 to 0.45 ns at ss_cold and sf_cold.
 
+The write and the read path were checked on the whole macro with the adopted cell, on the schematic. The
+pattern bench (``signoff sim signoff/athrix.toml pattern --corner ss_cold --at vdd=0.9 --at speed=0``, and
+the same at sf_cold) writes every cell over its opposite value and reads it back with no wrong bit. The
+read bench at ss_cold, 0.90 V, slow mode gives an access time of 4.97 ns (4.00 ns at 125 C), and the split
+bench at tt gives 510 mV in the fast mode and 470 mV in the slow mode (mean less 3 sigma of 20 samples).
+
 With attempt C the double-node row is met at sf_cold from 1.08 V (1.24 ns) and at 0.90 V (2.46 ns), and at
 tt, ff_hot and fs_hot. At ss_cold the settled Q lies 0.5 mV inside the band at 1.08 V and 2.5 mV outside
 it at 0.90 V, and the double strike takes 2.39 ns at 1.08 V. None of the three attempts meets the
