@@ -114,3 +114,78 @@ fix or the reason for none, and the test or run that covers it. A run that is no
        up. The split bench reads opposite data directly after a write at its cycle period.
      - ``split`` bench: the split of those reads, and ``recharge_mv``, the bitlines' distance from VDD when
        DONE falls after each write (under 0.02 mV in the sign-off run)
+
+Review of the revised plan
+--------------------------
+
+After the first cut, the revised sections of the plan (upsets, budgets, CPU time, column layout, model and
+logic, risks) were read once more with the requirements, the plan and the first cut's netlists and records.
+Two of the rows below come from the first cut's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The read bench timed only the reads whose every bit toggles, so the first read, which follows a
+       write, was left out. At ss_cold, fast mode, its bits came 2.350 ns after CLK against the 2.337 ns
+       printed.
+     - can hide a miss
+     - Every bit that changes is timed in every read, the first read after reset and the writes too, with
+       DOUT taken as 0 after reset.
+     - ``read`` bench; measurement test with the slowest edge in the first read
+   * - 13
+     - At 1.32 V a 20 fC strike lifts a low S0 or S1 by 128 mV only, inside its 132 mV band, so the
+       measurement refused the strike and 5 of 10 snu_recovery runs printed nothing.
+     - fails a row that is only stiff
+     - A strike whose charge checks and that moves its node at least 30 mV toward the opposite rail counts
+       as recovered at once for that node.
+     - ``upset`` bench; measurement tests
+   * - 14
+     - The extracted column is flat, so ``xcell0.q`` becomes ``xcell0_q``, and signoff renames only under a
+       column instance at the deck's top level. The ``.ic`` lines of the whole-macro decks and the upset
+       measurement would then name no node.
+     - fails CI
+     - One function in the cycle plans spells every cell node name for the drawn column, and the bench
+       generator, the hand-written column decks and the measurement code take their names from it. A
+       whole-macro pattern run at tt on the first LVS-clean extraction read back without error before
+       anything else moved.
+     - every whole-macro bench on the extracted column; ``upset`` bench and its tests
+   * - 15
+     - The operating-point split of the standby current added to 7.7 uA, while the binding transient gave
+       10.3 uA with the same control.
+     - blocks the specification
+     - The standby bench feeds each block from its own supply in the binding transient and averages only
+       after two windows agree within 2 %.
+     - ``standby`` bench, per-block currents
+   * - 16
+     - With only a direction check, a strike table one cell off would print 0 ns for a cell that moved by
+       microvolts.
+     - can hide a miss
+     - A node must move at least 30 mV toward the opposite rail, so a flat trace with the right charge
+       fails.
+     - measurement tests: flat trace with the right charge, 29 mV and 31 mV excursions
+   * - 17
+     - The cold hold level lever was already weak, and P2's length was never tried alone.
+     - blocks the specification at -40 C
+     - Three attempts were recorded in the one-cell study. A longer P2 and P3 raised the level, because gate
+       tunnelling of the PMOS gated by Q, not P2's off current, sets it at -40 C. The adopted cell (wide P5
+       and P6 in wells on q_foot and qb_foot, small gates on Q) meets the double-node row at sf_cold and
+       brings the level at ss_cold to the band's edge, where the row is still missed.
+     - ``cell`` and ``cell_leakage`` benches, recorded in the one-cell study; ``upset`` bench
+   * - 18
+     - The bitline swing can fall no lower than the split at SAE, so an early wordline close alone still
+       left about 3.95 pJ.
+     - blocks the specification
+     - The replica fires SAE at a smaller split and the wordline closes sooner after the detector.
+     - ``energy`` bench; the read bench's ``bl_swing_mv``; split rows with mismatch
+   * - 19
+     - The CPU budget had no reserve and undercounted the model.
+     - fails CI on a 2-core machine
+     - The whole ``.ci/run`` is held to 180 CPU-minutes and prints its CPU time.
+     - ``.ci/run``
