@@ -1,9 +1,9 @@
 # device sizes of cells/hrlp16t.sch, w and l in um
 array set size {
-    P1 {0.3 0.3}   P4 {0.3 0.3}   P2 {1.0 0.25}  P3 {1.0 0.25}
-    P5 {1.0 0.2}   P6 {1.0 0.2}
+    P1 {0.4 0.2}   P4 {0.4 0.2}   P2 {1.0 0.2}   P3 {1.0 0.2}
+    P5 {4.0 0.2}   P6 {4.0 0.2}
     N1 {0.8 0.13}  N2 {0.8 0.13}  N4 {0.8 0.13}  N5 {0.8 0.13}
-    N3 {0.6 0.13}  N6 {0.6 0.13}
+    N3 {0.2 0.13}  N6 {0.2 0.13}
     N7 {0.5 0.13}  N9 {0.5 0.13}  N8 {0.3 0.13}  N10 {0.3 0.13}
 }
 
@@ -16,6 +16,7 @@ set rule(poly_endcap) 0.18
 set rule(poly_space) 0.18
 set rule(poly_pad) 0.30
 set rule(poly_contact_active_space) 0.14
+set rule(poly_active_space) 0.07
 set rule(nwell_enclosure) 0.31
 set rule(nwell_ndiff_space) 0.31
 set rule(nwell_other_net_space) 1.8
@@ -49,6 +50,7 @@ set rail_width 0.40
 set stub_width [expr {$rule(via) + 2 * $rule(via_side)}]
 set strap_width 0.60
 set tie_inset 0.35
+set island_tap_rise 0.6
 set bitline_lane_rise 0.5
 set rows 16
 
@@ -124,6 +126,13 @@ proc plan_strip {x segments} {
             set length [expr {max($rule(poly_space), $rule(poly_pad) + $rule(poly_space) - ($left + $right) / 2)}]
         } elseif {$i == 0 || $i == $count - 1} {
             set length [expr {$rule(contact_enclosure) + $rule(contact) + $rule(contact_gate_space)}]
+            # an end contact beside a gate narrower than the contact is widened, and
+            # its jog kept one poly to active space from that gate
+            set contact_active [expr {$rule(contact) + 2 * $rule(contact_enclosure)}]
+            if {$before < $contact_active} {
+                set length [expr {$contact_active + $rule(poly_active_space)}]
+                if {$i == 0} { set before $contact_active } else { set after $contact_active }
+            }
         } else {
             set length [expr {$rule(contact) + 2 * $rule(contact_gate_space)}]
         }
@@ -155,6 +164,8 @@ proc draw_strip {diffusion plan} {
         set clear [expr {max($rule(active_gate_overhang), $rule(contact_gate_space) + $rule(contact))}]
         if {$before > $after} { set jog [expr {$x1 + $clear}] }
         if {$after > $before} { set jog [expr {$x2 - $clear}] }
+        if {$x1 == [lindex $plan 0 3] && $before > $after} { set jog [expr {$x2 - $rule(poly_active_space)}] }
+        if {$x2 == [lindex $plan end 4] && $after > $before} { set jog [expr {$x1 + $rule(poly_active_space)}] }
         rect $diffusion $x1 $device_y $jog [expr {$device_y + $before}]
         rect $diffusion $jog $device_y $x2 [expr {$device_y + $after}]
         if {$diffusion eq "ndiff"} { lappend ndiff_boxes [list $x1 $device_y $x2 [expr {$device_y + max($before, $after)}]] }
@@ -178,13 +189,13 @@ proc draw_tap {kind x y net width height} {
     lappend terminals [list $net $x $kind $y]
 }
 
-# a PMOS in its own n-well, whose tap joins its source; returns the well's right edge
+# a PMOS in its own n-well, tapped to its foot; returns the right edge of the well
 proc draw_island {left foot gate device source} {
-    global rule tap tap_space tap_long contact_y
+    global rule tap tap_space tap_long contact_y island_tap_rise
     set strip [plan_strip [expr {$left + $rule(nwell_enclosure)}] [list [list contact $foot] [list gate $gate $device] [list contact $source]]]
     draw_strip pdiff $strip
     set x [expr {[plan_end $strip] + $tap_space + $tap / 2}]
-    draw_tap ntap $x $contact_y $source $tap $tap_long
+    draw_tap ntap $x [expr {$contact_y + $island_tap_rise}] $foot $tap $tap_long
     return [expr {max($x + $tap / 2 + $rule(nwell_enclosure), $left + $rule(island_well))}]
 }
 
@@ -244,11 +255,13 @@ set tile_width [on_grid [expr {$qb_well_right + max($left_margin, $rule(qb_stora
 
 # wells
 # Magic writes nBuLay under every tapped n-well and reads an island well under
-# 2.28 um back as a pnp, so the Q and QB wells reach down over the lanes
+# 2.28 um back as a pnp, so the q_foot and qb_foot wells are kept at least that size
 set well_bottom [expr {min($device_y - $rule(nwell_enclosure), $well_top - $rule(island_well))}]
 rect nwell $vdd_well_left 0 $vdd_well_right $tile_height
 rect nwell $q_well_left $well_bottom $q_well_right $well_top
 rect nwell $qb_well_left $well_bottom $qb_well_right $well_top
+# the island wells are on q_foot and qb_foot, but each holds the Q or QB
+# diffusion of its PMOS, so the spacing checks count them with Q and QB
 foreach net {S0 S1} { set wells($net) {} }
 set wells(Q) [list [list $q_well_left $well_bottom $q_well_right $well_top]]
 set wells(QB) [list [list $qb_well_left $well_bottom $qb_well_right $well_top]]
@@ -334,16 +347,20 @@ foreach item $terminals {
     }
 }
 
-# metal1 straps in the device row: feet, and each well tap to its own source
-proc strap {x1 x2} {
-    global contact_y via_pad_long
-    rect m1 [expr {min($x1, $x2) - 0.105}] [expr {$contact_y - $via_pad_long / 2}] [expr {max($x1, $x2) + 0.105}] [expr {$contact_y + $via_pad_long / 2}]
+# metal1 straps: feet in the device row, and each island tap to its foot
+proc strap {x1 x2 y} {
+    global via_pad_long
+    rect m1 [expr {min($x1, $x2) - 0.105}] [expr {$y - $via_pad_long / 2}] [expr {max($x1, $x2) + 0.105}] [expr {$y + $via_pad_long / 2}]
 }
-foreach net {q_foot qb_foot} { strap {*}[terminal_x $net contact] }
+foreach net {q_foot qb_foot} { strap {*}[terminal_x $net contact] $contact_y }
+
+# the island tap sits above the source row, so its strap passes over the Q or QB contact
 foreach item $terminals {
-    lassign $item net x kind
-    if {$kind eq "ntap" && $net in {Q QB}} {
-        strap [lindex [terminal_x $net contact] end] $x
+    lassign $item net x kind y
+    if {$kind eq "ntap" && $net in {q_foot qb_foot}} {
+        set foot_x [lindex [terminal_x $net contact] end]
+        strap $foot_x $x $y
+        rect m1 [expr {$foot_x - 0.105}] $contact_y [expr {$foot_x + 0.105}] $y
     }
 }
 
