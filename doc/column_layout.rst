@@ -9,9 +9,10 @@ equals the schematic of the cell. ``make layout`` writes ``build/layout/athrix_c
 Tile
 ----
 
-The tile is 20.10 um wide and 4.70 um high (94.47 um2), as ``make layout`` prints it. The column of 16
-tiles is 20.10 um by 75.60 um including the half rails at both ends (1519.6 um2, the area figure of the
-sign-off run below).
+The tile is 19.89 um wide and 7.70 um high (153.15 um2), as ``make layout`` prints it. The column of 16
+tiles is 19.89 um by 123.60 um including the half rails at both ends (2458.4 um2, the area figure of the
+sign-off run below). The height is set by P5 and P6, whose 4 um wide diffusions stand in the device row,
+and by the half of NW.b1 that their wells keep to the wells of the mirrored row.
 
 The transistors sit in one row of horizontal diffusion strips with vertical gates, in this order from the
 left edge:
@@ -24,20 +25,22 @@ PMOS, VDD well           P1, P4 (S0, VDD, S1)
 n-well tap               VDD
 PMOS, VDD well           P2, P3 (Q, VDD, QB)
 NMOS, p-well             N7, then N9, then N3
-PMOS, Q well             P5 and the Q well tap
+PMOS, q_foot well        P5 and the q_foot well tap
 NMOS, p-well             N6
-PMOS, QB well            P6 and the QB well tap
+PMOS, qb_foot well       P6 and the qb_foot well tap
 =======================  ===============================================================
 
-N1 and N2 share their foot diffusion, as do N4 and N5, and the foot nodes have no contact. Each gate
-runs down to a horizontal Metal1 lane of its net. Each source or drain contact carries a stacked via to a
-short Metal2 stub that reaches its Metal1 lane, a Metal3 rail or a Metal3 bitline lane. The feet of P5 and
-P6 are joined to N3 and N6 on Metal1 in the device row, and each well tap to its own source.
+N1 and N2 share their foot diffusion, as do N4 and N5, and the foot nodes have no contact. N3 and N6
+(0.2 um) are narrower than a contact with its active enclosure, so their end diffusions are widened to
+0.30 um and step down 0.07 um (Gat.d) before the gate. Each gate runs down to a horizontal Metal1 lane of
+its net. Each source or drain contact carries a stacked via to a short Metal2 stub that reaches its Metal1
+lane, a Metal3 rail or a Metal3 bitline lane. The feet of P5 and P6 are joined to N3 and N6 on Metal1 in
+the device row.
 
 =========  ==========================================================================
 Layer      Use
 =========  ==========================================================================
-Metal1     WLS, WLQ (across the tile), Q, QB, S0 and S1 lanes, device row pads
+Metal1     WLS, WLQ (across the tile), Q, QB, S0 and S1 lanes, device row pads, foot straps
 Metal2     BL and BLN over the whole height, contact stubs
 Metal3     VDD rail on one tile edge, VSS rail on the other (0.40 um), BL and BLN lanes
 Metal4     one VDD and one VSS strap over the height of the column
@@ -50,14 +53,16 @@ the width of the tile, which coupled 19.4 fF between the bitlines. The rails are
 Wells and ties
 --------------
 
-P1 to P4 are in one VDD n-well that runs the height of the column. P5 is in its own n-well, tied to Q,
-and P6 in its own n-well, tied to QB, as in the schematic. Wells of different nets are at least 1.8 um
-apart (NW.b1). This sets the width of the p-well between the wells and, across the shared VSS rail, the
-height of the tile.
+P1 to P4 are in one VDD n-well that runs the height of the column. P5 is in its own n-well, tied to
+q_foot, and P6 in its own n-well, tied to qb_foot, as in the schematic. The tap of each of these wells is
+placed beside the Q or QB source contact, 0.6 um above the contact row, and a Metal1 strap runs from the
+foot contact over the source to the tap. Wells of different nets are at least 1.8 um apart (NW.b1). This
+sets the width of the p-well between the wells and, across the shared VSS rail, the gap between the wells
+of neighbouring rows.
 
-The Q and QB wells are at least 2.30 um in each direction and reach down over the gate lanes. Magic
-writes nBuLay under every tapped n-well, and its GDS reader takes a smaller well island with nBuLay as a
-pnp, which then fails LVS.
+The q_foot and qb_foot wells must be at least 2.30 um in each direction. Magic writes nBuLay under every
+tapped n-well, and its GDS reader takes a smaller well island with nBuLay as a pnp, which then fails LVS.
+The script widens them to 2.30 um, and with P5 and P6 at 4 um they are 4.62 um high.
 
 Every tile has a p+ substrate tie beside the VSS rail at each of its three NMOS source contacts, and one
 n-well tap in each well. The script checks that every corner of an n+ diffusion lies within 20 um of a
@@ -67,20 +72,21 @@ Node spacing
 ------------
 
 ``make layout`` prints the smallest drawn spacing between the diffusions of each pair of storage nodes,
-and the same with the Q and QB wells included. The figures include the mirrored rows above and below and the
-columns that abut on either side. Every diffusion and well of QB is at least 2 um from every diffusion of
-S0 and S1, and the script stops if it is not. The smallest QB to S0 figure (2.00 um) is from the QB well
-to the S0 diffusion of the next column.
+and the same with the island wells included. The q_foot well is counted with Q and the qb_foot well with
+QB, because each holds the source diffusion of P5 or P6 on that node. The figures include the mirrored
+rows above and below and the columns that abut on either side. Every diffusion of QB and the qb_foot well
+are at least 2 um from every diffusion of S0 and S1, and the script stops if they are not. The smallest QB
+to S0 figure (2.00 um) is from the qb_foot well to the S0 diffusion of the next column.
 
 =========  ====================  ==========================
 Pair       Diffusions (um)       Diffusions and wells (um)
 =========  ====================  ==========================
 Q, QB      0.62                  0.62
-Q, S0      2.22                  2.22
+Q, S0      2.02                  2.02
 Q, S1      0.90                  0.90
 QB, S0     3.11                  2.00
-QB, S1     2.12                  2.12
-S0, S1     0.98                  0.98
+QB, S1     2.02                  2.02
+S0, S1     0.78                  0.78
 =========  ====================  ==========================
 
 Ports
@@ -103,25 +109,28 @@ Extraction
 ``signoff extract signoff/athrix_column.toml athrix_column`` writes the flat netlist with wiring
 capacitance only. A cell's storage nodes are named ``xcell0_q``, ``xcell0_qb``, ``xcell0_s0`` and
 ``xcell0_s1`` there, and the foot nodes ``xcell0_s0_foot``, ``xcell0_s1_foot``, ``xcell0_q_foot`` and
-``xcell0_qb_foot``. The figures below are the sums of the extracted capacitors on each net. Junction and
-gate capacitance come from the transistor models and are not included.
+``xcell0_qb_foot``. The figures below are the sums of the extracted capacitors on each net in the netlist
+of the sign-off run below (``signoff run signoff/athrix_column.toml -j 2``, extracted layout, 430.8 fF of
+wiring in all). Junction and gate capacitance come from the transistor models and are not included.
 
-===========  ==================
-Net          Wiring (fF)
-===========  ==================
-BL           32.9
-BLN          37.3
-BL to BLN    7.9
-WLS0         6.6
-WLQ0         5.1
-xcell0_q     5.2
-xcell0_qb    7.0
-xcell0_s0    6.4
-xcell0_s1    5.8
-===========  ==================
+==============  ===========
+Net             Wiring (fF)
+==============  ===========
+BL              35.7
+BLN             40.6
+BL to BLN       7.7
+WLS0            6.5
+WLQ0            5.0
+xcell0_q        5.1
+xcell0_qb       6.8
+xcell0_s0       6.5
+xcell0_s1       5.8
+xcell0_q_foot   0.9
+xcell0_qb_foot  0.6
+==============  ===========
 
-The bitlines carry about twice the 16 fF that the schematic column used to add as an estimate, which is
-now removed from the SPICE column.
+The bitlines carry more than twice the 16 fF that the schematic column used to add as an estimate, which
+is now removed from the SPICE column.
 
 Sign-off
 --------
@@ -144,11 +153,11 @@ Item                                       Result                               
 DRC                                        0 errors                                        met
 LVS                                        match, 256 transistors and 36 ports             met
 column_function, 0.90 and 1.32 V           0 wrong bits at every corner, extracted column  met
-Planted fault, P5 and P6 wells on VDD      LVS fails                                       caught
+Planted fault, P5 and P6 wells on VDD      LVS fails, q_foot and qb_foot unmatched         caught
 =========================================  ==============================================  =========
 
-The whole run, with its fault, took 2.3 CPU-minutes (2 min 13 s user and 3 s system) and 71 s of wall
-time on two cores of a shared machine. Each bench run took 8.5 to 12.0 CPU-s for 1,480 to 1,615 time
+The whole run, with its fault, took 1.9 CPU-minutes (1 min 49 s user and 3 s system) and 60 s of wall
+time on two cores of a shared machine. Each bench run took 7.7 to 9.7 CPU-s for 1,483 to 1,621 time
 points.
 
 .. image:: plots/column_layout.png
