@@ -8,7 +8,7 @@ xrow rp0 rp0 VSS rwl rwlq VDD VSS row_driver
 xcrp0 rp0 VSS cparasitic c=12f
 
 * gates of the 28 untapped access devices of a data wordline (17 fF), and its wire
-* across 16 drawn columns (6.6 fF each, extracted) and from the decoder
+* across 16 drawn columns (6.5 fF each, extracted) and from the decoder
 xcrwl rwl VSS cparasitic c=125f
 
 * two cells always, two more in the fast mode through the tap switch
@@ -29,6 +29,6 @@ xcell13 RBL VSS VSS VDD VSS replica_cell
 xcell14 RBL VSS VSS VDD VSS replica_cell
 xcell15 RBL VSS VSS VDD VSS replica_cell
 
-* bitline wire, as the extracted BL of the drawn column
-xcrbl RBL VSS cparasitic c=33f
+* bitline wire, as the extracted BL of the drawn column (35.7 fF)
+xcrbl RBL VSS cparasitic c=36f
 .ends
