@@ -1,6 +1,6 @@
 CELLS := hrlp16t replica_cell replica_timer predecoder row_driver precharge write_driver sense_amp
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-NETLISTS := spice/athrix.sp spice/athrix_column.sp spice/row_decoder.sp
+NETLISTS := spice/athrix.sp spice/athrix_split.sp spice/athrix_column.sp spice/row_decoder.sp
 
 .PHONY: all cells ctrl netlists test check demo signoff cell-study clean
 

@@ -4,12 +4,28 @@ import numpy as np
 
 from . import plans
 from .errors import FormatError, MeasureError
-from .measure import FALL, RISE, access_times, crossing, sample_words, split_at_sense, worst_access, wrong_bits
+from .measure import (
+    FALL,
+    RISE,
+    access_times,
+    crossing,
+    largest_drop,
+    sample_words,
+    settled_means,
+    split_at_sense,
+    worst_access,
+    wrong_bits,
+)
 from .netlist import run_statistics, transistors
 from .upset import measure_upset
 from .wrdata import read_wrdata
 
 WORD_BITS = 16
+
+# standby averaging: the first window starts this long after the last CLK edge
+STANDBY_DELAY = 10e-9
+STANDBY_WINDOW = 10e-9
+STANDBY_TOLERANCE = 0.02
 
 
 def _column(traces, name, path):
@@ -109,6 +125,12 @@ def measure_read(folder, vdd):
         for bit, dout in enumerate(douts)
     )
     yield "taa_ns", worst * 1e9
+
+    # bitline swing from each timed read's CLK edge to the next edge or the trace end
+    lines = [_column(traces, f"v(xdut.{line}{bit})", path) for bit in range(WORD_BITS) for line in ("bl", "bln")]
+    ends = edges[2:] + [float(t[-1])]
+    windows = [(edges[index + 1], ends[index]) for index, _ in timed]
+    yield "bl_swing_mv", largest_drop(t, lines, vdd, windows) * 1e3
     yield from statistics(folder)
 
 
@@ -159,6 +181,23 @@ def measure_sa_offset(folder, vdd):
     yield from statistics(folder)
 
 
+def measure_standby(folder, vdd):
+    """Standby bench: current of each block's supply once settled after the last CLK edge, then their total."""
+    path = folder / "standby.txt"
+    traces = read_wrdata(path)
+    t = traces["time"]
+    rises = _rises(t, _column(traces, "v(clk)", path), vdd)
+    if not rises:
+        raise MeasureError(f"{path}: no CLK edge")
+    currents = {block: -_column(traces, f"i(v{block})", path) for block in plans.SUPPLY_BLOCKS}
+    start, means = settled_means(t, currents, rises[-1] + STANDBY_DELAY, STANDBY_WINDOW, STANDBY_TOLERANCE)
+    yield "window_ns", (start - rises[-1]) * 1e9
+    for block in plans.SUPPLY_BLOCKS:
+        yield f"{block}_ua", means[block] * 1e6
+    yield "idd_ua", sum(means.values()) * 1e6
+    yield from statistics(folder)
+
+
 def measure_statistics(folder, vdd):
     """Benches whose figures come from the deck: only the run's statistics."""
     yield from statistics(folder)
@@ -170,7 +209,7 @@ BENCHES = {
     "read": measure_read,
     "sa_offset": measure_sa_offset,
     "split": measure_split,
-    "standby": measure_statistics,
+    "standby": measure_standby,
     "energy": measure_statistics,
     "upset": measure_upset,
 }

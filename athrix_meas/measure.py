@@ -284,6 +284,46 @@ def recovery(t, nodes, stored_rails, vdd, strike_start, window_end, struck, char
     )
 
 
+def window_mean(t, v, start, end):
+    """Mean of a trace from start to end, by the trapezoidal rule on the trace's own points."""
+    t, v = _trace(t, v)
+    if not t[0] <= start < end <= t[-1]:
+        raise MeasureError(f"window {start:.6g} to {end:.6g} s lies outside the trace ({t[0]:.6g} to {t[-1]:.6g} s)")
+    times, levels = _window(t, v, start, end)
+    return float(np.sum(0.5 * (levels[1:] + levels[:-1]) * np.diff(times))) / (end - start)
+
+
+def settled_means(t, currents, start, length, tolerance):
+    """Means over the first window from start whose total agrees with the window before it within tolerance.
+
+    currents maps a name to its trace. Returns (window start, {name: mean}).
+    """
+    t = np.asarray(t, dtype=float)
+    before = None
+    while start + length <= t[-1]:
+        means = {name: window_mean(t, trace, start, start + length) for name, trace in currents.items()}
+        total = sum(means.values())
+        if before is not None and abs(total - before) <= tolerance * abs(before):
+            return start, means
+        before, start = total, start + length
+    raise MeasureError(f"the current does not settle within {100 * tolerance:g} % from one window to the next before the trace ends")
+
+
+def largest_drop(t, lines, level, windows):
+    """Largest fall of any trace below level inside any (start, end) window."""
+    windows = list(windows)
+    if not windows:
+        raise MeasureError("no window to judge")
+    lowest = []
+    for line in lines:
+        t, line = _trace(t, line)
+        for start, end in windows:
+            if not t[0] <= start < end <= t[-1]:
+                raise MeasureError(f"window {start:.6g} to {end:.6g} s lies outside the trace ({t[0]:.6g} to {t[-1]:.6g} s)")
+            lowest.append(float(_window(t, line, start, end)[1].min()))
+    return level - min(lowest)
+
+
 def integrate(t, i):
     """Charge of a current trace by the trapezoidal rule."""
     t, i = _trace(t, i)

@@ -8,6 +8,9 @@ MASK = (1 << BITS) - 1
 EVEN = 0x5555
 ODD = 0xAAAA
 
+# blocks fed from their own supply in the standby bench, in the port order of athrix_split
+SUPPLY_BLOCKS = ("cells", "precharge", "decoder", "control", "sense", "timer", "write")
+
 
 @dataclasses.dataclass(frozen=True)
 class Cycle:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the regular SPICE levels of the macro: the column, the row decoder and the top."""
+"""Types out the regular SPICE levels of the macro: the column, the row decoder, the top and its standby twin."""
 
 import pathlib
 import sys
@@ -41,33 +41,43 @@ def decoder():
     return "\n".join(lines) + "\n"
 
 
-def top():
-    ports = join("CLK", "CE", "WE", "SPEED", "RST_N", names("ADDR", 4), names("DIN", BITS), names("DOUT", BITS), "VDD", "VSS")
-    lines = [HEADER, ".subckt athrix " + ports, "",
+# supply port of each block in the standby top, which has one port a block
+BLOCK_SUPPLIES = {"cells": "VDD_CELLS", "precharge": "VDD_PRECHARGE", "decoder": "VDD_DECODER", "control": "VDD_CONTROL",
+                  "sense": "VDD_SENSE", "timer": "VDD_TIMER", "write": "VDD_WRITE"}
+
+
+def top(name="athrix", split=False):
+    supply = BLOCK_SUPPLIES if split else dict.fromkeys(BLOCK_SUPPLIES, "VDD")
+    supply_ports = list(BLOCK_SUPPLIES.values()) if split else ["VDD"]
+    ports = join("CLK", "CE", "WE", "SPEED", "RST_N", names("ADDR", 4), names("DIN", BITS), names("DOUT", BITS), supply_ports, "VSS")
+    lines = [HEADER, f".subckt {name} " + ports, "",
              "* control",
              "xctrl CLK CE WE SPEED RST_N done " + join(names("ADDR", 4), names("DIN", BITS)) + " act wr rd we_q speed_q "
-             + join(names("addr_q", 4), names("din_q", BITS)) + " VDD VSS athrix_ctrl", "",
+             + join(names("addr_q", 4), names("din_q", BITS)) + f" {supply['control']} VSS athrix_ctrl", "",
              "* timing",
-             "xtimer act we_q wr speed_q rbl tap pre_n wlen sae done VDD VSS replica_timer",
-             "xreplica rbl wlen tap VDD VSS replica_column", "",
+             f"xtimer act we_q wr speed_q rbl tap pre_n wlen sae done {supply['timer']} VSS replica_timer",
+             f"xreplica rbl wlen tap {supply['timer']} VSS replica_column", "",
              "* rows",
-             "xdecoder " + join(names("addr_q", 4), "wlen", "we_q", names("wls", WORDS), names("wlq", WORDS), "VDD", "VSS") + " row_decoder"]
+             "xdecoder " + join(names("addr_q", 4), "wlen", "we_q", names("wls", WORDS), names("wlq", WORDS), supply["decoder"], "VSS")
+             + " row_decoder"]
     for row in range(WORDS):
         lines.append(f"xcwls{row} wls{row} VSS cparasitic c={WORDLINE_WIRE}f")
         lines.append(f"xcwlq{row} wlq{row} VSS cparasitic c={WORDLINE_WIRE}f")
     lines += ["", "* columns"]
     for bit in range(BITS):
-        lines += [f"xcolumn{bit} bl{bit} bln{bit} " + join(names("wls", WORDS), names("wlq", WORDS)) + " VDD VSS athrix_column",
-                  f"xprecharge{bit} bl{bit} bln{bit} pre_n VDD VSS precharge",
-                  f"xwrite{bit} bl{bit} bln{bit} din_q{bit} wr VDD VSS write_driver",
-                  f"xsense{bit} bl{bit} bln{bit} sae RST_N DOUT{bit} VDD VSS sense_amp"]
+        lines += [f"xcolumn{bit} bl{bit} bln{bit} " + join(names("wls", WORDS), names("wlq", WORDS)) + f" {supply['cells']} VSS athrix_column",
+                  f"xprecharge{bit} bl{bit} bln{bit} pre_n {supply['precharge']} VSS precharge",
+                  f"xwrite{bit} bl{bit} bln{bit} din_q{bit} wr {supply['write']} VSS write_driver",
+                  f"xsense{bit} bl{bit} bln{bit} sae RST_N DOUT{bit} {supply['sense']} VSS sense_amp"]
     lines += ["", "* control wires", f"xcpre pre_n VSS cparasitic c={PRECHARGE_WIRE}f", f"xcsae sae VSS cparasitic c={SENSE_WIRE}f", ".ends"]
     return "\n".join(lines) + "\n"
 
 
 def main(folder):
     folder = pathlib.Path(folder)
-    for name, text in (("athrix_column", column()), ("row_decoder", decoder()), ("athrix", top())):
+    outputs = (("athrix_column", column()), ("row_decoder", decoder()), ("athrix", top()),
+               ("athrix_split", top("athrix_split", split=True)))
+    for name, text in outputs:
         (folder / f"{name}.sp").write_text(text)
 
 

@@ -10,6 +10,7 @@ from athrix_meas.benches import (
     measure_read,
     measure_sa_offset,
     measure_split,
+    measure_standby,
     measure_statistics,
     statistics,
 )
@@ -144,8 +145,19 @@ READ_WORDS = {index: cycle.word for index, cycle in plans.reads(READ)}
 FIRST_READ = {(2, bit): 3.0 for bit in range(plans.BITS)}
 
 
-def read_columns(delays=None, words=READ_WORDS, **options):
-    return macro_columns(len(READ), words, {**FIRST_READ, **(delays or {})}, **options)
+def read_columns(delays=None, words=READ_WORDS, drops=None, **options):
+    """Read traces, where drops maps (plan cycle, bitline) to how far that line falls below VDD in that cycle."""
+    columns = macro_columns(len(READ), words, {**FIRST_READ, **(delays or {})}, **options)
+    t = columns["time"]
+    for bit in range(plans.BITS):
+        for line in ("bl", "bln"):
+            points = [(0, VDD)]
+            for (index, name), drop in sorted((drops or {}).items()):
+                if name == f"{line}{bit}":
+                    start = edge(index + 1) + 1.0
+                    points += [(start, VDD), (start + 0.5, VDD - drop), (start + 1.5, VDD)]
+            columns[f"v(xdut.{line}{bit})"] = pwl(t, points)
+    return columns
 
 
 def test_read_plan():
@@ -167,13 +179,47 @@ def test_read_plan():
 def test_read_worst_access_over_both_edges(tmp_path, delays, worst):
     write_run(tmp_path, "read.txt", read_columns(delays))
     figures = dict(measure_read(tmp_path, VDD))
-    assert list(figures) == ["wrong_bits", "taa_ns", *STATISTICS]
-    assert figures == pytest.approx({"wrong_bits": 0, "taa_ns": worst, **STATISTICS}, abs=1e-6)
+    assert list(figures) == ["wrong_bits", "taa_ns", "bl_swing_mv", *STATISTICS]
+    assert figures == pytest.approx({"wrong_bits": 0, "taa_ns": worst, "bl_swing_mv": 0, **STATISTICS}, abs=1e-6)
 
 
 def test_read_trace_with_the_trailing_edge(tmp_path):
-    write_run(tmp_path, "read.txt", read_columns({(4, 7): 1.5}, tail=1))
-    assert dict(measure_read(tmp_path, VDD)) == pytest.approx({"wrong_bits": 0, "taa_ns": 1.5, **STATISTICS}, abs=1e-6)
+    write_run(tmp_path, "read.txt", read_columns({(4, 7): 1.5}, tail=1, drops={(4, "bln9"): 0.12}))
+    figures = dict(measure_read(tmp_path, VDD))
+    assert figures == pytest.approx({"wrong_bits": 0, "taa_ns": 1.5, "bl_swing_mv": 120, **STATISTICS}, abs=1e-6)
+
+
+@pytest.mark.parametrize(
+    "drops, swing",
+    [
+        ({(3, "bl0"): 0.15}, 150),
+        ({(3, "bl2"): 0.12, (4, "bln5"): 0.18}, 180),
+        ({(3, "bl2"): 0.18, (4, "bln5"): 0.12}, 180),
+        ({(3, "bln15"): 0.21, (3, "bl15"): 0.09}, 210),
+        ({(3, "bln15"): 0.09, (3, "bl15"): 0.21}, 210),
+    ],
+    ids=["one line", "later read", "earlier read", "bln", "bl"],
+)
+def test_read_bitline_swing(tmp_path, drops, swing):
+    write_run(tmp_path, "read.txt", read_columns(drops=drops))
+    assert dict(measure_read(tmp_path, VDD))["bl_swing_mv"] == pytest.approx(swing, abs=1e-6)
+
+
+def test_read_bitline_swing_leaves_out_writes_and_the_first_read(tmp_path):
+    # plan cycles 0 and 1 are writes and cycle 2 is the read after them, which is not timed
+    drops = {(0, "bl4"): VDD, (1, "bln4"): VDD, (2, "bl8"): 0.6, (4, "bl1"): 0.1}
+    write_run(tmp_path, "read.txt", read_columns(drops=drops))
+    assert dict(measure_read(tmp_path, VDD))["bl_swing_mv"] == pytest.approx(100, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["v(xdut.bl0)", "v(xdut.bln15)"])
+def test_read_missing_bitline_fails(tmp_path, name):
+    columns = read_columns()
+    del columns[name]
+    write_run(tmp_path, "read.txt", columns)
+    figures, message = figures_before_failure(measure_read, tmp_path)
+    assert list(figures) == ["wrong_bits", "taa_ns"]
+    assert name in message
 
 
 @pytest.mark.parametrize("level", [0.75 * VDD, 0.2 * VDD], ids=["high", "low"])
@@ -210,17 +256,21 @@ def test_read_truncated_trace_fails(tmp_path):
         dict(measure_read(tmp_path, VDD))
 
 
-def test_read_missing_or_garbled_trace_fails(tmp_path):
+def garbled_trace_fails(tmp_path, measure, name, columns, line):
     write_run(tmp_path)
     with pytest.raises(FormatError, match="no such file"):
-        dict(measure_read(tmp_path, VDD))
-    write_run(tmp_path, "read.txt", read_columns())
-    path = tmp_path / "read.txt"
+        dict(measure(tmp_path, VDD))
+    write_run(tmp_path, name, columns)
+    path = tmp_path / name
     lines = path.read_text().splitlines()
-    lines[900] = lines[900].replace("e", "x", 1)
+    lines[line] = lines[line].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(FormatError, match="not a number"):
-        dict(measure_read(tmp_path, VDD))
+        dict(measure(tmp_path, VDD))
+
+
+def test_read_missing_or_garbled_trace_fails(tmp_path):
+    garbled_trace_fails(tmp_path, measure_read, "read.txt", read_columns(), 900)
 
 
 # checkerboard
@@ -315,6 +365,85 @@ def test_pattern_missing_cell_fails(tmp_path):
     write_run(tmp_path, "pattern.txt", columns)
     with pytest.raises(FormatError, match=re.escape("v(xdut.xcolumn3.xcell15.q)")):
         dict(measure_pattern(tmp_path, VDD))
+
+
+# standby
+
+BLOCK_CURRENTS = {"cells": 0.6, "precharge": 0.7, "decoder": 0.45, "control": 1.6, "sense": 0.5, "timer": 0.25, "write": 0.05}
+LAST_EDGE = 5.0
+
+
+def standby_columns(currents=BLOCK_CURRENTS, settle=None, end=50.0):
+    """CLK with two edges, the last at LAST_EDGE ns, and each block's supply current in uA, drawn from the source.
+
+    settle maps a block to (extra uA at the last edge, time constant in ns).
+    """
+    t = grid(end)
+    clock = [(0, 0)]
+    for start in (LAST_EDGE - PERIOD, LAST_EDGE):
+        clock += [(start - 0.05, 0), (start + 0.05, VDD), (start + PERIOD / 2, VDD), (start + PERIOD / 2 + 0.1, 0)]
+    columns = {"time": t, "v(clk)": pwl(t, clock)}
+    after = np.clip(t / NS - LAST_EDGE, 0, None)
+    for block, current in currents.items():
+        extra, constant = (settle or {}).get(block, (0.0, 1.0))
+        columns[f"i(v{block})"] = -(current + extra * np.exp(-after / constant)) * 1e-6
+    return columns
+
+
+def test_standby_split(tmp_path):
+    write_run(tmp_path, "standby.txt", standby_columns())
+    figures = dict(measure_standby(tmp_path, VDD))
+    expected = {"window_ns": 20, **{f"{block}_ua": current for block, current in BLOCK_CURRENTS.items()}, "idd_ua": 4.15}
+    assert list(figures) == [*expected, *STATISTICS]
+    assert figures == pytest.approx({**expected, **STATISTICS}, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [("sense", "control"), ("control", "sense")])
+def test_standby_currents_keep_their_blocks(tmp_path, order):
+    currents = {**BLOCK_CURRENTS, order[0]: 2.5, order[1]: 0.3}
+    write_run(tmp_path, "standby.txt", standby_columns(currents))
+    figures = dict(measure_standby(tmp_path, VDD))
+    assert (figures[f"{order[0]}_ua"], figures[f"{order[1]}_ua"]) == pytest.approx((2.5, 0.3), abs=1e-9)
+    assert figures["idd_ua"] == pytest.approx(sum(currents.values()), abs=1e-9)
+
+
+def test_standby_waits_until_the_current_settles(tmp_path):
+    # 20 uA decaying with 4 ns: the windows from 10, 20 and 30 ns hold about 0.60, 0.05 and 0.004 uA of it
+    write_run(tmp_path, "standby.txt", standby_columns(settle={"decoder": (20.0, 4.0)}))
+    figures = dict(measure_standby(tmp_path, VDD))
+    extra = 20.0 * 4.0 / 10 * (np.exp(-30 / 4.0) - np.exp(-40 / 4.0))
+    assert figures["window_ns"] == pytest.approx(30, abs=1e-9)
+    assert figures["decoder_ua"] == pytest.approx(0.45 + extra, rel=1e-3)
+    assert figures["idd_ua"] == pytest.approx(4.15 + extra, rel=1e-3)
+
+
+def test_standby_current_that_never_settles_fails(tmp_path):
+    write_run(tmp_path, "standby.txt", standby_columns(settle={"precharge": (20.0, 15.0)}))
+    with pytest.raises(MeasureError, match="does not settle"):
+        dict(measure_standby(tmp_path, VDD))
+
+
+def test_standby_too_short_a_trace_fails(tmp_path):
+    write_run(tmp_path, "standby.txt", standby_columns(end=LAST_EDGE + 29))
+    with pytest.raises(MeasureError, match="does not settle"):
+        dict(measure_standby(tmp_path, VDD))
+
+
+def test_standby_missing_block_or_edge_fails(tmp_path):
+    columns = standby_columns()
+    del columns["i(vsense)"]
+    write_run(tmp_path, "standby.txt", columns)
+    with pytest.raises(FormatError, match=re.escape("i(vsense)")):
+        dict(measure_standby(tmp_path, VDD))
+    columns = standby_columns()
+    columns["v(clk)"] = np.zeros_like(columns["time"])
+    write_run(tmp_path, "standby.txt", columns)
+    with pytest.raises(MeasureError, match="no CLK edge"):
+        dict(measure_standby(tmp_path, VDD))
+
+
+def test_standby_missing_or_garbled_trace_fails(tmp_path):
+    garbled_trace_fails(tmp_path, measure_standby, "standby.txt", standby_columns(), 2000)
 
 
 # bitline split

@@ -16,7 +16,7 @@ def generator(name):
 @pytest.mark.parametrize(
     "name, folder, files",
     [
-        ("gen_netlists", "spice", ["athrix.sp", "athrix_column.sp", "row_decoder.sp"]),
+        ("gen_netlists", "spice", ["athrix.sp", "athrix_split.sp", "athrix_column.sp", "row_decoder.sp"]),
         ("gen_benches", "benches", ["checkerboard.sp", "pattern.sp", "read.sp", "standby.sp", "energy.sp"]),
     ],
 )
