@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from athrix_meas import plans
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -24,3 +26,8 @@ def test_committed_output_is_current(tmp_path, name, folder, files):
     generator(name).main(tmp_path)
     for file in files:
         assert (tmp_path / file).read_text() == (ROOT / folder / file).read_text(), f"{folder}/{file} is stale, rerun scripts/{name}.py"
+
+
+def test_standby_top_has_a_supply_port_for_each_block_in_plan_order():
+    ports = generator("gen_netlists").top("athrix_split", split=True).split(".subckt athrix_split ")[1].split("\n")[0].split()
+    assert ports[-len(plans.SUPPLY_BLOCKS) - 1:] == [f"VDD_{block.upper()}" for block in plans.SUPPLY_BLOCKS] + ["VSS"]
