@@ -147,10 +147,13 @@ def decks():
                           [], tail=STANDBY_TAIL, split=True)
     cycles = plans.energy()
     measured = f"{START}+{len(cycles)}*period"
+    energies = []
+    for block in plans.SUPPLY_BLOCKS:
+        energies += [f".meas tran {block}_charge integ i(v{block}) from={{{measured}}} to={{{measured}+period}}",
+                     f".meas tran {block}_pj param='-{block}_charge*vdd*1e12'"]
+    energies.append(".meas tran read_pj param='" + "+".join(f"{block}_pj" for block in plans.SUPPLY_BLOCKS) + "'")
     out["energy"] = deck("athrix energy of one fast read cycle after every word is written, whole macro", SPEED_PARAMS,
-                         fields_of(cycles), len(cycles) + 1, plans.initial_words(cycles), BASE + ["i(vdd)"],
-                         [f".meas tran read_charge integ i(vdd) from={{{measured}}} to={{{measured}+period}}",
-                          ".meas tran read_pj param='-read_charge*vdd*1e12'"])
+                         fields_of(cycles), len(cycles) + 1, plans.initial_words(cycles), BASE + currents, energies, split=True)
     return out
 
 
