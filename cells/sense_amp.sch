@@ -110,12 +110,12 @@ C {devices/lab_pin.sym} 1600 400 0 0 {name=l62 lab=OUT_BL}
 C {devices/lab_pin.sym} 1640 430 2 0 {name=l63 lab=HOLD}
 C {devices/lab_pin.sym} 1640 400 2 0 {name=l64 lab=VDD}
 T {equal load on both sides} 1580 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1620 600 0 0 {name=MPHB model=sg13_lv_pmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 600 0 0 {name=MPHB model=sg13_lv_pmos w=1u l=0.2u ng=1 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1640 570 2 0 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 1600 600 0 0 {name=l66 lab=HOLD_N}
 C {devices/lab_pin.sym} 1640 630 2 0 {name=l67 lab=HOLD}
 C {devices/lab_pin.sym} 1640 600 2 0 {name=l68 lab=VDD}
-T {feedback only} 1580 660 0 0 0.2 0.2 {}
+T {feedback only, long against standby leakage} 1580 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1620 800 0 0 {name=MNHNA model=sg13_lv_nmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1640 770 2 0 {name=l69 lab=HOLD_N}
 C {devices/lab_pin.sym} 1600 800 0 0 {name=l70 lab=HOLD}
@@ -140,18 +140,18 @@ C {devices/lab_pin.sym} 1960 200 0 0 {name=l82 lab=OUT_BLN}
 C {devices/lab_pin.sym} 2000 230 2 0 {name=l83 lab=HOLD_N}
 C {devices/lab_pin.sym} 2000 200 2 0 {name=l84 lab=VDD}
 T {equal load on both sides} 1940 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1980 400 0 0 {name=MPHNB model=sg13_lv_pmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 400 0 0 {name=MPHNB model=sg13_lv_pmos w=1u l=0.2u ng=1 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 370 2 0 {name=l85 lab=VDD}
 C {devices/lab_pin.sym} 1960 400 0 0 {name=l86 lab=HOLD}
 C {devices/lab_pin.sym} 2000 430 2 0 {name=l87 lab=HOLD_N}
 C {devices/lab_pin.sym} 2000 400 2 0 {name=l88 lab=VDD}
-T {feedback only} 1940 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1980 600 0 0 {name=MPHNC model=sg13_lv_pmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
+T {feedback only, long against standby leakage} 1940 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 600 0 0 {name=MPHNC model=sg13_lv_pmos w=1u l=0.2u ng=1 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 570 2 0 {name=l89 lab=VDD}
 C {devices/lab_pin.sym} 1960 600 0 0 {name=l90 lab=RST_N}
 C {devices/lab_pin.sym} 2000 630 2 0 {name=l91 lab=HOLD_N}
 C {devices/lab_pin.sym} 2000 600 2 0 {name=l92 lab=VDD}
-T {reset pull-up} 1940 660 0 0 0.2 0.2 {}
+T {reset pull-up, long against standby leakage} 1940 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1980 800 0 0 {name=MPDBL model=sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 770 2 0 {name=l93 lab=HOLD_N}
 C {devices/lab_pin.sym} 1960 800 0 0 {name=l94 lab=OUT_BL}
@@ -171,9 +171,9 @@ C {devices/lab_pin.sym} 2440 0 0 0 {name=l102 lab=HOLD_N}
 C {devices/lab_pin.sym} 2480 30 2 0 {name=l103 lab=VSS}
 C {devices/lab_pin.sym} 2480 0 2 0 {name=l104 lab=VSS}
 T {buf_1 and 10 fF} 2420 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2460 200 0 0 {name=MPDOUT model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2460 200 0 0 {name=MPDOUT model=sg13_lv_pmos w=2u l=0.2u ng=1 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2480 170 2 0 {name=l105 lab=VDD}
 C {devices/lab_pin.sym} 2440 200 0 0 {name=l106 lab=HOLD_N}
 C {devices/lab_pin.sym} 2480 230 2 0 {name=l107 lab=DOUT}
 C {devices/lab_pin.sym} 2480 200 2 0 {name=l108 lab=VDD}
-T {rise matches fall} 2420 260 0 0 0.2 0.2 {}
+T {0.2 um against standby leakage, short enough for the DOUT rise} 2420 260 0 0 0.2 0.2 {}
