@@ -34,14 +34,14 @@ C {devices/lab_pin.sym} 20 270 0 0 {name=l9 lab=write_foot}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 150 0 0 {name=MNTAP model=sg13_lv_nmos w=4u l=0.13u ng=1 m=1 spiceprefix=X}
-T {fast-mode tap, wide so the two cells see VSS} 260 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 150 0 0 {name=MNTAP model=sg13_lv_nmos w=8u l=0.13u ng=2 m=1 spiceprefix=X}
+T {fast-mode tap, wide so the eight cells see VSS} 260 100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 120 0 0 {name=l13 lab=TAP}
 C {devices/lab_pin.sym} 180 150 0 0 {name=l14 lab=SPEED_Q}
 C {devices/lab_pin.sym} 220 180 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 220 150 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MPDET model=sg13_lv_pmos w=2u l=0.13u ng=1 m=1 spiceprefix=X}
-T {detector, trips near 0.6 VDD} 460 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MPDET model=sg13_lv_pmos w=3u l=0.13u ng=2 m=1 spiceprefix=X}
+T {detector, wide to trip as high as VDD less one PMOS threshold allows} 460 -50 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l18 lab=RBL}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l19 lab=det}
@@ -123,19 +123,18 @@ T {controls} 0 420 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 500 0 0 {name=xweb VDD=VDD VSS=VSS prefix=sg13g2_}
 C {devices/lab_pin.sym} -40 500 0 0 {name=l101 lab=WE_Q}
 C {devices/lab_pin.sym} 40 500 0 0 {name=l102 lab=read}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 200 500 0 0 {name=xstop VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 140 480 0 0 {name=l103 lab=det}
-C {devices/lab_pin.sym} 140 520 0 0 {name=l104 lab=read}
-C {devices/lab_pin.sym} 260 500 0 0 {name=l105 lab=read_stop_n}
-C {sg13g2_stdcells/sg13g2_nand3_1.sym} 400 500 0 0 {name=xwlen VDD=VDD VSS=VSS prefix=sg13g2_}
-C {devices/lab_pin.sym} 340 460 0 0 {name=l106 lab=ACT}
-C {devices/lab_pin.sym} 340 500 0 0 {name=l107 lab=done_n}
-C {devices/lab_pin.sym} 340 540 0 0 {name=l108 lab=read_stop_n}
-C {devices/lab_pin.sym} 460 500 0 0 {name=l109 lab=wlen_n}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 600 500 0 0 {name=xwlbuf VDD=VDD VSS=VSS prefix=sg13g2_}
-T {eight predecoder gates and the replica path} 560 440 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 560 500 0 0 {name=l110 lab=wlen_n}
-C {devices/lab_pin.sym} 640 500 0 0 {name=l111 lab=WLEN}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 200 500 0 0 {name=xidle VDD=VDD VSS=VSS prefix=sg13g2_}
+T {off the det path, smallest} 160 440 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 140 480 0 0 {name=l103 lab=ACT}
+C {devices/lab_pin.sym} 140 520 0 0 {name=l104 lab=done_n}
+C {devices/lab_pin.sym} 260 500 0 0 {name=l105 lab=idle}
+C {sg13g2_stdcells/sg13g2_a21oi_2.sym} 400 500 0 0 {name=xwlen VDD=VDD VSS=VSS prefix=sg13g2_}
+T {det closes the wordlines through this one gate} 340 400 0 0 0.2 0.2 {}
+T {x2 for eight predecoder gates and the replica path} 340 420 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 460 0 0 {name=l106 lab=det}
+C {devices/lab_pin.sym} 320 500 0 0 {name=l107 lab=read}
+C {devices/lab_pin.sym} 320 540 0 0 {name=l108 lab=idle}
+C {devices/lab_pin.sym} 480 500 0 0 {name=l109 lab=WLEN}
 C {sg13g2_stdcells/sg13g2_and2_1.sym} 800 400 0 0 {name=xactread VDD=VDD VSS=VSS prefix=sg13g2_}
 T {ready before det, so det sees one gate} 740 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 740 380 0 0 {name=l112 lab=ACT}

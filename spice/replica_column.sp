@@ -7,26 +7,26 @@ xrow rp0 rp0 VSS rwl rwlq VDD VSS row_driver
 * fanout of the other three rows on rp0, and wire
 xcrp0 rp0 VSS cparasitic c=12f
 
-* gates of the 28 untapped access devices of a data wordline, and its wire
-xcrwl rwl VSS cparasitic c=30f
+* gates of the 16 access devices a data wordline has beyond the replica's, and its wire
+xcrwl rwl VSS cparasitic c=23f
 
-* two cells always, two more in the fast mode through the tap switch
+* eight cells always, all sixteen in the fast mode through the tap switch
 xcell0 RBL rwl VSS VDD VSS replica_cell
 xcell1 RBL rwl VSS VDD VSS replica_cell
-xcell2 RBL rwl TAP VDD VSS replica_cell
-xcell3 RBL rwl TAP VDD VSS replica_cell
-xcell4 RBL VSS VSS VDD VSS replica_cell
-xcell5 RBL VSS VSS VDD VSS replica_cell
-xcell6 RBL VSS VSS VDD VSS replica_cell
-xcell7 RBL VSS VSS VDD VSS replica_cell
-xcell8 RBL VSS VSS VDD VSS replica_cell
-xcell9 RBL VSS VSS VDD VSS replica_cell
-xcell10 RBL VSS VSS VDD VSS replica_cell
-xcell11 RBL VSS VSS VDD VSS replica_cell
-xcell12 RBL VSS VSS VDD VSS replica_cell
-xcell13 RBL VSS VSS VDD VSS replica_cell
-xcell14 RBL VSS VSS VDD VSS replica_cell
-xcell15 RBL VSS VSS VDD VSS replica_cell
+xcell2 RBL rwl VSS VDD VSS replica_cell
+xcell3 RBL rwl VSS VDD VSS replica_cell
+xcell4 RBL rwl VSS VDD VSS replica_cell
+xcell5 RBL rwl VSS VDD VSS replica_cell
+xcell6 RBL rwl VSS VDD VSS replica_cell
+xcell7 RBL rwl VSS VDD VSS replica_cell
+xcell8 RBL rwl TAP VDD VSS replica_cell
+xcell9 RBL rwl TAP VDD VSS replica_cell
+xcell10 RBL rwl TAP VDD VSS replica_cell
+xcell11 RBL rwl TAP VDD VSS replica_cell
+xcell12 RBL rwl TAP VDD VSS replica_cell
+xcell13 RBL rwl TAP VDD VSS replica_cell
+xcell14 RBL rwl TAP VDD VSS replica_cell
+xcell15 RBL rwl TAP VDD VSS replica_cell
 
 * bitline wire, as a data bitline
 xcrbl RBL VSS cparasitic c=16f
