@@ -34,9 +34,9 @@ vspeed speed_in 0 {vdd*speed}
 xbuffer_speed speed_q speed_in vbench 0 sg13g2_buf_2
 
 * timing and rows
-xtimer act we_q wr speed_q rbl tap pre_n wlen sae done vdd 0 replica_timer
+xtimer act we_q wr speed_q rbl tap pre_n wlen stop sae done vdd 0 replica_timer
 xreplica rbl wlen tap vdd 0 replica_column
-xdecoder a0 a1 0 0 wlen we_q wls0 wls1 wls2 wls3 wls4 wls5 wls6 wls7 wls8 wls9 wls10 wls11 wls12 wls13 wls14 wls15
+xdecoder a0 a1 0 0 wlen we_q stop wls0 wls1 wls2 wls3 wls4 wls5 wls6 wls7 wls8 wls9 wls10 wls11 wls12 wls13 wls14 wls15
 + wlq0 wlq1 wlq2 wlq3 wlq4 wlq5 wlq6 wlq7 wlq8 wlq9 wlq10 wlq11 wlq12 wlq13 wlq14 wlq15 vdd 0 row_decoder
 
 * the column under test
@@ -55,6 +55,7 @@ xcwls2 wls2 0 cparasitic c=30f
 xcwlq2 wlq2 0 cparasitic c=35f
 xcpre pre_n 0 cparasitic c=70f
 xcsae sae 0 cparasitic c=105f
+xcstop stop 0 cparasitic c=15f
 
 .ic v(xcolumn.xcell0.q)=0 v(xcolumn.xcell0.qb)={vdd} v(xcolumn.xcell0.s0)={vdd} v(xcolumn.xcell0.s1)=0
 .ic v(xcolumn.xcell1.q)={vdd} v(xcolumn.xcell1.qb)=0 v(xcolumn.xcell1.s0)=0 v(xcolumn.xcell1.s1)={vdd}

@@ -12,6 +12,7 @@ C {devices/iopin.sym} -400 -120 0 0 {name=p5 lab=RBL}
 C {devices/iopin.sym} -400 -100 0 0 {name=p6 lab=TAP}
 C {devices/opin.sym} -400 -80 0 0 {name=p7 lab=PRE_N}
 C {devices/opin.sym} -400 -60 0 0 {name=p8 lab=WLEN}
+C {devices/opin.sym} -400 -50 0 0 {name=p13 lab=STOP}
 C {devices/opin.sym} -400 -40 0 0 {name=p9 lab=SAE}
 C {devices/opin.sym} -400 -20 0 0 {name=p10 lab=DONE}
 C {devices/iopin.sym} -400 0 0 0 {name=p11 lab=VDD}
@@ -135,6 +136,31 @@ C {devices/lab_pin.sym} 320 460 0 0 {name=l106 lab=det}
 C {devices/lab_pin.sym} 320 500 0 0 {name=l107 lab=read}
 C {devices/lab_pin.sym} 320 540 0 0 {name=l108 lab=idle}
 C {devices/lab_pin.sym} 480 500 0 0 {name=l109 lab=WLEN}
+T {read stop, nor of RBL and WE_Q} 0 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MPSTOPW model=sg13_lv_pmos w=6u l=0.13u ng=2 m=1 spiceprefix=X}
+T {off on writes} 60 650 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 670 0 0 {name=l126 lab=VDD}
+C {devices/lab_pin.sym} -20 700 0 0 {name=l127 lab=WE_Q}
+C {devices/lab_pin.sym} 20 730 0 0 {name=l128 lab=stop_upper}
+C {devices/lab_pin.sym} 20 700 0 0 {name=l129 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 850 0 0 {name=MPSTOPR model=sg13_lv_pmos w=6u l=0.13u ng=2 m=1 spiceprefix=X}
+T {a second detector on RBL, wide for the sixteen row pull-downs} 60 800 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 820 0 0 {name=l130 lab=stop_upper}
+C {devices/lab_pin.sym} -20 850 0 0 {name=l131 lab=RBL}
+C {devices/lab_pin.sym} 20 880 0 0 {name=l132 lab=STOP}
+C {devices/lab_pin.sym} 20 850 0 0 {name=l133 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 700 0 0 {name=MNSTOPR model=sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 spiceprefix=X}
+T {weak, as MNDET} 260 650 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 670 0 0 {name=l134 lab=STOP}
+C {devices/lab_pin.sym} 180 700 0 0 {name=l135 lab=RBL}
+C {devices/lab_pin.sym} 220 730 0 0 {name=l136 lab=VSS}
+C {devices/lab_pin.sym} 220 700 0 0 {name=l137 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 850 0 0 {name=MNSTOPW model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
+T {holds STOP low on writes} 260 800 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 820 0 0 {name=l138 lab=STOP}
+C {devices/lab_pin.sym} 180 850 0 0 {name=l139 lab=WE_Q}
+C {devices/lab_pin.sym} 220 880 0 0 {name=l140 lab=VSS}
+C {devices/lab_pin.sym} 220 850 0 0 {name=l141 lab=VSS}
 C {sg13g2_stdcells/sg13g2_and2_1.sym} 800 400 0 0 {name=xactread VDD=VDD VSS=VSS prefix=sg13g2_}
 T {ready before det, so det sees one gate} 740 340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 740 380 0 0 {name=l112 lab=ACT}

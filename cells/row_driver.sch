@@ -7,6 +7,7 @@ E {}
 C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=PA}
 C {devices/ipin.sym} 0 40 0 0 {name=p2 lab=PB}
 C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=WE}
+C {devices/ipin.sym} 0 100 0 0 {name=p8 lab=STOP}
 C {devices/opin.sym} 0 120 0 0 {name=p4 lab=WLS}
 C {devices/opin.sym} 0 160 0 0 {name=p5 lab=WLQ}
 C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=VDD}
@@ -49,6 +50,13 @@ C {devices/lab_pin.sym} 760 200 0 0 {name=l22 lab=WLS_N}
 C {devices/lab_pin.sym} 800 230 2 0 {name=l23 lab=WLS}
 C {devices/lab_pin.sym} 800 200 2 0 {name=l24 lab=VDD}
 T {0.3 um against standby leakage, as in the replica row} 740 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 400 0 0 {name=MNSTOP model=sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 370 2 0 {name=l97 lab=WLS}
+C {devices/lab_pin.sym} 760 400 0 0 {name=l98 lab=STOP}
+C {devices/lab_pin.sym} 800 430 2 0 {name=l99 lab=VSS}
+C {devices/lab_pin.sym} 800 400 2 0 {name=l100 lab=VSS}
+T {ends a read ahead of the decode path} 740 460 0 0 0.2 0.2 {}
+T {outdrives the 0.3 um driver PMOS until WLS_N rises} 740 480 0 0 0.2 0.2 {}
 T {write gate nand2} 1220 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=MNS model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -30 2 0 {name=l25 lab=WLQ_N}

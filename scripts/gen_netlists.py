@@ -13,6 +13,7 @@ BITLINE_WIRE = 16
 WORDLINE_WIRE = 15
 PRECHARGE_WIRE = 30
 SENSE_WIRE = 30
+STOP_WIRE = 15
 
 
 def join(*groups):
@@ -32,11 +33,11 @@ def column():
 
 
 def decoder():
-    lines = [HEADER, ".subckt row_decoder " + join(names("A", 4), "WLEN", "WE", names("WLS", WORDS), names("WLQ", WORDS), "VDD", "VSS")]
+    lines = [HEADER, ".subckt row_decoder " + join(names("A", 4), "WLEN", "WE", "STOP", names("WLS", WORDS), names("WLQ", WORDS), "VDD", "VSS")]
     lines += ["xlow A0 A1 WLEN " + join(names("low", 4)) + " VDD VSS predecoder",
               "xhigh A2 A3 WLEN " + join(names("high", 4)) + " VDD VSS predecoder", ""]
     for row in range(WORDS):
-        lines.append(f"xrow{row} low{row % 4} high{row // 4} WE WLS{row} WLQ{row} VDD VSS row_driver")
+        lines.append(f"xrow{row} low{row % 4} high{row // 4} WE STOP WLS{row} WLQ{row} VDD VSS row_driver")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -55,10 +56,10 @@ def top(name="athrix", split=False):
              "xctrl CLK CE WE SPEED RST_N done " + join(names("ADDR", 4), names("DIN", BITS)) + " act wr rd we_q speed_q "
              + join(names("addr_q", 4), names("din_q", BITS)) + f" {supply['control']} VSS athrix_ctrl", "",
              "* timing",
-             f"xtimer act we_q wr speed_q rbl tap pre_n wlen sae done {supply['timer']} VSS replica_timer",
+             f"xtimer act we_q wr speed_q rbl tap pre_n wlen stop sae done {supply['timer']} VSS replica_timer",
              f"xreplica rbl wlen tap {supply['timer']} VSS replica_column", "",
              "* rows",
-             "xdecoder " + join(names("addr_q", 4), "wlen", "we_q", names("wls", WORDS), names("wlq", WORDS), supply["decoder"], "VSS")
+             "xdecoder " + join(names("addr_q", 4), "wlen", "we_q", "stop", names("wls", WORDS), names("wlq", WORDS), supply["decoder"], "VSS")
              + " row_decoder"]
     for row in range(WORDS):
         lines.append(f"xcwls{row} wls{row} VSS cparasitic c={WORDLINE_WIRE}f")
@@ -69,7 +70,8 @@ def top(name="athrix", split=False):
                   f"xprecharge{bit} bl{bit} bln{bit} pre_n {supply['precharge']} VSS precharge",
                   f"xwrite{bit} bl{bit} bln{bit} din_q{bit} wr {supply['write']} VSS write_driver",
                   f"xsense{bit} bl{bit} bln{bit} sae RST_N DOUT{bit} {supply['sense']} VSS sense_amp"]
-    lines += ["", "* control wires", f"xcpre pre_n VSS cparasitic c={PRECHARGE_WIRE}f", f"xcsae sae VSS cparasitic c={SENSE_WIRE}f", ".ends"]
+    lines += ["", "* control wires", f"xcpre pre_n VSS cparasitic c={PRECHARGE_WIRE}f", f"xcsae sae VSS cparasitic c={SENSE_WIRE}f",
+              f"xcstop stop VSS cparasitic c={STOP_WIRE}f", ".ends"]
     return "\n".join(lines) + "\n"
 
 

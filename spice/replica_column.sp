@@ -1,8 +1,9 @@
 .subckt replica_column RBL WLEN TAP VDD VSS
 
-* dummy decode path, one predecoder output and one row driver as for row 0
+* dummy decode path, one predecoder output and one row driver as for row 0, its read stop
+* tied off so that RBL is never left floating near the detector threshold
 xpredecoder VSS VSS WLEN rp0 rp1 rp2 rp3 VDD VSS predecoder
-xrow rp0 rp0 VSS rwl rwlq VDD VSS row_driver
+xrow rp0 rp0 VSS VSS rwl rwlq VDD VSS row_driver
 
 * fanout of the other three rows on rp0, and wire
 xcrp0 rp0 VSS cparasitic c=12f
