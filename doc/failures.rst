@@ -61,3 +61,31 @@ Offset bench clocked too fast at 0.90 V
   With a 1.5 ns sense clock the amplifier had 0.65 ns to resolve at 0.90 V, which is too short for a split
   of a few mV, so many samples never turned over the ramp. The bench now clocks at 3 ns, and every one of the
   120 samples of the sign-off run turns over the ramp.
+
+Split at SAE four times its budget
+  With four replica cells in the fast mode the split at SAE was 550 to 590 mV at ss_cold (``split`` bench,
+  three mismatch samples, schematic). RBL fell to 0.17 V before det crossed half VDD, because the detector
+  PMOS conducts only once RBL is a PMOS threshold below VDD, and the cells kept discharging the bitline
+  through the 0.27 ns from det to SAE. The replica now taps eight cells in the slow mode and all sixteen in
+  the fast mode, so det rises about 0.15 ns after the replica wordline at ss_cold, 1.08 V.
+
+Wider decode devices delayed the wordline
+  Doubling the devices that pull the wordline down (predecoder EN PMOS and output NMOS, row NAND PMOS, WLS
+  driver NMOS) brought the close 0.06 ns nearer to det at ss_cold, 1.08 V, but their gates delayed the
+  wordline rise by 0.22 ns (``split`` bench, schematic). The change was dropped.
+
+Stop pull-up lost to the select stack
+  A PMOS on WLS_N of each row, gated by a read stop line from det, could not raise WLS_N while the row NAND's
+  NMOS stack still conducted, so the wordline fell only when the predecoder output did (0.29 ns after det at
+  tt, ``split`` bench, schematic). Its own line of seventeen gates also cost more charge than it saved. The
+  stop now pulls WLS itself down through an NMOS, which outdrives the 2/0.3 um driver PMOS.
+
+Longer NMOS leaks more
+  In the kit's ff model at 125 C and 1.32 V an off sg13_lv NMOS of 1 um width leaks 7.1 nA at 0.13 um length,
+  21 nA at 0.2 um and 37 nA at 0.3 um, while a PMOS leaks 15, 4.2 and 2.4 nA (operating point of single
+  devices, ngspice). This is why a longer sense-amplifier tail raised the standby current earlier. Only
+  PMOS are lengthened against leakage, and an NMOS is narrowed or stacked instead.
+
+Sweep in place of a point
+  ``signoff sim ... --at speed=1,vdd=1.08`` ran speed over the two values 1 and vdd=1.08, and the split
+  rows then reported the second run as if it were the slow mode. Each parameter needs its own ``--at``.

@@ -28,38 +28,135 @@ Recovery after a strike
 Standby current
 ---------------
 
-``standby`` is 9.58 uA at ff_hot against 5 uA in the whole sign-off run (every word written, clock
-stopped, average from 10 to 20 ns after the last edge). An earlier run of the same bench, with the
-control that still held its registers through multiplexers, gave 10.3 uA. A split of the
-supply by block, with the earlier control,, from the operating point at ff_hot with every cell held by ``.ic`` and the control in
-reset, gave 7.7 uA in all:
+``standby`` is 7.67 uA at ff_hot against 5 uA (``signoff sim signoff/athrix.toml standby --corner ff_hot``,
+schematic). The standby bench feeds each block from its own supply through ``athrix_split``, a second top
+level that ``scripts/gen_netlists.py`` writes from the same function as ``athrix`` with one supply port per
+block, so the two cannot differ. Its post step averages each supply over 10 ns windows from 10 ns after the
+last CLK edge and takes the first window whose total agrees with the window before it within 2 %. A trace
+that ends before two windows agree fails the measurement. In every run below the window from 20 to 30 ns
+after the last edge was the first to agree.
 
-==========================  ========
-block                       uA
-==========================  ========
-cells, through VDD          0.57
-precharge (bitline leakage  1.83
-into the cells)
-row decoder                 1.46
-control                     1.63
-sense amplifiers            1.32
-replica timer and column    0.82
-write drivers               0.07
-==========================  ========
+=====================  =========  =========  =========  =========
+block                  first cut  attempt 1  attempt 2  adopted
+=====================  =========  =========  =========  =========
+cells                  2.61       2.43       2.43       2.35
+precharge              1.36       1.41       1.41       1.42
+row decoder            1.49       0.46       0.46       0.46
+control                1.74       1.74       1.74       1.74
+sense amplifiers       1.37       1.31       0.82       0.82
+replica timer, column  0.81       0.72       0.72       0.80
+write drivers          0.07       0.07       0.07       0.07
+total (``idd_ua``)     9.45       8.14       7.65       7.67
+=====================  =========  =========  =========  =========
 
-Three changes were tried on that split, one at a time. The wordline driver PMOS at 2/0.3 um in place of
-4.5/0.15 and 5.5/0.15 um cut the decoder to 0.45 uA and the total to 6.6 uA. The sense amplifier tail at
-4/0.3 um and the four access devices of the cell at 0.2 um length both raised the total (9.8 and
-9.7 uA), because their operating points settled elsewhere. None was adopted, since the access time and
-the function were not rerun with them. The control (23 kit flops) and the bitline leakage into the cells
-are the next levers.
+All four columns come from the command above, each on the netlist named here. The first cut gives 9.45 uA
+in place of the 9.58 uA of the whole sign-off run, which averaged from 9.5 to 19.5 ns after the last edge.
+The precharge supply carries the leakage of the bitlines into the cells and the write drivers. The cells
+draw 2.4 to 2.6 uA in the transient, where the earlier split at the operating point gave 0.57 uA, and this
+is most of the current that the operating point missed.
+
+Attempt 1
+  The wordline driver PMOS (MPWLS and MPWLQ of ``row_driver``) went from 4.5/0.15 and 5.5/0.15 um to
+  2/0.3 um. The decoder fell from 1.49 to 0.46 uA. The netlist also carried attempt 1 of the read energy,
+  whose wider detector PMOS and wider tap moved the timer to 0.72 uA.
+
+Attempt 2
+  In each sense amplifier the SR latch PMOS that do not load the StrongARM outputs (MPHB, MPHNB and the
+  reset pull-up MPHNC) went from 1/0.13 to 1/0.2 um and the DOUT PMOS (MPDOUT) from 2/0.13 to 2/0.2 um. The
+  sense amplifiers fell from 1.31 to 0.82 uA. MPHA and MPHNA were left alone, because they load the
+  StrongARM outputs and the balance of those loads sets the decision memory.
+
+Adopted
+  Attempts 1 and 2 with attempt 3 of the read energy, whose second detector on RBL adds 0.08 uA to the
+  timer.
+
+Only PMOS were lengthened. In the kit's ff model at 125 C an off sg13_lv NMOS leaks more at a longer
+length (7.1, 21 and 37 nA per um of width at 0.13, 0.2 and 0.3 um), while a PMOS leaks less (15, 4.2 and
+2.4 nA per um), from the operating point of single devices in ngspice. This is also why the longer sense
+amplifier tail of the earlier split raised the current.
+
+The remaining levers lie outside the periphery. The control (23 kit flops) draws 1.74 uA and the cells
+2.35 uA, and the bitline leakage into the cells is most of the 1.42 uA of the precharge supply. Even with
+the decoder, sense amplifiers and timer at zero the macro would draw about 5.6 uA. Narrower access
+devices in the cell (N7 to N10), not longer ones, are the lever for the bitline leakage, and the cell's
+own hold current for the 2.35 uA.
 
 Read energy
 -----------
 
-``read_energy`` is 4.34 pJ against 4 pJ in the whole sign-off run (the second of two reads, every DOUT
-toggling). The bitlines swing by about 0.9 V instead of the 100 mV of the
-budget, because the wordline stays open about 0.7 ns after the detector trips, through the gates from
-det to WLEN and the decode path back to the wordline. That costs about 0.86 pJ where the budget has
-0.2 pJ. A wordline that closes within 0.2 ns of the detector, for example by one AOI gate from det to
-WLEN, is the first lever.
+``read_energy`` is 4.32 pJ at tt against 4 pJ (``signoff sim signoff/athrix.toml energy --corner tt --at
+speed=1``, schematic). The energy bench uses ``athrix_split`` as the standby bench does and gives the energy
+of each block over the measured read cycle, and ``read_pj`` is their sum.
+
+=====================  ===========  =========  =========
+block                  attempt 1    attempt 3  adopted
+                       and SA
+=====================  ===========  =========  =========
+precharge (bitlines)   0.49         0.24       0.24
+row decoder            0.16         0.19       0.19
+control                1.11         1.11       1.11
+sense amplifiers       1.65         1.71       1.75
+replica timer, column  0.83         0.94       0.94
+write drivers          0.07         0.07       0.07
+total (``read_pj``)    4.32         4.28       4.32
+=====================  ===========  =========  =========
+
+The first column is attempt 1 of the read energy with attempts 1 and 2 of the standby current. The second
+is attempt 3 with a sense amplifier whose latch PMOS were 1.5/0.3 um, a size that was not kept. The cells
+draw under 1 fJ.
+
+Attempt 1
+  The replica taps eight cells in the slow mode and all sixteen in the fast mode, in place of two and
+  four. The tap switch MNTAP went from 4 to 8 um and the detector PMOS MPDET from 2 to 3 um. WLEN now comes
+  from one a21oi_2 gate of det, the read qualifier and the end of the cycle, in place of a NAND2, a NAND3
+  and an inverter. In the split bench (``signoff sim signoff/athrix.toml split --corner ss_cold --samples
+  3``, each mode at its supply) the split fell from 550 to 588 mV to 340 to 367 mV in the fast mode and was
+  264 to 308 mV in the slow mode. The wordline still fell 0.58 ns after det at ss_cold, 1.08 V. With the
+  wordline driver of standby attempt 1 the macro took 4.29 pJ, and the read bench at ss_cold, 1.08 V gave
+  2.42 ns and a bitline swing of 694 mV.
+
+Attempt 2
+  On top of attempt 1, the devices that pull the wordline down were doubled (predecoder EN PMOS and output
+  NMOS, row NAND PMOS, WLS driver NMOS). In the split bench at ss_cold, 1.08 V the wordline fell 0.52 ns
+  after det, but it rose 0.22 ns later, and the split was 327 to 354 mV. It was dropped without a whole
+  macro run.
+
+Attempt 3 (adopted)
+  On top of attempt 1, a second detector on RBL (a NOR of RBL and WE_Q, MPSTOPW, MPSTOPR, MNSTOPR and
+  MNSTOPW in ``replica_timer``) drives a stop line to a 1.5 um NMOS on WLS in every row driver. On a read
+  the wordline falls 0.17 ns after det at tt, 1.2 V, before SAE, and 0.29 ns after det at ss_cold, 1.08 V,
+  where the decode path alone took 0.58 ns. The replica row keeps its stop input at VSS, so RBL is never
+  left floating near the detector threshold. The bitline energy halved, but the stop line, the brief
+  overlap of the stop NMOS with the driver PMOS and the sense amplifiers, which resolve a smaller split,
+  took the same amount back.
+
+The adopted design was checked as follows, all on the schematic. The offset sigma of 9.4 mV is the
+figure of the whole sign-off run, since the StrongARM stage was not changed.
+
+===================================  ====================================  ==========================================
+check                                figure                                command (``signoff sim signoff/athrix.toml``)
+===================================  ====================================  ==========================================
+split, fast mode, ss_cold, 1.08 V    239 mV mean less 3 sigma, 25 offset   ``split --corner ss_cold --samples 20
+                                     sigma                                 --at speed=1 --at vdd=1.08``
+split, slow mode, ss_cold, 0.90 V    213 mV mean less 3 sigma, 23 offset   ``split --corner ss_cold --samples 20
+                                     sigma                                 --at speed=0 --at vdd=0.9``
+access, fast mode, 1.08 V            2.49 ns at ss_cold, 2.50 ns at ss,    ``read --corner ss_cold --at speed=1
+                                     125 C                                 --at vdd=1.08``
+access, slow mode, 0.90 V            4.90 ns at ss_cold, 4.11 ns at ss,    ``read --corner ss_cold --at speed=0
+                                     125 C                                 --at vdd=0.9``
+bitline swing (``bl_swing_mv``)      460 and 432 mV fast, 399 and 398 mV   the same read runs
+                                     slow
+function, pattern bench              0 wrong bits at ss_cold and ff_hot,   ``pattern --corner ss_cold`` and
+                                     fast mode at the corner supply and    ``--corner ff_hot``, each with
+                                     slow mode at 0.90 V                   ``--at speed=1`` or ``--at speed=0
+                                                                           --at vdd=0.9``
+===================================  ====================================  ==========================================
+
+The fast-mode split stays above its budget of 100 to 200 mV, because det reaches SAE through two gates
+that take about 0.26 ns at ss_cold, during which the cells keep discharging the bitline. The slow-mode
+split lies inside its budget of 150 to 300 mV.
+
+The bitlines are now within their 0.3 pJ budget. The control (1.11 pJ) and the sense amplifiers (1.75 pJ)
+hold most of the rest. Gating the clock of the DIN and WE registers on reads, the first energy lever of the
+design review, lies in the control. The sense amplifier's internal capacitors and its wide input pair were
+sized for its offset and were not changed.
