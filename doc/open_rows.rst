@@ -49,7 +49,7 @@ write drivers          0.07       0.07       0.07       0.07
 total (``idd_ua``)     9.45       8.14       7.65       7.67
 =====================  =========  =========  =========  =========
 
-All four columns come from the command above, each on the netlist named here. The first cut gives 9.45 uA
+All four columns come from the command above, run on the netlist of each stage. The first cut gives 9.45 uA
 in place of the 9.58 uA of the whole sign-off run, which averaged from 9.5 to 19.5 ns after the last edge.
 The precharge supply carries the leakage of the bitlines into the cells and the write drivers. The cells
 draw 2.4 to 2.6 uA in the transient, where the earlier split at the operating point gave 0.57 uA, and this
@@ -102,7 +102,8 @@ total (``read_pj``)    4.32         4.28       4.32
 =====================  ===========  =========  =========
 
 The first column is attempt 1 of the read energy with attempts 1 and 2 of the standby current. The second
-is attempt 3 with a sense amplifier whose latch PMOS were 1.5/0.3 um, a size that was not kept. The cells
+is attempt 3 with a sense amplifier whose latch and DOUT PMOS were 1.5/0.3 and 3/0.3 um, sizes that
+were not kept. The cells
 draw under 1 fJ.
 
 Attempt 1

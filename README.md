@@ -26,8 +26,8 @@ slow mode (0.90 to 1.32 V, twice the bitline split). Both modes run from -40 to 
 
 A cycle starts on the rising edge of CLK when CE is high and times itself. The replica bitline, pulled
 down by all sixteen replica cells in the fast mode and by eight in the slow mode, decides when the sense
-amplifiers fire and when the wordlines fall. On a read the detector closes the wordlines through a single
-gate that drives WLEN. A new edge may come once DONE is low again, which also covers the
+amplifiers fire and when the wordlines fall. On a read a second detector on the replica bitline also
+pulls the selected wordline down directly, ahead of the decode path. A new edge may come once DONE is low again, which also covers the
 recharge of a bitline that a write emptied. The benches run at a cycle of 6 ns in the fast mode and 12 ns
 in the slow mode with 0.5 ns of input setup, and these stand as the minimum cycle and setup time until the
 datasheet measures them.
