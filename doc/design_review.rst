@@ -89,6 +89,20 @@ fix or the reason for none, and the test or run that covers it. A run that is no
      - costs margin
      - Budgets updated. Gating the clock of the DIN and WE registers on reads is the first energy lever.
      - ``taa`` rows; ``read_energy``
+   * - 15
+     - The standby split at the operating point added to 7.7 uA while the binding transient gave 10.3 uA,
+       so a quarter of the current belonged to no block.
+     - blocks the specification
+     - The standby bench feeds every block from its own supply in the binding transient and averages only
+       once two successive 10 ns windows agree within 2 %. The cells draw 2.4 uA there, not 0.57 uA.
+     - ``standby`` bench, per-block currents
+   * - 18
+     - The bitline swing can fall no lower than the split at SAE, which was 491 mV.
+     - blocks the specification
+     - The replica taps sixteen cells in the fast mode and eight in the slow mode, and a read stop from a
+       second detector on RBL closes the wordline 0.17 ns after det at tt. The energy row stays open at
+       4.32 pJ, with the bitlines at 0.24 pJ.
+     - ``energy`` bench; ``bl_swing_mv`` of the ``read`` bench; ``split`` rows
    * - R1
      - The double-strike row is judged on freshly written cells, whose low Q is still near 0 V, while a
        cell that holds its value for long sits at its settled level.

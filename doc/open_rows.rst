@@ -131,8 +131,9 @@ Attempt 3 (adopted)
   overlap of the stop NMOS with the driver PMOS and the sense amplifiers, which resolve a smaller split,
   took the same amount back.
 
-The adopted design was checked as follows, all on the schematic. The offset sigma of 9.4 mV is the
-figure of the whole sign-off run, since the StrongARM stage was not changed.
+The adopted design was checked as follows, all on the schematic. The offset sigma is 9.38 mV at tt,
+1.08 V over 30 samples (``sa_offset --corner tt --samples 30 --at vdd=1.08``), against 9.4 mV in the whole
+sign-off run, and the split is given in units of it.
 
 ===================================  ====================================  ==========================================
 check                                figure                                command (``signoff sim signoff/athrix.toml``)
@@ -149,8 +150,8 @@ bitline swing (``bl_swing_mv``)      460 and 432 mV fast, 399 and 398 mV   the s
                                      slow
 function, pattern bench              0 wrong bits at ss_cold and ff_hot,   ``pattern --corner ss_cold`` and
                                      fast mode at the corner supply and    ``--corner ff_hot``, each with
-                                     slow mode at 0.90 V                   ``--at speed=1`` or ``--at speed=0
-                                                                           --at vdd=0.9``
+                                     slow mode at 0.90 and 1.32 V          ``--at speed=1`` or ``--at speed=0
+                                                                           --at vdd=0.9`` (and ``1.32``)
 ===================================  ====================================  ==========================================
 
 The fast-mode split stays above its budget of 100 to 200 mV, because det reaches SAE through two gates
