@@ -63,7 +63,7 @@ Offset bench clocked too fast at 0.90 V
   120 samples of the sign-off run turns over the ramp.
 
 Split at SAE four times its budget
-  With four replica cells in the fast mode the split at SAE was 550 to 590 mV at ss_cold (``split`` bench,
+  With four replica cells in the fast mode the split at SAE was 550 to 588 mV at ss_cold (``split`` bench,
   three mismatch samples, schematic). RBL fell to 0.17 V before det crossed half VDD, because the detector
   PMOS conducts only once RBL is a PMOS threshold below VDD, and the cells kept discharging the bitline
   through the 0.27 ns from det to SAE. The replica now taps eight cells in the slow mode and all sixteen in
@@ -77,7 +77,7 @@ Wider decode devices delayed the wordline
 Stop pull-up lost to the select stack
   A PMOS on WLS_N of each row, gated by a read stop line from det, could not raise WLS_N while the row NAND's
   NMOS stack still conducted, so the wordline fell only when the predecoder output did (0.29 ns after det at
-  tt, ``split`` bench, schematic). Its own line of seventeen gates also cost more charge than it saved. The
+  tt, ``split`` bench, schematic). Its line also loaded seventeen gates, an estimated 80 fF charged on every read. The
   stop now pulls WLS itself down through an NMOS, which outdrives the 2/0.3 um driver PMOS.
 
 Longer NMOS leaks more

@@ -70,10 +70,8 @@ Adopted
   Attempts 1 and 2 with attempt 3 of the read energy, whose second detector on RBL adds 0.08 uA to the
   timer.
 
-Only PMOS were lengthened. In the kit's ff model at 125 C an off sg13_lv NMOS leaks more at a longer
-length (7.1, 21 and 37 nA per um of width at 0.13, 0.2 and 0.3 um), while a PMOS leaks less (15, 4.2 and
-2.4 nA per um), from the operating point of single devices in ngspice. This is also why the longer sense
-amplifier tail of the earlier split raised the current.
+Only PMOS were lengthened, because in the kit's ff model at 125 C an off sg13_lv NMOS leaks more at a
+longer length (Design failures, "Longer NMOS leaks more").
 
 The remaining levers lie outside the periphery. The control (23 kit flops) draws 1.74 uA and the cells
 2.35 uA, and the bitline leakage into the cells is most of the 1.42 uA of the precharge supply. Even with
