@@ -16,6 +16,9 @@ def cell_node(column, row, node, drawn=DRAWN):
     """A storage node of cell `row` under the column instance path `column`."""
     return f"{column}.xcell{row}{'_' if drawn else '.'}{node.lower()}"
 
+# blocks fed from their own supply in the standby bench, in the port order of athrix_split
+SUPPLY_BLOCKS = ("cells", "precharge", "decoder", "control", "sense", "timer", "write")
+
 
 @dataclasses.dataclass(frozen=True)
 class Cycle:
