@@ -76,7 +76,9 @@ crossings: all
 	@mkdir -p build/crossings
 	for entry in $(CROSSINGS); do \
 	  set -- $$(echo $$entry | tr ':' ' '); \
-	  signoff sim crossings/athrix_crossings.toml cell pattern read --corner $$1 -j 4 --samples 0 \
+	  signoff sim crossings/athrix_crossings.toml cell --corner $$1 -j 4 --at vdd=$$2 --at temp=$$3 \
+	    --out build/crossings/$$1_cell > build/crossings/$$1_cell.log 2>&1 || exit 1; \
+	  signoff sim crossings/athrix_crossings.toml pattern read --corner $$1 -j 4 --samples 0 \
 	    --at vdd=$$2 --at temp=$$3 --at speed=$$4 --out build/crossings/$$1 > build/crossings/$$1.log 2>&1 || exit 1; \
 	done
 

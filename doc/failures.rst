@@ -143,3 +143,36 @@ Longer NMOS leaks more
 Sweep in place of a point
   ``signoff sim ... --at speed=1,vdd=1.08`` ran speed over the two values 1 and vdd=1.08, and the split
   rows then reported the second run as if it were the slow mode. Each parameter needs its own ``--at``.
+
+Operating point of the whole macro by gmin stepping
+  Every whole-macro run spent about 113 CPU-s of its 248 CPU-s on the operating point (read bench at tt,
+  1.08 V, schematic), because Newton's method from zero failed and ngspice fell back to dynamic gmin
+  stepping. 400 Newton iterations in place of 100 failed as well. ``make`` now solves the operating point
+  in reset once, at tt and 1.2 V, and writes a ``.nodeset`` for the 833 nodes of the periphery as a fraction
+  of VDD (``scripts/gen_nodeset.py``). The cells keep their ``.ic``. With it the same run converges without
+  gmin stepping and its operating point takes about 20 CPU-s. A node set that also covered the column's
+  inner nodes took 6 CPU-s, but those names change with the extraction and were left out.
+
+Node set deck on the drawn column's names
+  Once the cell node names were spelled for the extracted column, the operating-point deck of the node set,
+  which uses the schematic column, stopped with a ``.ic`` syntax error. That deck now asks for the
+  schematic spelling, since the column's own nodes are not part of its result.
+
+Looser time-step control moved access time
+  Two levers against the CPU time were tried on the read bench at tt, 1.08 V, fast mode (schematic). A
+  trtol of 14 in place of 7 cut the time points by a quarter but gave 1.879 ns in place of 1.825 ns, and
+  the trapezoidal method gave 1.964 ns. Neither was kept. vntol and abstol at 1e-4 V and 1e-10 A saved 4 %
+  and were not kept either.
+
+Timestep too small with a 1 ns largest step
+  A largest step of 1 ns in place of 100 ps cut the read bench from 824 to 684 time points at tt and moved
+  its access time by 2 ps, but in the clean-clone run of ``.ci/run`` three whole-macro runs stopped with
+  "timestep too small" (checkerboard part 2 at tt in the slow mode, and the read bench at ss_cold in both
+  modes), each shortly after a CLK edge and with the adopted read stop in the netlist. The read at ss_cold,
+  1.08 V, fast mode, stopped at 10.45 ns with 1 ns and ran through with 200 ps and with 100 ps (672 and
+  760 time points). The whole-macro benches went back to 100 ps, the step with which every corner had
+  already run.
+
+Crossing runs with a mode the cell bench has no use for
+  The first ``make crossings`` passed ``--at speed`` to the one-cell bench, which has no SPEED, and signoff
+  refused the run. The cell bench now runs on its own at each crossing.

@@ -67,6 +67,14 @@ Attempt 2
   sense amplifiers fell from 1.31 to 0.82 uA. MPHA and MPHNA were left alone, because they load the
   StrongARM outputs and the balance of those loads sets the decision memory.
 
+Attempt 3
+  The write-only access devices N7 and N9 of the cell went from 0.5/0.13 to 0.3/0.13 um, in the schematic
+  and in the drawn column, on the adopted periphery and the extracted column. The standby bench gave
+  8.18 uA, with 1.44 uA in the precharge supply, so the bitline leakage did not fall, and the pattern bench
+  lost both written words at ss_cold and 0.90 V in the slow mode (32 wrong bits), because N7 no longer
+  overpowers P2 (``signoff sim signoff/athrix.toml standby --corner ff_hot`` and ``pattern --corner
+  ss_cold --at speed=0 --at vdd=0.9``). The change was not kept.
+
 Adopted
   Attempts 1 and 2 with attempt 3 of the read energy, whose second detector on RBL adds 0.08 uA to the
   timer.
@@ -76,9 +84,9 @@ longer length (Design failures, "Longer NMOS leaks more").
 
 The remaining levers lie outside the periphery. The control (23 kit flops) draws 1.74 uA and the cells
 2.35 uA, and the bitline leakage into the cells is most of the 1.42 uA of the precharge supply. Even with
-the decoder, sense amplifiers and timer at zero the macro would draw about 5.6 uA. Narrower access
-devices in the cell (N7 to N10), not longer ones, are the lever for the bitline leakage, and the cell's
-own hold current for the 2.35 uA.
+the decoder, sense amplifiers and timer at zero the macro would draw about 5.6 uA. Narrower write access
+devices (attempt 3) neither cut the bitline leakage nor keep the write at 0.90 V, so the row is out of
+reach for this cell and control after three attempts, and it stays pending with its best figure.
 
 Read energy
 -----------

@@ -114,7 +114,7 @@ def deck(title, params, fields, count, words, saves, measures, tail="0", minutes
     lines = [title, NOTE, "", params, "", *[f".include {path}" for path in includes], "",
              *sources, "vbench vbench 0 {vdd}", "", *inputs(fields, count + 1), "", *dut, "", *nodesets(words), "",
              "* the periphery starts from its reset levels, so the operating point needs no gmin stepping", f".include {NODESET}", "",
-             f".tran 20p {{{tstop}}} 0 1n", *measures, "", "* quit ends the control section, since batch mode would run the .tran line again", ".control", "save " + " ".join(saves), "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
+             f".tran 20p {{{tstop}}} 0 100p", *measures, "", "* quit ends the control section, since batch mode would run the .tran line again", ".control", "save " + " ".join(saves), "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
              f"wrdata {{name}}.txt " + " ".join(saves), "quit", ".endc", ".end"]
     return "\n".join(lines).replace("{name}", title.split()[1]) + "\n"
 

@@ -118,8 +118,30 @@ in `signoff/pending`, so the macro is not signed off yet.
 | `make demo` | runs the read bench at the typical corner and prints its figures |
 | `make check` | runs the Python tests, then `signoff run` whole on `signoff/athrix.toml` and `signoff/athrix_column.toml` |
 | `make layout-plot` | draws the lowest two tiles of the column from its GDS with KLayout |
+| `make cell-study` | runs the one-cell bench at tt, ss_cold, ff_hot and ss_cold at 0.90 V |
+| `make crossings` | runs the one-cell, pattern and read benches at the crossings of the ranges, outside CI (logs in build/crossings) |
 
-`make check` is the test command, and `.ci/run` runs it after installing pytest and NumPy.
+`make check` is the test command, and `.ci/run` runs it after installing pytest and NumPy. It prints its
+wall time and, with the shell's `times`, the CPU time of every process it started.
+
+`make` also solves the macro's operating point in reset once, at tt and 1.2 V, and writes a `.nodeset` for
+every node of the periphery into build/nodeset. The whole-macro benches include it as a first guess, so
+their own operating points converge without gmin stepping. The solution itself is still computed by each
+run at its own corner.
+
+Every bench that instantiates `athrix_column` simulates its extracted netlist (capacitance only) in every
+column position, because `signoff/athrix.toml` lists the column with its layout. The extracted column is
+flat, so a cell's node is spelled `xcell0_q` under its column, and the benches and the measurement code
+take that spelling from one function (`cell_node` in `athrix_meas/plans.py`). A run with `--schematic`
+therefore finds no cell node in the whole-macro decks.
+
+## Checks not made here
+
+| Check | Reason |
+|---|---|
+| A script of the project's own for LU.b and the wide-line spacing | The sign-off DRC of the drawn column runs the kit's main and maximal decks, which hold both rules (LU.b, M1.e, M1.f, M2.e and the rest). The layout script designs to both as named constants and checks its own tie distance and rail spacing |
+| Stability and start-up | The macro has no feedback amplifier and no self-biased block |
+| Noise | No row of the specification asks for it |
 
 ## Layout of the repository
 
@@ -131,11 +153,13 @@ in `signoff/pending`, so the macro is not signed off yet.
 | layout | the Magic script that draws the array column `athrix_column` |
 | benches | ngspice benches, run by signoff |
 | athrix_meas | the measurement code that each bench runs as its post step, and the benches' cycle plans |
-| scripts | synthesis, the SPICE writer of the control, the generators of the regular netlists and the whole-macro benches, and the plots |
+| scripts | synthesis, the SPICE writer of the control, the generators of the regular netlists, the whole-macro benches and the reset node set, and the plots |
 | signoff | the configurations of the macro and of the drawn column, the copies of the locked limits and the pending list |
-| doc | design review, one-cell study, drawn column, design failures |
+| doc | design review, one-cell study, drawn column, rows not met, corner crossings, CPU time, design failures |
 | tests | tests of the measurement code, and the planted faults |
+| crossings | the configuration that adds the crossing corners to the macro's, for `make crossings` |
 
-The files `spice/athrix.sp`, `spice/athrix_column.sp` and `spice/row_decoder.sp` are written by
+The files `spice/athrix.sp`, `spice/athrix_split.sp` (the same top with one supply a block, for the standby and
+energy benches), `spice/athrix_column.sp` and `spice/row_decoder.sp` are written by
 `scripts/gen_netlists.py`, and the whole-macro benches by `scripts/gen_benches.py`. Both are committed
 beside their output.
