@@ -44,19 +44,19 @@ C {devices/lab_pin.sym} 760 0 0 0 {name=l18 lab=WLS_N}
 C {devices/lab_pin.sym} 800 30 2 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 800 0 2 0 {name=l20 lab=VSS}
 T {wordline off fast} 740 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 200 0 0 {name=MPWLS model=sg13_lv_pmos w=2u l=0.3u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 200 0 0 {name=MPWLS model=sg13_lv_pmos w=4.5u l=0.15u ng=2 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 170 2 0 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 760 200 0 0 {name=l22 lab=WLS_N}
 C {devices/lab_pin.sym} 800 230 2 0 {name=l23 lab=WLS}
 C {devices/lab_pin.sym} 800 200 2 0 {name=l24 lab=VDD}
-T {0.3 um against standby leakage, as in the replica row} 740 260 0 0 0.2 0.2 {}
+T {wide, the drawn wordline carries 100 fF} 740 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 400 0 0 {name=MNSTOP model=sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 370 2 0 {name=l97 lab=WLS}
 C {devices/lab_pin.sym} 760 400 0 0 {name=l98 lab=STOP}
 C {devices/lab_pin.sym} 800 430 2 0 {name=l99 lab=VSS}
 C {devices/lab_pin.sym} 800 400 2 0 {name=l100 lab=VSS}
 T {ends a read ahead of the decode path} 740 460 0 0 0.2 0.2 {}
-T {outdrives the 0.3 um driver PMOS until WLS_N rises} 740 480 0 0 0.2 0.2 {}
+T {fights the driver PMOS until WLS_N rises} 740 480 0 0 0.2 0.2 {}
 T {write gate nand2} 1220 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=MNS model=sg13_lv_nmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -30 2 0 {name=l25 lab=WLQ_N}
@@ -89,9 +89,9 @@ C {devices/lab_pin.sym} 1720 0 0 0 {name=l42 lab=WLQ_N}
 C {devices/lab_pin.sym} 1760 30 2 0 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 1760 0 2 0 {name=l44 lab=VSS}
 T {wordline off fast} 1700 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1740 200 0 0 {name=MPWLQ model=sg13_lv_pmos w=2u l=0.3u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1740 200 0 0 {name=MPWLQ model=sg13_lv_pmos w=5.5u l=0.15u ng=2 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1760 170 2 0 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 1720 200 0 0 {name=l46 lab=WLQ_N}
 C {devices/lab_pin.sym} 1760 230 2 0 {name=l47 lab=WLQ}
 C {devices/lab_pin.sym} 1760 200 2 0 {name=l48 lab=VDD}
-T {0.3 um against standby leakage} 1700 260 0 0 0.2 0.2 {}
+T {heavier wlq gates, wide for the drawn wordline} 1700 260 0 0 0.2 0.2 {}

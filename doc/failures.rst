@@ -176,3 +176,14 @@ Timestep too small with a 1 ns largest step
 Crossing runs with a mode the cell bench has no use for
   The first ``make crossings`` passed ``--at speed`` to the one-cell bench, which has no SPEED, and signoff
   refused the run. The cell bench now runs on its own at each crossing.
+
+Writes lost on the drawn wordline
+  The first clean-clone run with every change of the periphery and the extracted column lost every write
+  at every corner (32 wrong bits in every pattern run, 64 in every checkerboard part). The wordline driver
+  PMOS had been lengthened to 2/0.3 um against standby leakage on the schematic, whose wordline carried an
+  estimated 15 fF. The extracted column puts about 100 fF of wire on every wordline, so WLQ rose too slowly
+  to write before the replica closed the cycle. With the driver PMOS back at 4.5/0.15 and 5.5/0.15 um the
+  pattern bench writes and reads without error at ss_cold and 1.32 V in the slow mode (``signoff sim
+  signoff/athrix.toml pattern --corner ss_cold --at speed=0 --at vdd=1.32``). A weaker replica write
+  pull-down (1 um in place of 3 um), which lengthens the write, left 16 wrong bits there and was not kept.
+  The standby current loses the decoder's share of attempt 1.

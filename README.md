@@ -100,9 +100,8 @@ The array column is drawn in Magic and signed off alone with `signoff run signof
 which passes. Its tile is 19.89 by 7.70 um (153.2 um2 a cell), every diffusion of QB and the qb_foot well
 lie at least 2 um from S0 and S1, and the extracted bitlines carry 35.7 fF (BL) and 40.6 fF (BLN) of wiring.
 In that run the extracted column writes and reads both values in its first and last cells with no wrong
-bit at every corner at 0.90 and 1.32 V. The document on the drawn column gives the tile, the node spacing and the run. The whole-macro
-results above still come from the schematic column, with the 16 fF estimate on each bitline that the
-SPICE column no longer carries.
+bit at every corner at 0.90 and 1.32 V. The document on the drawn column gives the tile, the node spacing
+and the run. Its planted fault (the wells of P5 and P6 tapped to VDD) fails LVS.
 
 ![column layout](doc/plots/column_layout.png)
 
