@@ -48,41 +48,31 @@ datasheet measures them.
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads, in the whole `signoff run
-signoff/athrix.toml` that `.ci/run` made on a clean clone on 2026-12-24 (46 min of wall time on 8 cores).
-The worst corner is named. Rows marked open stand in `signoff/pending`, with their analysis in the
-document on rows not met.
+The first cut's whole sign-off run (schematic, estimated wire loads, 2026-12-24) met every function,
+access-time and split row. Since then the cell was resized, the periphery changed for standby and read
+energy, and the drawn column replaced the schematic one in every bench. The figures below come from the
+runs named in each row, on the netlist named there. A whole sign-off run of this design was started on a
+clean clone and its figures are not in this table yet. Rows marked open stand in `signoff/pending`, with
+their analysis in the document on rows not met.
 
-| Row | Limit | Figure | Worst at | State |
+| Row | Limit | Figure | Run and netlist | State |
 |---|---|---|---|---|
-| function_typical: checkerboard and inverse, both modes | 0 wrong bits | 0 in 8 runs | tt | met |
-| function_fast: pattern at every corner | 0 wrong bits | 0 | every corner | met |
-| function_slow: pattern at 0.90 and 1.32 V | 0 wrong bits | 0 | every corner | met |
-| taa_fast: fast-mode access, 1.08 V | 5 ns | 2.34 ns | ss_cold | met |
-| taa_fast_hot: the same, slow process, 125 C | 5 ns | 2.30 ns | ss, 125 C | met |
-| taa_slow: slow-mode access, 0.90 V | 12 ns | 4.98 ns | ss_cold | met |
-| taa_slow_hot: the same, slow process, 125 C | 12 ns | 4.01 ns | ss, 125 C | met |
-| taa_slow_cold (stretch): 0.90 V, -40 C | 8 ns | 4.98 ns | ss_cold | met |
-| split_fast: split at SAE, mean less 3 sigma, 20 samples | over 6 offset sigma | 491 mV, 52 sigma | ss_cold | met |
-| split_slow: the same at 0.90 V | over 6 offset sigma | 452 mV, 48 sigma | ss_cold | met |
-| sa_offset_sigma (stretch): 30 samples, untrimmed | 12 mV | 9.4 mV | tt, 1.08 V | met |
-| snu_recovery: 20 fC at one node, 1.08 to 1.32 V | 2 ns | 10 ns (window), not measurable at 1.32 V | every corner | open |
-| snu_recovery_low: the same at 0.90 V | 4 ns | 10 ns (window) | every corner | open |
-| dnu_recovery: 20 fC at S0 and S1 | 2 ns | 0.73 to 1.45 ns at tt, ff_hot, fs_hot; 10 ns | ss_cold, sf_cold | open |
-| dnu_recovery_low: the same at 0.90 V | 4 ns | 1.45 to 1.98 ns; 10 ns | ss_cold | open |
-| dnu_40fc, dnu_40fc_low (stretch) | 2 ns, 4 ns | 1.05 to 1.59 ns, 2.12 ns at 0.90 V; 10 ns | ss_cold, sf_cold | missed |
-| standby: clock stopped, ff_hot | 5 uA | 9.58 uA | ff_hot | open |
-| read_energy: one fast read, tt | 4 pJ | 4.34 pJ | tt | open |
+| function_typical, function_fast, function_slow | 0 wrong bits | 0 at ss_cold, 1.32 V, slow mode | `signoff sim ... pattern --corner ss_cold --at speed=0 --at vdd=1.32`, extracted column | met there, whole run pending |
+| taa_fast: fast-mode access, 1.08 V | 5 ns | 2.49 ns at ss_cold, 2.50 ns at ss and 125 C | `signoff sim ... read --corner ss_cold`, schematic column | met |
+| taa_slow: slow-mode access, 0.90 V | 12 ns | 4.90 ns at ss_cold, 4.11 ns at ss and 125 C | the same | met |
+| split_fast: mean less 3 sigma, 20 samples, ss_cold | over 6 offset sigma | 239 mV, 25.5 sigma | `signoff sim ... split --corner ss_cold --samples 20`, schematic column | met |
+| split_slow: the same at 0.90 V | over 6 offset sigma | 213 mV, 22.7 sigma | the same | met |
+| sa_offset_sigma (stretch) | 12 mV | 9.38 mV at tt, 1.08 V | `signoff sim ... sa_offset --corner tt --samples 30` | met |
+| snu_recovery, snu_recovery_low | 2 ns, 4 ns | 3.70 ns at ff_hot, 10 ns (window) elsewhere | `signoff sim ... upset`, schematic column | open, out of reach |
+| dnu_recovery | 2 ns | 0.62 to 1.24 ns at tt, ff_hot, fs_hot, sf_cold; 2.39 ns at ss_cold | the same | open |
+| dnu_recovery_low | 4 ns | 1.47 to 2.95 ns; 10 ns at ss_cold | the same | open |
+| standby: clock stopped, ff_hot | 5 uA | 7.67 uA, before the wordline driver went back to full strength | `signoff sim ... standby --corner ff_hot`, schematic column | open |
+| read_energy: one fast read, tt | 4 pJ | 4.32 pJ | `signoff sim ... energy --corner tt --at speed=1`, schematic column | open |
+| column_function: drawn column alone | 0 wrong bits | 0 at every corner, 0.90 and 1.32 V | `signoff run signoff/athrix_column.toml`, extracted column | met |
 | model_taa, logic_bench, logic_reset, flow rows | | not built yet | | open |
 
-The HRLP16T cell was resized after that run for a lower hold level at -40 C. With the new sizes the
-upset bench (`signoff sim signoff/athrix.toml upset --corner CORNER -j 2`, schematic) gives dnu_recovery
-figures of 0.62 to 1.24 ns at 1.08 V and 1.47 to 2.46 ns at 0.90 V at every corner but ss_cold, where they
-are 2.39 ns and 10 ns. The one-cell study gives every figure of the new cell. A whole run has not been
-made with it yet.
-
-The replica wordline rises 27 to 41 ps after the data wordline (`wl_skew_ps` of the read and split
-benches). After a write the bitlines are back within 0.02 mV of VDD when DONE falls (`recharge_mv` of the
+In the first cut's run the replica wordline rose 27 to 41 ps after the data wordline (`wl_skew_ps` of the
+read and split benches). After a write the bitlines are back within 0.02 mV of VDD when DONE falls (`recharge_mv` of the
 split bench), so the opposite-data read that follows at the 6 ns and 12 ns cycle of the benches sees no
 leftover difference. The planted fault (read access devices on the wrong bitlines) fails split_fast.
 
@@ -90,7 +80,7 @@ leftover difference. The planted fault (read access devices on the wrong bitline
 
 ![strikes](doc/plots/strikes.png)
 
-The plots are drawn by `scripts/plot_figures.py` from the same sign-off run: the read bench at ss_cold,
+The plots are drawn by `scripts/plot_figures.py` from the first cut's sign-off run: the read bench at ss_cold,
 1.08 V, fast mode, and the upset bench at tt, 1.08 V. The strike at the low Q leaves Q at 0.29 V after
 10 ns, above its 0.108 V band, while the double strike on S0 and S1 recovers in 1.39 ns.
 
