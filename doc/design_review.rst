@@ -91,20 +91,6 @@ fix or the reason for none, and the test or run that covers it. A run that is no
      - costs margin
      - Budgets updated. Gating the clock of the DIN and WE registers on reads is the first energy lever.
      - ``taa`` rows; ``read_energy``
-   * - 15
-     - The standby split at the operating point added to 7.7 uA while the binding transient gave 10.3 uA,
-       so a quarter of the current belonged to no block.
-     - blocks the specification
-     - The standby bench feeds every block from its own supply in the binding transient and averages only
-       once two successive 10 ns windows agree within 2 %. The cells draw 2.4 uA there, not 0.57 uA.
-     - ``standby`` bench, per-block currents
-   * - 18
-     - The bitline swing can fall no lower than the split at SAE, which was 491 mV.
-     - blocks the specification
-     - The replica taps sixteen cells in the fast mode and eight in the slow mode, and a read stop from a
-       second detector on RBL closes the wordline 0.17 ns after det at tt. The energy row stays open at
-       4.32 pJ, with the bitlines at 0.24 pJ.
-     - ``energy`` bench; ``bl_swing_mv`` of the ``read`` bench; ``split`` rows
    * - R1
      - The double-strike row is judged on freshly written cells, whose low Q is still near 0 V, while a
        cell that holds its value for long sits at its settled level.
@@ -175,7 +161,8 @@ Two of the rows below come from the first cut's results.
        10.3 uA with the same control.
      - blocks the specification
      - The standby bench feeds each block from its own supply in the binding transient and averages only
-       after two windows agree within 2 %.
+       after two 10 ns windows agree within 2 %. The cells draw 2.4 uA there, not 0.57 uA. The row stays
+       open after three attempts (rows not met).
      - ``standby`` bench, per-block currents
    * - 16
      - With only a direction check, a strike table one cell off would print 0 ns for a cell that moved by
@@ -196,10 +183,13 @@ Two of the rows below come from the first cut's results.
      - The bitline swing can fall no lower than the split at SAE, so an early wordline close alone still
        left about 3.95 pJ.
      - blocks the specification
-     - The replica fires SAE at a smaller split and the wordline closes sooner after the detector.
+     - The replica taps sixteen cells in the fast mode and eight in the slow mode, and a read stop from a
+       second detector on RBL closes the wordline 0.17 ns after det at tt (schematic). The energy row stays
+       open at 4.32 pJ, with the bitlines at 0.24 pJ.
      - ``energy`` bench; the read bench's ``bl_swing_mv``; split rows with mismatch
    * - 19
      - The CPU budget had no reserve and undercounted the model.
      - fails CI on a 2-core machine
-     - The whole ``.ci/run`` is held to 180 CPU-minutes and prints its CPU time.
-     - ``.ci/run``
+     - ``.ci/run`` prints its CPU time. The operating point now starts from a node set of the periphery.
+       The clean-clone runs of this design still take about 230 CPU-minutes, so the item stands open.
+     - ``.ci/run``; ``ci_cpu_time`` in ``signoff/pending``
