@@ -48,28 +48,34 @@ datasheet measures them.
 
 ## Results
 
-The first cut's whole sign-off run (schematic, estimated wire loads, 2026-12-24) met every function,
-access-time and split row. Since then the cell was resized, the periphery changed for standby and read
-energy, and the drawn column replaced the schematic one in every bench. The figures below come from the
-runs named in each row, on the netlist named there. A whole sign-off run of this design was started on a
-clean clone and its figures are not in this table yet. Rows marked open stand in `signoff/pending`, with
-their analysis in the document on rows not met.
+The figures below come from the whole `signoff run signoff/athrix.toml` that `.ci/run` made on a clean
+clone of the commit that put the wordline driver back at full strength (2026-12-24), with the extracted
+column in every column position, unless the row names another run. Rows marked open stand in
+`signoff/pending`, with their analysis in the document on rows not met.
 
-| Row | Limit | Figure | Run and netlist | State |
+| Row | Limit | Figure | Worst at | State |
 |---|---|---|---|---|
-| function_typical, function_fast, function_slow | 0 wrong bits | 0 at ss_cold, 1.32 V, slow mode | `signoff sim ... pattern --corner ss_cold --at speed=0 --at vdd=1.32`, extracted column | met there, whole run pending |
-| taa_fast: fast-mode access, 1.08 V | 5 ns | 2.49 ns at ss_cold, 2.50 ns at ss and 125 C | `signoff sim ... read --corner ss_cold`, schematic column | met |
-| taa_slow: slow-mode access, 0.90 V | 12 ns | 4.90 ns at ss_cold, 4.11 ns at ss and 125 C | the same | met |
-| split_fast: mean less 3 sigma, 20 samples, ss_cold | over 6 offset sigma | 239 mV, 25.5 sigma | `signoff sim ... split --corner ss_cold --samples 20`, schematic column | met |
-| split_slow: the same at 0.90 V | over 6 offset sigma | 213 mV, 22.7 sigma | the same | met |
-| sa_offset_sigma (stretch) | 12 mV | 9.38 mV at tt, 1.08 V | `signoff sim ... sa_offset --corner tt --samples 30` | met |
-| snu_recovery, snu_recovery_low | 2 ns, 4 ns | 3.70 ns at ff_hot, 10 ns (window) elsewhere | `signoff sim ... upset`, schematic column | open, out of reach |
-| dnu_recovery | 2 ns | 0.62 to 1.24 ns at tt, ff_hot, fs_hot, sf_cold; 2.39 ns at ss_cold | the same | open |
-| dnu_recovery_low | 4 ns | 1.47 to 2.95 ns; 10 ns at ss_cold | the same | open |
-| standby: clock stopped, ff_hot | 5 uA | 7.67 uA, before the wordline driver went back to full strength | `signoff sim ... standby --corner ff_hot`, schematic column | open |
-| read_energy: one fast read, tt | 4 pJ | 4.32 pJ | `signoff sim ... energy --corner tt --at speed=1`, schematic column | open |
-| column_function: drawn column alone | 0 wrong bits | 0 at every corner, 0.90 and 1.32 V | `signoff run signoff/athrix_column.toml`, extracted column | met |
+| function_typical: checkerboard and inverse, both modes | 0 wrong bits | 0 in 8 runs | tt | met |
+| function_fast, function_slow: pattern at every corner | 0 wrong bits | 0 | every corner | met |
+| taa_fast: fast-mode access, 1.08 V | 5 ns | 2.53 ns | ss_cold | met |
+| taa_fast_hot: slow process, 125 C | 5 ns | 2.49 ns | ss, 125 C | met |
+| taa_slow: slow-mode access, 0.90 V | 12 ns | 5.06 ns | ss_cold | met |
+| taa_slow_cold (stretch): 0.90 V, -40 C | 8 ns | 5.06 ns | ss_cold | met |
+| split_fast: mean less 3 sigma, 20 samples | over 6 offset sigma | 191 mV, 20 sigma | tt | met |
+| split_slow: the same at 0.90 V | over 6 offset sigma | 168 mV, 18 sigma | tt | met |
+| sa_offset_sigma (stretch): 30 samples, untrimmed | 12 mV | 9.38 mV | tt, 1.08 V | met |
+| snu_recovery, snu_recovery_low | 2 ns, 4 ns | 3.15 ns at ff_hot, 1.32 V; 10 ns (window) elsewhere | every corner | open, out of reach |
+| dnu_recovery: 20 fC at S0 and S1 | 2 ns | 0.46 to 1.06 ns; 2.81 ns | ss_cold | open |
+| dnu_recovery_low: the same at 0.90 V | 4 ns | 1.68 to 3.45 ns; 4.40, 6.75 and 10 ns | tt, sf_cold, ss_cold | open |
+| dnu_40fc, dnu_40fc_low (stretch) | 2 ns, 4 ns | 1.00 to 10 ns | ss_cold | missed |
+| standby: clock stopped, ff_hot | 5 uA | 7.67 uA on the schematic before the driver change (`signoff sim ... standby --corner ff_hot`) | ff_hot | open |
+| read_energy: one fast read, tt | 4 pJ | 4.32 pJ on the schematic (`signoff sim ... energy --corner tt --at speed=1`) | tt | open |
+| column_function: drawn column alone | 0 wrong bits | 0 at every corner, 0.90 and 1.32 V (`signoff run signoff/athrix_column.toml`) | | met |
 | model_taa, logic_bench, logic_reset, flow rows | | not built yet | | open |
+
+The split figures above are the mean less 3 sigma of the 20 samples of each mode at tt; at ss_cold they
+are 193 and 173 mV. The standby and energy runs of the clean-clone run had not ended when this table was
+written, so those two rows give the schematic figures.
 
 In the first cut's run the replica wordline rose 27 to 41 ps after the data wordline (`wl_skew_ps` of the
 read and split benches). After a write the bitlines are back within 0.02 mV of VDD when DONE falls (`recharge_mv` of the
