@@ -187,3 +187,10 @@ Writes lost on the drawn wordline
   signoff/athrix.toml pattern --corner ss_cold --at speed=0 --at vdd=1.32``). A weaker replica write
   pull-down (1 um in place of 3 um), which lengthens the write, left 16 wrong bits there and was not kept.
   The standby current loses the decoder's share of attempt 1.
+
+Planted cell fault lost on the extracted column
+  The planted fault that puts N8 and N10 on the wrong bitlines patched only the cell's schematic. Once
+  every bench simulated the extracted column, the patched schematic no longer matched the layout, the
+  split bench ran on the schematic column, whose cell nodes the flat ``.ic`` names miss, and every run
+  stopped with a ``.ic`` syntax error, which is no catch. The patch now moves the same two contacts in the
+  layout script too, so the extraction matches the patched schematic and carries the slip.
