@@ -74,8 +74,11 @@ column in every column position, unless the row names another run. Rows marked o
 | model_taa, logic_bench, logic_reset, flow rows | | not built yet | | open |
 
 The split figures above are the mean less 3 sigma of the 20 samples of each mode at tt; at ss_cold they
-are 193 and 173 mV. The standby and energy runs of the clean-clone run had not ended when this table was
-written, so those two rows give the schematic figures.
+are 193 and 173 mV. In the clean-clone run the standby bench found no two successive windows within 2 % before its trace
+ended, so that row gives the schematic figure. That run also showed the planted read-access fault
+uncaught, because it patched only the schematic while the benches simulated the extracted column; the
+patch now moves the layout's contacts as well, and a two-sample split run at tt then gives -326 mV
+(`signoff sim signoff/athrix.toml split --corner tt --samples 2 --at speed=1 --at vdd=1.08`).
 
 In the first cut's run the replica wordline rose 27 to 41 ps after the data wordline (`wl_skew_ps` of the
 read and split benches). After a write the bitlines are back within 0.02 mV of VDD when DONE falls (`recharge_mv` of the
