@@ -134,7 +134,7 @@ Attempt 3 (adopted)
   MNSTOPW in ``replica_timer``) drives a stop line to a 1.5 um NMOS on WLS in every row driver. On a read
   the wordline falls 0.17 ns after det at tt, 1.2 V, before SAE, and 0.29 ns after det at ss_cold, 1.08 V,
   where the decode path alone took 0.58 ns. The replica row keeps its stop input at VSS, so RBL is never
-  left floating near the detector threshold. The bitline energy halved, but the stop line, the brief
+  left floating near the detector threshold. The bitline energy halved, but the stop line, the short
   overlap of the stop NMOS with the driver PMOS and the sense amplifiers, which resolve a smaller split,
   took the same amount back.
 
