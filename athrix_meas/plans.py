@@ -45,29 +45,39 @@ def pattern():
 
 
 def read():
+    # row 5 is held, so the first read comes right after a write, the slowest case;
     # the second and third reads invert every bit, so both DOUT edges are timed
-    return [Cycle(True, 5, EVEN), Cycle(True, 10, ODD), Cycle(False, 5, EVEN), Cycle(False, 10, ODD), Cycle(False, 5, EVEN)]
+    return [Cycle(True, 10, ODD), Cycle(False, 5, EVEN), Cycle(False, 10, ODD), Cycle(False, 5, EVEN)]
 
 
 def fill():
-    return [Cycle(True, row, checkerboard_word(row) ^ (0x0F0F if row & 2 else 0)) for row in range(WORDS)]
+    """A word in every row, with no two neighbouring rows or bits alike."""
+    return {row: checkerboard_word(row) ^ (0x0F0F if row & 2 else 0) for row in range(WORDS)}
 
 
 def standby():
-    return fill()
+    # every word is held from the start and the clock stops after the idle cycles
+    return []
 
 
 def energy():
     # the measured read is the last, and every DOUT toggles in it
-    return fill() + [Cycle(False, 0, fill()[0].word), Cycle(False, 1, fill()[1].word)]
+    return [Cycle(False, 0, fill()[0]), Cycle(False, 1, fill()[1])]
 
 
-def initial_words(cycles):
-    """Each written row starts latched at the inverse of its first write, so every write overturns a held bit."""
-    start = {}
+# words latched in the cells from the start, for benches that only read them or hold them
+HELD = {"read": {5: EVEN}, "standby": fill(), "energy": fill()}
+
+
+def initial_words(cycles, held=None):
+    """The held words, and each written row latched at the inverse of its first write, so every write overturns a held bit."""
+    start = dict(held or {})
     for cycle in cycles:
         if cycle.write and cycle.address not in start:
             start[cycle.address] = cycle.word ^ MASK
+    for index, cycle in reads(cycles):
+        if not any(earlier.write and earlier.address == cycle.address for earlier in cycles[:index]) and start.get(cycle.address) != cycle.word:
+            raise ValueError(f"cycle {index} reads row {cycle.address}, which holds no word of its own before it")
     return start
 
 

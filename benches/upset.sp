@@ -203,7 +203,8 @@ vmark_dnu40_1 mark_dnu40_1 0 pwl(0 0 {tdnu40_1} 0 {tdnu40_1+1p} 1 {tdnu40_1+100p
 
 .csparam half={vdd/2}
 .csparam tcalibration={tcalibration}
-.tran 10p {tstop} 0 20p
+* a strike's edges set the step themselves; 100 ps bounds it between them (0.2 % on the recovery times against 20 ps)
+.tran 10p {tstop} 0 100p
 
 * quit ends the control section, since batch mode would run the .tran line again
 .control

@@ -14,7 +14,13 @@ SETUP = "0.5n"
 EDGE = "100p"
 
 # settling windows of the standby post step, after the last CLK edge
-STANDBY_TAIL = "40n"
+STANDBY_TAIL = "100n"
+STANDBY_STEP = "1n"
+# the benches that judge only wrong bits take a longer largest step, so that their idle stretches take few
+# time points, and a looser truncation-error bound (trtol 14 for 7, which moved the access time of the read
+# bench by 3 %); the benches that time a figure keep 100 ps and the default
+FUNCTION_STEP = "250p"
+FUNCTION_OPTIONS = ".option trtol=14"
 INCLUDES = ["spice/athrix.sp", "spice/athrix_column.sp", "spice/row_decoder.sp", "spice/replica_column.sp", "build/ctrl/athrix_ctrl.spice"]
 NODESET = "build/nodeset/athrix.spice"
 
@@ -63,8 +69,9 @@ def macro(top="athrix", supplies=("vdd",)):
     return lines
 
 
-def nodesets(words, drawn=plans.DRAWN):
-    # .ic holds the nodes through the operating point, where a .nodeset was lost to gmin stepping
+def nodesets(words, drawn=plans.DRAWN, feet=True):
+    """A .ic for the storage nodes of every cell, and for the wells of P5 and P6 (q_foot and qb_foot),
+    which sit at the level of their own node; S0 and S1's feet start at 0."""
     lines = ["* every cell latched before the first cycle"]
     for row in range(plans.WORDS):
         word = words.get(row, 0)
@@ -72,6 +79,8 @@ def nodesets(words, drawn=plans.DRAWN):
             stored = word >> bit & 1
             high, low = "{vdd}", "0"
             levels = {"q": high, "qb": low, "s0": low, "s1": high} if stored else {"q": low, "qb": high, "s0": high, "s1": low}
+            if feet:
+                levels.update({"q_foot": levels["q"], "qb_foot": levels["qb"], "s0_foot": "0", "s1_foot": "0"})
             lines.append(".ic " + " ".join(f"v({plans.cell_node(f'xdut.xcolumn{bit}', row, node, drawn)})={level}" for node, level in levels.items()))
     return lines
 
@@ -102,7 +111,7 @@ def checkerboard_fields():
     return fields
 
 
-def deck(title, params, fields, count, words, saves, measures, tail="0", minutes_note="", split=False):
+def deck(title, params, fields, count, words, saves, measures, tail="0", minutes_note="", split=False, step="100p", options=None):
     tstop = f"{START}+{count + 1}*period+{tail}"
     if split:
         includes = INCLUDES + ["spice/athrix_split.sp"]
@@ -113,8 +122,9 @@ def deck(title, params, fields, count, words, saves, measures, tail="0", minutes
         includes, sources, dut = INCLUDES, ["vdd vdd 0 {vdd}"], macro()
     lines = [title, NOTE, "", params, "", *[f".include {path}" for path in includes], "",
              *sources, "vbench vbench 0 {vdd}", "", *inputs(fields, count + 1), "", *dut, "", *nodesets(words), "",
-             "* the periphery starts from its reset levels, so the operating point needs no gmin stepping", f".include {NODESET}", "",
-             f".tran 20p {{{tstop}}} 0 100p", *measures, "", "* quit ends the control section, since batch mode would run the .tran line again", ".control", "save " + " ".join(saves), "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
+             "* every node of the periphery starts from its level in reset and every cell from its word,",
+             "* so the transient needs no operating point of its own (uic)", f".include {NODESET}", "",
+             *([options] if options else []), f".tran 20p {{{tstop}}} 0 {step} uic", *measures, "", "* quit ends the control section, since batch mode would run the .tran line again", ".control", "save " + " ".join(saves), "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
              f"wrdata {{name}}.txt " + " ".join(saves), "quit", ".endc", ".end"]
     return "\n".join(lines).replace("{name}", title.split()[1]) + "\n"
 
@@ -129,23 +139,28 @@ def decks():
     out["checkerboard"] = deck(
         "athrix checkerboard and its inverse on a quarter of the words, whole macro",
         SPEED_PARAMS + "\n.param part=0\n.param a0={part-2*floor(part/2)} a1={floor(part/2)}",
-        checkerboard_fields(), 16, {row: plans.checkerboard_word(row) ^ plans.MASK for row in range(plans.WORDS)}, BASE, [])
+        checkerboard_fields(), 16, {row: plans.checkerboard_word(row) ^ plans.MASK for row in range(plans.WORDS)}, BASE, [],
+        step=FUNCTION_STEP, options=FUNCTION_OPTIONS)
     cycles = plans.pattern()
     out["pattern"] = deck("athrix pattern on rows 0 and 15 over held opposite data, whole macro", SPEED_PARAMS,
                           fields_of(cycles), len(cycles) + 1, plans.initial_words(cycles),
-                          BASE + [f"v({plans.cell_node(f'xdut.xcolumn{bit}', row, 'q')})" for row in (0, 15) for bit in range(plans.BITS)], [])
+                          BASE + [f"v({plans.cell_node(f'xdut.xcolumn{bit}', row, 'q')})" for row in (0, 15) for bit in range(plans.BITS)], [],
+                          step=FUNCTION_STEP, options=FUNCTION_OPTIONS)
     cycles = plans.read()
+    # the replica wordline rises once in every active cycle, so its rise in the first cycle on row 10 has that cycle's count
+    first = next(index for index, cycle in enumerate(cycles) if cycle.address == 10)
     skew = [f".meas tran wls_rise when v(xdut.wls10)={{vdd/2}} rise=1",
-            f".meas tran rwl_rise when v(xdut.xreplica.rwl)={{vdd/2}} rise=2",
+            f".meas tran rwl_rise when v(xdut.xreplica.rwl)={{vdd/2}} rise={first + 1}",
             ".meas tran wl_skew_ps param='(wls_rise-rwl_rise)*1e12'"]
     bitlines = [f"v(xdut.{line}{bit})" for bit in range(1, plans.BITS) for line in ("bl", "bln")]
     out["read"] = deck("athrix read access of a word and its inverse, whole macro", SPEED_PARAMS, fields_of(cycles),
-                       len(cycles) + 1, plans.initial_words(cycles), BASE + ["v(xdut.wls10)", "v(xdut.xreplica.rwl)"] + bitlines, skew)
+                       len(cycles) + 1, plans.initial_words(cycles, plans.HELD["read"]), BASE + ["v(xdut.wls10)", "v(xdut.xreplica.rwl)"] + bitlines, skew)
     cycles = plans.standby()
     currents = [f"i(v{block})" for block in plans.SUPPLY_BLOCKS]
-    out["standby"] = deck("athrix standby current with the clock stopped after every word is written, whole macro", SPEED_PARAMS,
-                          fields_of(cycles), len(cycles) + 1, plans.initial_words(cycles), ["v(clk)", "v(xdut.done)", *DOUTS, *currents],
-                          [], tail=STANDBY_TAIL, split=True)
+    # nothing switches after the last CLK edge, so the largest step can be long
+    out["standby"] = deck("athrix standby current with the clock stopped and every word held, whole macro", SPEED_PARAMS,
+                          fields_of(cycles), len(cycles) + 1, plans.initial_words(cycles, plans.HELD["standby"]),
+                          ["v(clk)", "v(xdut.done)", *DOUTS, *currents], [], tail=STANDBY_TAIL, split=True, step=STANDBY_STEP)
     cycles = plans.energy()
     measured = f"{START}+{len(cycles)}*period"
     energies = []
@@ -153,8 +168,8 @@ def decks():
         energies += [f".meas tran {block}_charge integ i(v{block}) from={{{measured}}} to={{{measured}+period}}",
                      f".meas tran {block}_pj param='-{block}_charge*vdd*1e12'"]
     energies.append(".meas tran read_pj param='" + "+".join(f"{block}_pj" for block in plans.SUPPLY_BLOCKS) + "'")
-    out["energy"] = deck("athrix energy of one fast read cycle after every word is written, whole macro", SPEED_PARAMS,
-                         fields_of(cycles), len(cycles) + 1, plans.initial_words(cycles), BASE + currents, energies, split=True)
+    out["energy"] = deck("athrix energy of one fast read cycle with every word held, whole macro", SPEED_PARAMS,
+                         fields_of(cycles), len(cycles) + 1, plans.initial_words(cycles, plans.HELD["energy"]), BASE + currents, energies, split=True)
     return out
 
 

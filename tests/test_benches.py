@@ -161,19 +161,32 @@ def read_columns(delays=None, words=READ_WORDS, drops=None, **options):
 
 
 def test_read_plan():
-    assert READ_WORDS == {2: EVEN, 3: ODD, 4: EVEN}
-    assert [(index, mask) for index, _, mask in plans.toggling_reads(READ)] == [(2, EVEN), (3, 0xFFFF), (4, 0xFFFF)]
+    assert READ_WORDS == {1: EVEN, 2: ODD, 3: EVEN}
+    assert plans.initial_words(READ, plans.HELD["read"]) == {5: EVEN, 10: ODD ^ 0xFFFF}
+    assert [(index, mask) for index, _, mask in plans.toggling_reads(READ)] == [(1, EVEN), (2, 0xFFFF), (3, 0xFFFF)]
+
+
+def test_read_of_a_row_that_holds_no_word_is_refused():
+    with pytest.raises(ValueError, match="row 5"):
+        plans.initial_words(READ)
+
+
+def test_held_plans():
+    assert plans.standby() == [] and set(plans.HELD["standby"]) == set(range(plans.WORDS))
+    first, last = plans.energy()
+    assert not first.write and not last.write and first.word ^ last.word == plans.MASK
+    assert plans.initial_words(plans.energy(), plans.HELD["energy"]) == plans.fill()
 
 
 @pytest.mark.parametrize(
     "delays, worst",
     [
-        ({(3, 0): 1.9, (4, 0): 1.6}, 1.9),
-        ({(3, 0): 1.6, (4, 0): 1.9}, 1.9),
-        ({(3, 15): 1.8, (4, 2): 1.4}, 1.8),
-        ({(3, 15): 1.4, (4, 2): 1.8}, 1.8),
-        ({(2, 0): 2.35, (3, 0): 1.9, (4, 0): 1.6}, 2.35),
-        ({(2, 14): 1.6, (4, 14): 2.35}, 2.35),
+        ({(2, 0): 1.9, (3, 0): 1.6}, 1.9),
+        ({(2, 0): 1.6, (3, 0): 1.9}, 1.9),
+        ({(2, 15): 1.8, (3, 2): 1.4}, 1.8),
+        ({(2, 15): 1.4, (3, 2): 1.8}, 1.8),
+        ({(1, 0): 2.35, (2, 0): 1.9, (3, 0): 1.6}, 2.35),
+        ({(1, 14): 1.6, (3, 14): 2.35}, 2.35),
         ({}, 1.0),
     ],
     ids=["fall", "rise", "bit 15", "bit 2", "first read", "first read, then later", "even"],
@@ -186,7 +199,7 @@ def test_read_worst_access_over_both_edges(tmp_path, delays, worst):
 
 
 def test_read_trace_with_the_trailing_edge(tmp_path):
-    write_run(tmp_path, "read.txt", read_columns({(4, 7): 1.5}, tail=1, drops={(4, "bln9"): 0.12}))
+    write_run(tmp_path, "read.txt", read_columns({(3, 7): 1.5}, tail=1, drops={(3, "bln9"): 0.12}))
     figures = dict(measure_read(tmp_path, VDD))
     assert figures == pytest.approx({"wrong_bits": 0, "taa_ns": 1.5, "bl_swing_mv": 120, **STATISTICS}, abs=1e-6)
 
@@ -194,11 +207,11 @@ def test_read_trace_with_the_trailing_edge(tmp_path):
 @pytest.mark.parametrize(
     "drops, swing",
     [
-        ({(3, "bl0"): 0.15}, 150),
-        ({(3, "bl2"): 0.12, (4, "bln5"): 0.18}, 180),
-        ({(3, "bl2"): 0.18, (4, "bln5"): 0.12}, 180),
-        ({(3, "bln15"): 0.21, (3, "bl15"): 0.09}, 210),
-        ({(3, "bln15"): 0.09, (3, "bl15"): 0.21}, 210),
+        ({(2, "bl0"): 0.15}, 150),
+        ({(2, "bl2"): 0.12, (3, "bln5"): 0.18}, 180),
+        ({(2, "bl2"): 0.18, (3, "bln5"): 0.12}, 180),
+        ({(2, "bln15"): 0.21, (2, "bl15"): 0.09}, 210),
+        ({(2, "bln15"): 0.09, (2, "bl15"): 0.21}, 210),
     ],
     ids=["one line", "later read", "earlier read", "bln", "bl"],
 )
@@ -208,8 +221,8 @@ def test_read_bitline_swing(tmp_path, drops, swing):
 
 
 def test_read_bitline_swing_leaves_out_writes_and_the_first_read(tmp_path):
-    # plan cycles 0 and 1 are writes and cycle 2 is the read after them, which is not timed
-    drops = {(0, "bl4"): VDD, (1, "bln4"): VDD, (2, "bl8"): 0.6, (4, "bl1"): 0.1}
+    # plan cycle 0 is the write and cycle 1 the read after it, which inverts only half of the word
+    drops = {(0, "bl4"): VDD, (0, "bln4"): VDD, (1, "bl8"): 0.6, (3, "bl1"): 0.1}
     write_run(tmp_path, "read.txt", read_columns(drops=drops))
     assert dict(measure_read(tmp_path, VDD))["bl_swing_mv"] == pytest.approx(100, abs=1e-6)
 
@@ -230,13 +243,13 @@ def test_read_dout_off_the_opposite_rail_fails(tmp_path, level, reason):
     # bit 6 of EVEN is 1 and bit 7 is 0, and either level reads as the right bit but lies too far from the rail;
     # bit 6 rises in the first read and fails its own timing, bit 7 fails at the start of the next read
     bit = 6 if level > 0.5 * VDD else 7
-    write_run(tmp_path, "read.txt", read_columns(levels={(2, bit): level}))
+    write_run(tmp_path, "read.txt", read_columns(levels={(1, bit): level}))
     figures, message = figures_before_failure(measure_read, tmp_path)
     assert figures == {"wrong_bits": 0}
     assert reason in message
 
 
-@pytest.mark.parametrize("flips, count", [({4: 1 << 3}, 1), ({3: 1 << 0, 4: 1 << 9 | 1 << 12}, 3)])
+@pytest.mark.parametrize("flips, count", [({3: 1 << 3}, 1), ({2: 1 << 0, 3: 1 << 9 | 1 << 12}, 3)])
 def test_read_wrong_bits_are_counted(tmp_path, flips, count):
     words = {index: word ^ flips.get(index, 0) for index, word in READ_WORDS.items()}
     write_run(tmp_path, "read.txt", read_columns(words=words))
@@ -256,7 +269,7 @@ def test_read_missing_column_fails(tmp_path, name):
 
 def test_read_truncated_trace_fails(tmp_path):
     write_run(tmp_path, "read.txt", cut(read_columns(), edge(len(READ))))
-    with pytest.raises(MeasureError, match="5 CLK edges"):
+    with pytest.raises(MeasureError, match="4 CLK edges"):
         dict(measure_read(tmp_path, VDD))
 
 
