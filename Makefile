@@ -72,15 +72,17 @@ cell-study: cells
 # shortest benches at the crossings of the ranges, outside CI, logs in build/crossings;
 # each entry is corner:vdd:temp:speeds, given with --at so that no row moves it back to its own supply
 CROSSINGS := ss_cold_high:1.32:-40:0,1 ff_hot_low:0.9:125:0 ff_wcs:1.08:27:0,1 ss_bcs:1.08:27:0,1 sf_hot_low:0.9:125:0 fs_cold_low:0.9:-40:0
+# a crossing that misses a row or fails a run is listed, the others still run, and the target then fails
 crossings: all
 	@mkdir -p build/crossings
-	for entry in $(CROSSINGS); do \
+	missed=; for entry in $(CROSSINGS); do \
 	  set -- $$(echo $$entry | tr ':' ' '); \
 	  signoff sim crossings/athrix_crossings.toml cell --corner $$1 -j 4 --at vdd=$$2 --at temp=$$3 \
-	    --out build/crossings/$$1_cell > build/crossings/$$1_cell.log 2>&1 || exit 1; \
+	    --out build/crossings/$$1_cell > build/crossings/$$1_cell.log 2>&1 || missed="$$missed $$1_cell"; \
 	  signoff sim crossings/athrix_crossings.toml pattern read --corner $$1 -j 4 --samples 0 \
-	    --at vdd=$$2 --at temp=$$3 --at speed=$$4 --out build/crossings/$$1 > build/crossings/$$1.log 2>&1 || exit 1; \
-	done
+	    --at vdd=$$2 --at temp=$$3 --at speed=$$4 --out build/crossings/$$1 > build/crossings/$$1.log 2>&1 || missed="$$missed $$1"; \
+	done; \
+	test -z "$$missed" || { echo "crossings with a missed row or a failed run:$$missed"; exit 1; }
 
 clean:
 	rm -rf build

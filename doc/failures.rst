@@ -194,3 +194,22 @@ Planted cell fault lost on the extracted column
   split bench ran on the schematic column, whose cell nodes the flat ``.ic`` names miss, and every run
   stopped with a ``.ic`` syntax error, which is no catch. The patch now moves the same two contacts in the
   layout script too, so the extraction matches the patched schematic and carries the slip.
+
+Standby trace too short on the extracted column
+  In the clean-clone run on the extracted column the standby bench, which wrote all sixteen words and then
+  settled for 40 ns with a 100 ps largest step, found no two 10 ns windows within 2 % at ff_hot before its
+  trace ended. The bench now holds every word from the start, stops the clock after the idle cycles and
+  settles for 100 ns with a 1 ns largest step, since nothing switches there. In ``signoff run
+  signoff/athrix.toml`` (working copy of the commit that presets the words) the window from 20 to 30 ns
+  after the last CLK edge was the first to agree, and the run took 57 CPU-s in place of 590.
+
+Timestep too small with a 250 ps step and trtol 14
+  With a 250 ps largest step and trtol 14 in the function benches, the pattern run at sf_cold in the fast
+  mode stopped at 16.39 ns with "timestep too small" at the internal node of the bench's CLK buffer, in
+  ``signoff run signoff/athrix.toml`` and again alone. The same deck ran through with 100 ps and trtol 14
+  (3,100 iterations) and with 250 ps and trtol 7 (3,656). The function benches keep 100 ps.
+
+Skew measure on the first cycle of the read plan
+  Once the read bench held row 5 and wrote row 10 first, its replica-wordline measure still took the
+  second rise of RWL and printed a skew of -6,012 ps. The rise it takes is now counted from the plan: the
+  cycle index of the first access to row 10, plus one, since RWL rises once in every active cycle.

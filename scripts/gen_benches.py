@@ -16,13 +16,14 @@ EDGE = "100p"
 # settling windows of the standby post step, after the last CLK edge
 STANDBY_TAIL = "100n"
 STANDBY_STEP = "1n"
-# the benches that judge only wrong bits take a longer largest step, so that their idle stretches take few
-# time points, and a looser truncation-error bound (trtol 14 for 7, which moved the access time of the read
-# bench by 3 %); the benches that time a figure keep 100 ps and the default
-FUNCTION_STEP = "250p"
+# the benches that judge only wrong bits take a looser truncation-error bound (trtol 14 for 7, which moved
+# the access time of the read bench by 3 %); the benches that time a figure keep the default. All keep the
+# 100 ps largest step: with 250 ps and trtol 14 the pattern run at sf_cold in the fast mode stopped with
+# 'timestep too small' in a bench buffer
 FUNCTION_OPTIONS = ".option trtol=14"
 INCLUDES = ["spice/athrix.sp", "spice/athrix_column.sp", "spice/row_decoder.sp", "spice/replica_column.sp", "build/ctrl/athrix_ctrl.spice"]
 NODESET = "build/nodeset/athrix.spice"
+GUESS = "build/nodeset/athrix_guess.spice"
 
 
 def start(index):
@@ -111,7 +112,8 @@ def checkerboard_fields():
     return fields
 
 
-def deck(title, params, fields, count, words, saves, measures, tail="0", minutes_note="", split=False, step="100p", options=None):
+def deck(title, params, fields, count, words, saves, measures, tail="0", minutes_note="", split=False, step="100p", options=None,
+         settled=False):
     tstop = f"{START}+{count + 1}*period+{tail}"
     if split:
         includes = INCLUDES + ["spice/athrix_split.sp"]
@@ -120,11 +122,15 @@ def deck(title, params, fields, count, words, saves, measures, tail="0", minutes
         dut = macro("athrix_split", supplies)
     else:
         includes, sources, dut = INCLUDES, ["vdd vdd 0 {vdd}"], macro()
+    if settled:
+        start = ["* the operating point sets every cell's hold level, from the periphery's levels in reset as a first guess",
+                 f".include {GUESS}"]
+    else:
+        start = ["* every node of the periphery starts from its level in reset and every cell from its word,",
+                 "* so the transient needs no operating point of its own (uic)", f".include {NODESET}"]
     lines = [title, NOTE, "", params, "", *[f".include {path}" for path in includes], "",
-             *sources, "vbench vbench 0 {vdd}", "", *inputs(fields, count + 1), "", *dut, "", *nodesets(words), "",
-             "* every node of the periphery starts from its level in reset and every cell from its word,",
-             "* so the transient needs no operating point of its own (uic)", f".include {NODESET}", "",
-             *([options] if options else []), f".tran 20p {{{tstop}}} 0 {step} uic", *measures, "", "* quit ends the control section, since batch mode would run the .tran line again", ".control", "save " + " ".join(saves), "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
+             *sources, "vbench vbench 0 {vdd}", "", *inputs(fields, count + 1), "", *dut, "", *nodesets(words, feet=not settled), "",
+             *start, "", *([options] if options else []), f".tran 20p {{{tstop}}} 0 {step}{'' if settled else ' uic'}", *measures, "", "* quit ends the control section, since batch mode would run the .tran line again", ".control", "save " + " ".join(saves), "run", "rusage all", "set wr_singlescale", "set wr_vecnames",
              f"wrdata {{name}}.txt " + " ".join(saves), "quit", ".endc", ".end"]
     return "\n".join(lines).replace("{name}", title.split()[1]) + "\n"
 
@@ -140,12 +146,12 @@ def decks():
         "athrix checkerboard and its inverse on a quarter of the words, whole macro",
         SPEED_PARAMS + "\n.param part=0\n.param a0={part-2*floor(part/2)} a1={floor(part/2)}",
         checkerboard_fields(), 16, {row: plans.checkerboard_word(row) ^ plans.MASK for row in range(plans.WORDS)}, BASE, [],
-        step=FUNCTION_STEP, options=FUNCTION_OPTIONS)
+        options=FUNCTION_OPTIONS)
     cycles = plans.pattern()
     out["pattern"] = deck("athrix pattern on rows 0 and 15 over held opposite data, whole macro", SPEED_PARAMS,
                           fields_of(cycles), len(cycles) + 1, plans.initial_words(cycles),
                           BASE + [f"v({plans.cell_node(f'xdut.xcolumn{bit}', row, 'q')})" for row in (0, 15) for bit in range(plans.BITS)], [],
-                          step=FUNCTION_STEP, options=FUNCTION_OPTIONS)
+                          options=FUNCTION_OPTIONS)
     cycles = plans.read()
     # the replica wordline rises once in every active cycle, so its rise in the first cycle on row 10 has that cycle's count
     first = next(index for index, cycle in enumerate(cycles) if cycle.address == 10)
@@ -157,10 +163,12 @@ def decks():
                        len(cycles) + 1, plans.initial_words(cycles, plans.HELD["read"]), BASE + ["v(xdut.wls10)", "v(xdut.xreplica.rwl)"] + bitlines, skew)
     cycles = plans.standby()
     currents = [f"i(v{block})" for block in plans.SUPPLY_BLOCKS]
-    # nothing switches after the last CLK edge, so the largest step can be long
+    # nothing switches after the last CLK edge, so the largest step can be long; the cells start from an
+    # operating point, since from rail levels their leakage took 50 ns to settle
     out["standby"] = deck("athrix standby current with the clock stopped and every word held, whole macro", SPEED_PARAMS,
                           fields_of(cycles), len(cycles) + 1, plans.initial_words(cycles, plans.HELD["standby"]),
-                          ["v(clk)", "v(xdut.done)", *DOUTS, *currents], [], tail=STANDBY_TAIL, split=True, step=STANDBY_STEP)
+                          ["v(clk)", "v(xdut.done)", *DOUTS, *currents], [], tail=STANDBY_TAIL, split=True, step=STANDBY_STEP,
+                          settled=True)
     cycles = plans.energy()
     measured = f"{START}+{len(cycles)}*period"
     energies = []

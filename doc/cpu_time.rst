@@ -1,0 +1,86 @@
+CPU time of CI
+==============
+
+``.ci/run`` prints its wall time and, with the shell's ``times``, the CPU time of every process that it
+started. The plan holds the whole run to 180 CPU-minutes and aims at 150, because CI must land within
+120 minutes on a machine that may have only two cores. This document gives the CPU time of each bench
+before and after the levers below, as the sum of ngspice's "Total elapsed time" over the runs of that bench
+in the run named (one thread a run, so elapsed and CPU time agree within a few percent; the upset deck
+prints no statistics, so its figure is the sum of each run's start-to-end time).
+
+Where the time goes
+-------------------
+
+A whole-macro run (6,065 transistors) costs about 42 ms of CPU a Newton iteration, 95 % of it in the
+evaluation of the transistor models, and three to five iterations a time point while the macro switches
+(read bench at tt, 1.08 V, fast mode: 4,057 iterations, 980 time points, 174 of 189 s in the model load).
+Each run also spends about 19 s reading and expanding the netlist, since the kit's transistor wraps its
+model card in the subcircuit of every instance (about 800,000 deck lines after expansion), and before this
+work about 20 s on its operating point, in 26 iterations.
+
+Time points that the 100 ps largest step sets in idle stretches are cheap: they converge in one or two
+iterations. On the read bench at tt, 0.90 V, slow mode, a largest step of 1 ns in place of 100 ps removed
+447 of 1,116 accepted time points but only 531 of 4,564 iterations (12 %), and 250 ps removed 340 of 1,116
+and 7 % of the iterations. So the largest step is a weak lever here, unlike what the plan expected; the
+iterations follow the switching.
+
+Levers
+------
+
+Words held from the start
+  The read bench holds row 5 and writes only row 10 before its three reads, so its first read still follows
+  a write (four cycles in place of five). The standby bench holds every word and stops the clock after the
+  idle cycles, with a 1 ns largest step in its settling tail, and the energy bench holds every word and reads
+  rows 0 and 1. Their figures move as the design does, not with the lever: the read at tt, 1.08 V, fast
+  mode gave 1.9684 ns both ways.
+
+Start without an operating point
+  ``make`` writes the reset level of every periphery node as a ``.ic``; with the cells' words and the wells
+  of P5 and P6 the whole-macro decks start their transient from them (``uic``). On the read bench at tt,
+  1.08 V, fast mode this saved about 20 CPU-s a run and gave 1.96825 ns in place of 1.9684 ns.
+
+Looser truncation-error bound where only wrong bits count
+  The checkerboard and pattern benches, which judge only wrong bits, use trtol 14 in place of 7. A
+  checkerboard part at tt in the slow mode fell from 14,268 to 11,745 Newton iterations and still read no
+  wrong bit. The benches that time a figure keep the default, since trtol 14 moved the read bench's access
+  time by 3 % (Design failures, "Looser time-step control moved access time").
+
+Upset step
+  The upset bench takes a 100 ps largest step in place of 20 ps; the strikes' edges still set the step
+  where they act. At tt, 1.08 V the double-node figure moved from 0.9002 to 0.8984 ns and the 40 fC one
+  from 3.1436 to 3.1513 ns, and the run took 21 s in place of 60 s.
+
+Planted read-access fault on the column
+  The fault that puts the read access devices on the wrong bitlines is judged by the drawn column's own
+  row (column_function, ten column runs of a few seconds) instead of split_fast (40 mismatch runs of the
+  column with its periphery, about 14 CPU-minutes).
+
+Levers tried and dropped
+  A 250 ps largest step in the function benches: with trtol 14 the pattern run at sf_cold in the fast
+  mode stopped with 'timestep too small' at the bench's clock buffer, and with trtol 7 alone it saved
+  less than trtol 14 at 100 ps. A 200 ps step in the split bench saved 17 % in the slow mode and 6 % in
+  the fast mode but moved the split by about 1 %, and a 200 ps step made the offset bench slower. A 1 ns
+  step and the trapezoidal method are in the design failures.
+
+Per bench
+---------
+
+CPU-minutes. "First cut" is the plan's table; "before" is the clean-clone ``.ci/run`` of the design with the
+extracted column in every bench (before the levers above); "after" is the run named under the table.
+
+=============================  ====  =========  ======  =====  ====
+bench                          runs  first cut  before  after  aim
+=============================  ====  =========  ======  =====  ====
+checkerboard                   8     85         76.0    AFTER_CB   36
+pattern                        15    65         52.4    AFTER_PA   26
+read                           12    58         47.5    AFTER_RD   18
+standby, energy                2     23         20.1    AFTER_SE   7
+upset                          15               11.9    AFTER_UP
+split                          80               27.9    AFTER_SP
+sa_offset                      120              8.8     AFTER_SA
+upset, split, sa_offset        215   44         48.6    AFTER_US   20
+planted read-access fault      40               about   AFTER_FA
+                                                14
+=============================  ====  =========  ======  =====  ====
+
+RUN_NOTE

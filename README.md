@@ -122,10 +122,14 @@ in `signoff/pending`, so the macro is not signed off yet.
 `make check` is the test command, and `.ci/run` runs it after installing pytest and NumPy. It prints its
 wall time and, with the shell's `times`, the CPU time of every process it started.
 
-`make` also solves the macro's operating point in reset once, at tt and 1.2 V, and writes a `.nodeset` for
-every node of the periphery into build/nodeset. The whole-macro benches include it as a first guess, so
-their own operating points converge without gmin stepping. The solution itself is still computed by each
-run at its own corner.
+`make` also solves the macro's operating point in reset once, at tt and 1.2 V, and writes the level of
+every node of the periphery, as a fraction of VDD, into build/nodeset as `.ic` lines. The whole-macro
+benches include it beside the `.ic` of every cell's word and start their transient from these levels
+(`uic`), with no operating point of their own; at another corner the reset cycle settles the difference.
+The benches that only read or hold a word start with it latched instead of writing it (read, standby,
+energy), and the benches that judge only wrong bits (checkerboard, pattern) take a 250 ps largest step
+and a truncation-error factor of 14 in place of 7. The design failures record each bench's CPU time
+before and after.
 
 Every bench that instantiates `athrix_column` simulates its extracted netlist (capacitance only) in every
 column position, because `signoff/athrix.toml` lists the column with its layout. The extracted column is
@@ -151,7 +155,7 @@ therefore finds no cell node in the whole-macro decks.
 | layout | the Magic script that draws the array column `athrix_column` |
 | benches | ngspice benches, run by signoff |
 | athrix_meas | the measurement code that each bench runs as its post step, and the benches' cycle plans |
-| scripts | synthesis, the SPICE writer of the control, the generators of the regular netlists, the whole-macro benches and the reset node set, and the plots |
+| scripts | synthesis, the SPICE writer of the control, the generators of the regular netlists, the whole-macro benches and the reset levels, and the plots |
 | signoff | the configurations of the macro and of the drawn column, the copies of the locked limits and the pending list |
 | doc | design review, one-cell study, drawn column, rows not met, corner crossings, CPU time, design failures |
 | tests | tests of the measurement code, and the planted faults |
