@@ -1,8 +1,9 @@
 Rows not met
 ============
 
-These rows of the specification are missed by the schematic and stand in ``signoff/pending``. Each figure
-names the run that made it. Every run here simulated the schematic with estimated wire loads.
+These rows of the specification are missed and stand in ``signoff/pending``. Each figure names the run
+that made it. The attempts below were made on the schematic with estimated wire loads; the sections "On the
+extracted column" give the figures of the adopted design with the drawn column in every column position.
 
 Recovery after a strike
 -----------------------
@@ -78,6 +79,15 @@ Attempt 3
 Adopted
   Attempts 1 and 2 with attempt 3 of the read energy, whose second detector on RBL adds 0.08 uA to the
   timer.
+
+On the extracted column
+  With the extracted column in every column position and the wordline driver PMOS back at 4.5/0.15 and
+  5.5/0.15 um for the drawn wordline (Design failures, "Writes lost on the drawn wordline"), the bench
+  gives 9.11 uA at ff_hot (``signoff sim signoff/athrix.toml standby --corner ff_hot``, on the commit where
+  the standby bench holds every word): cells 2.33, precharge 1.58, decoder 1.46, control 1.74, sense
+  amplifiers 1.03, timer 0.89 and write drivers 0.07 uA, the first agreeing window again 20 to 30 ns
+  after the last edge. The decoder's share of attempt 1 is lost, and the drawn bitlines leak a little more
+  into the precharge supply.
 
 Only PMOS were lengthened, because in the kit's ff model at 125 C an off sg13_lv NMOS leaks more at a
 longer length (Design failures, "Longer NMOS leaks more").
@@ -169,3 +179,17 @@ The bitlines are now within their 0.3 pJ budget. The control (1.11 pJ) and the s
 hold most of the rest. Gating the clock of the DIN and WE registers on reads, the first energy lever of the
 design review, lies in the control. The sense amplifier's internal capacitors and its wide input pair were
 sized for its offset and were not changed.
+
+On the extracted column
+  In ``signoff run signoff/athrix.toml`` with the extracted column in every column position (working copy
+  of the commit where the energy bench holds every word and reads rows 0 and 1), the read takes 4.84 pJ
+  at tt: sense amplifiers 1.74, control 1.11, replica timer and column 1.11, precharge 0.43, decoder 0.37,
+  write drivers 0.07 and cells 0.02 pJ. The drawn bitlines (35.7 and 40.6 fF of wire against the estimated
+  load) raise the precharge share from 0.24 to 0.43 pJ, and the timer takes 0.17 pJ more. The read bench
+  of the same run gives a bitline swing of 473 mV at tt, 1.08 V, fast mode, and 444 to 501 mV at the other
+  corners in that mode.
+
+Out-of-reach records
+  The locked limits give the three attempts of ``snu_recovery`` and ``snu_recovery_low`` as citations of
+  the one-cell study. signoff reads each record as the name of a file and reports it missing, so both rows
+  print an error in the spec check beside their figures. They stand in ``signoff/pending`` either way.

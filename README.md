@@ -49,9 +49,9 @@ datasheet measures them.
 ## Results
 
 The figures below come from the whole `signoff run signoff/athrix.toml` that `.ci/run` made on a clean
-clone of the commit that put the wordline driver back at full strength (2026-12-24), with the extracted
-column in every column position, unless the row names another run. Rows marked open stand in
-`signoff/pending`, with their analysis in the document on rows not met.
+clone of the commit whose benches hold the words they only read and start without an operating point
+(2026-12-24), with the extracted column in every column position, unless the row names another run. Rows
+marked open stand in `signoff/pending`, with their analysis in the document on rows not met.
 
 | Row | Limit | Figure | Worst at | State |
 |---|---|---|---|---|
@@ -59,31 +59,27 @@ column in every column position, unless the row names another run. Rows marked o
 | function_fast, function_slow: pattern at every corner | 0 wrong bits | 0 | every corner | met |
 | taa_fast: fast-mode access, 1.08 V | 5 ns | 2.53 ns | ss_cold | met |
 | taa_fast_hot: slow process, 125 C | 5 ns | 2.49 ns | ss, 125 C | met |
-| taa_slow: slow-mode access, 0.90 V | 12 ns | 5.06 ns | ss_cold | met |
-| taa_slow_cold (stretch): 0.90 V, -40 C | 8 ns | 5.06 ns | ss_cold | met |
-| split_fast: mean less 3 sigma, 20 samples | over 6 offset sigma | 191 mV, 20 sigma | tt | met |
-| split_slow: the same at 0.90 V | over 6 offset sigma | 168 mV, 18 sigma | tt | met |
+| taa_slow: slow-mode access, 0.90 V | 12 ns | 5.09 ns | ss_cold | met |
+| taa_slow_cold (stretch): 0.90 V, -40 C | 8 ns | 5.09 ns | ss_cold | met |
+| split_fast: mean less 3 sigma, 20 samples | over 6 offset sigma | 190 mV, 20 sigma | tt | met |
+| split_slow: the same at 0.90 V | over 6 offset sigma | 167 mV, 18 sigma | tt | met |
 | sa_offset_sigma (stretch): 30 samples, untrimmed | 12 mV | 9.38 mV | tt, 1.08 V | met |
-| snu_recovery, snu_recovery_low | 2 ns, 4 ns | 3.15 ns at ff_hot, 1.32 V; 10 ns (window) elsewhere | every corner | open, out of reach |
-| dnu_recovery: 20 fC at S0 and S1 | 2 ns | 0.46 to 1.06 ns; 2.81 ns | ss_cold | open |
-| dnu_recovery_low: the same at 0.90 V | 4 ns | 1.68 to 3.45 ns; 4.40, 6.75 and 10 ns | tt, sf_cold, ss_cold | open |
-| dnu_40fc, dnu_40fc_low (stretch) | 2 ns, 4 ns | 1.00 to 10 ns | ss_cold | missed |
-| standby: clock stopped, ff_hot | 5 uA | 7.67 uA on the schematic before the driver change (`signoff sim ... standby --corner ff_hot`) | ff_hot | open |
-| read_energy: one fast read, tt | 4 pJ | 4.32 pJ on the schematic (`signoff sim ... energy --corner tt --at speed=1`) | tt | open |
+| snu_recovery, snu_recovery_low | 2 ns, 4 ns | 3.14 ns at ff_hot, 1.32 V; 10 ns (window) elsewhere | every corner | open, out of reach |
+| dnu_recovery: 20 fC at S0 and S1 | 2 ns | 0.47 to 1.05 ns; 2.79 ns | ss_cold | open |
+| dnu_recovery_low: the same at 0.90 V | 4 ns | 1.67 to 3.45 ns; 4.43, 6.83 and 10 ns | tt, sf_cold, ss_cold | open |
+| dnu_40fc, dnu_40fc_low (stretch) | 2 ns, 4 ns | 0.99 to 10 ns | ss_cold | missed |
+| standby: clock stopped, ff_hot | 5 uA | 9.11 uA | ff_hot | open |
+| read_energy: one fast read, tt | 4 pJ | 4.84 pJ | tt | open |
 | column_function: drawn column alone | 0 wrong bits | 0 at every corner, 0.90 and 1.32 V (`signoff run signoff/athrix_column.toml`) | | met |
 | model_taa, logic_bench, logic_reset, flow rows | | not built yet | | open |
 
-The split figures above are the mean less 3 sigma of the 20 samples of each mode at tt; at ss_cold they
-are 193 and 173 mV. In the clean-clone run the standby bench found no two successive windows within 2 % before its trace
-ended, so that row gives the schematic figure. That run also showed the planted read-access fault
-uncaught, because it patched only the schematic while the benches simulated the extracted column; the
-patch now moves the layout's contacts as well, and a two-sample split run at tt then gives -326 mV
-(`signoff sim signoff/athrix.toml split --corner tt --samples 2 --at speed=1 --at vdd=1.08`).
-
-In the first cut's run the replica wordline rose 27 to 41 ps after the data wordline (`wl_skew_ps` of the
-read and split benches). After a write the bitlines are back within 0.02 mV of VDD when DONE falls (`recharge_mv` of the
-split bench), so the opposite-data read that follows at the 6 ns and 12 ns cycle of the benches sees no
-leftover difference. The planted fault (read access devices on the wrong bitlines) fails split_fast.
+The split figures above are the mean less 3 sigma of the 20 samples of each mode at tt. The read bench's
+bitline swing is 473 mV at tt, 1.08 V, fast mode. The replica wordline rises 24 to 122 ps after the data
+wordline (`wl_skew_ps` of the read bench) across the corners. After a write the bitlines are back within
+0.02 mV of VDD when DONE falls (`recharge_mv` of the split bench, first cut), so the opposite-data read
+that follows at the 6 ns and 12 ns cycle of the benches sees no leftover difference. The planted
+read-access fault (read access devices on the wrong bitlines, in the schematic and the layout) is judged
+in the drawn column's configuration, where the column reads every bit inverted and column_function fails.
 
 ![read cycle](doc/plots/read_cycle.png)
 
@@ -100,7 +96,8 @@ which passes. Its tile is 19.89 by 7.70 um (153.2 um2 a cell), every diffusion o
 lie at least 2 um from S0 and S1, and the extracted bitlines carry 35.7 fF (BL) and 40.6 fF (BLN) of wiring.
 In that run the extracted column writes and reads both values in its first and last cells with no wrong
 bit at every corner at 0.90 and 1.32 V. The document on the drawn column gives the tile, the node spacing
-and the run. Its planted fault (the wells of P5 and P6 tapped to VDD) fails LVS.
+and the run. Of its planted faults, the wells of P5 and P6 tapped to VDD fail LVS, and the read access devices on the
+wrong bitlines fail column_function.
 
 ![column layout](doc/plots/column_layout.png)
 
