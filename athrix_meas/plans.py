@@ -45,9 +45,9 @@ def pattern():
 
 
 def read():
-    # row 5 is held, so the first read comes right after a write, the slowest case;
-    # the second and third reads invert every bit, so both DOUT edges are timed
-    return [Cycle(True, 10, ODD), Cycle(False, 5, EVEN), Cycle(False, 10, ODD), Cycle(False, 5, EVEN)]
+    # row 5 holds all ones, so the first read comes right after a write of the opposite data on every
+    # bitline, the slowest case, and raises every DOUT from its reset level; the second read lowers every DOUT
+    return [Cycle(True, 10, 0), Cycle(False, 5, MASK), Cycle(False, 10, 0)]
 
 
 def fill():
@@ -66,7 +66,7 @@ def energy():
 
 
 # words latched in the cells from the start, for benches that only read them or hold them
-HELD = {"read": {5: EVEN}, "standby": fill(), "energy": fill()}
+HELD = {"read": {5: MASK}, "standby": fill(), "energy": fill()}
 
 
 def initial_words(cycles, held=None):

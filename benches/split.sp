@@ -65,7 +65,8 @@ xcstop stop 0 cparasitic c=15f
 .meas tran rwl_rise when v(xreplica.rwl)={vdd/2} rise=2
 .meas tran wl_skew_ps param='(wls_rise-rwl_rise)*1e12'
 
-.tran 10p {2n+4*period} 0 50p
+* 100 ps in place of 50 ps moved the split by under 1 % at tt in both modes and saved 17 % in the slow mode
+.tran 10p {2n+4*period} 0 100p
 
 * quit ends the control section, since batch mode would run the .tran line again
 .control

@@ -21,15 +21,40 @@ fs_cold_low     fs       0.90      -40     typ      slow
 Results
 -------
 
-Only ss_cold_high has been run, on the design with the wordline driver PMOS at 2/0.3 um and the
-extracted column (``make crossings``, stopped after the first crossing). The one-cell bench held and
-recovered there (settled low Q 0.125 V, double strike 0.49 ns, high QB dip to 1.13 V). The pattern bench
-lost both written words in both modes (32 wrong bits) and the read bench read wrong data, because WLQ rose
-too slowly on the drawn wordline to write before the replica closed the cycle. The same loss then showed at
-every locked corner in the whole sign-off run, and the driver PMOS went back to 4.5/0.15 and 5.5/0.15 um
-(Design failures, "Writes lost on the drawn wordline"). With that driver the pattern bench writes and
-reads without error at ss_cold and 1.32 V in the slow mode, which is this crossing's process, supply,
-temperature and wires.
+All six crossings ran with ``make crossings`` on the design whose benches hold the words they only read
+(2026-12-24), with the extracted column in every column position of the pattern and read benches and the
+one-cell bench on the schematic cell. Every function and access-time row that these benches feed was met at
+every crossing, and the target ended with no missed row.
 
-The other five crossings, and ss_cold_high on the mended driver, are not run yet, and the item stands in
-``signoff/pending``.
+==============  ====  ===========  ========  =========  ==========  =======  =======  ========
+crossing        mode  pattern      taa (ns)  bl swing   settled     hold     high QB  double
+                      wrong bits             (mV)       low Q (V)   (nA)     dip (V)  strike
+                                                                                      (ns)
+==============  ====  ===========  ========  =========  ==========  =======  =======  ========
+ss_cold_high    slow  0            1.50      680        0.125       0.021    1.13     0.49
+ss_cold_high    fast  0            1.47      620
+ff_hot_low      slow  0            2.28      406        0.017       9.10     0.61     1.47
+ff_wcs          slow  0            1.63      556        0.021       0.379    0.88     0.61
+ff_wcs          fast  0            1.59      510
+ss_bcs          slow  0            2.50      487        0.029       0.014    0.81     1.55
+ss_bcs          fast  0            2.44      440
+sf_hot_low      slow  0            3.02      381        0.013       3.13     0.58     1.82
+fs_cold_low     slow  0            3.69      461        0.081       0.015    0.43     2.99
+==============  ====  ===========  ========  =========  ==========  =======  =======  ========
+
+The cell columns come from the one-cell bench at the crossing's supply and temperature (settled low Q,
+hold current of one cell, the lowest level of a high QB struck with 20 fC, and the recovery of a 20 fC
+double strike on S0 and S1 to the band). The access times stand far inside 5 ns (fast) and 12 ns, and
+8 ns at -40 C (slow).
+
+The tightest case is the strike at the high QB at fs, 0.90 V, -40 C: QB falls to 0.43 V, just under half
+the supply, and is back at the rail 0.56 ns later. No row of the specification judges that dip; the
+design review's case on the P2 and P3 sizes (finding 3) saw 0.51 V at ss, 0.90 V, -40 C. The double strike
+there takes 2.99 ns against the 4 ns of ``dnu_recovery_low``. ss_cold_high, which lost every write with
+the lengthened wordline driver, now writes and reads in both modes.
+
+Earlier run
+  The first ``make crossings`` ran only ss_cold_high, on the design with the wordline driver PMOS at
+  2/0.3 um, and stopped there: the pattern bench lost both written words in both modes (32 wrong bits), the
+  loss that the whole sign-off run then showed at every corner (Design failures, "Writes lost on the drawn
+  wordline"). The target now runs every crossing and lists those with a missed row at the end.

@@ -161,9 +161,9 @@ def read_columns(delays=None, words=READ_WORDS, drops=None, **options):
 
 
 def test_read_plan():
-    assert READ_WORDS == {1: EVEN, 2: ODD, 3: EVEN}
-    assert plans.initial_words(READ, plans.HELD["read"]) == {5: EVEN, 10: ODD ^ 0xFFFF}
-    assert [(index, mask) for index, _, mask in plans.toggling_reads(READ)] == [(1, EVEN), (2, 0xFFFF), (3, 0xFFFF)]
+    assert READ_WORDS == {1: 0xFFFF, 2: 0}
+    assert plans.initial_words(READ, plans.HELD["read"]) == {5: 0xFFFF, 10: 0xFFFF}
+    assert [(index, mask) for index, _, mask in plans.toggling_reads(READ)] == [(1, 0xFFFF), (2, 0xFFFF)]
 
 
 def test_read_of_a_row_that_holds_no_word_is_refused():
@@ -181,15 +181,15 @@ def test_held_plans():
 @pytest.mark.parametrize(
     "delays, worst",
     [
-        ({(2, 0): 1.9, (3, 0): 1.6}, 1.9),
-        ({(2, 0): 1.6, (3, 0): 1.9}, 1.9),
-        ({(2, 15): 1.8, (3, 2): 1.4}, 1.8),
-        ({(2, 15): 1.4, (3, 2): 1.8}, 1.8),
-        ({(1, 0): 2.35, (2, 0): 1.9, (3, 0): 1.6}, 2.35),
-        ({(1, 14): 1.6, (3, 14): 2.35}, 2.35),
+        ({(1, 0): 1.9, (2, 0): 1.6}, 1.9),
+        ({(1, 0): 1.6, (2, 0): 1.9}, 1.9),
+        ({(2, 15): 1.8, (1, 2): 1.4}, 1.8),
+        ({(2, 15): 1.4, (1, 2): 1.8}, 1.8),
+        ({(1, 0): 2.35, (2, 0): 1.6}, 2.35),
+        ({(1, 14): 1.6, (2, 14): 2.35}, 2.35),
         ({}, 1.0),
     ],
-    ids=["fall", "rise", "bit 15", "bit 2", "first read", "first read, then later", "even"],
+    ids=["rise", "fall", "bit 15", "bit 2", "first read", "first read, then later", "even"],
 )
 def test_read_worst_access_over_both_edges(tmp_path, delays, worst):
     write_run(tmp_path, "read.txt", read_columns(delays))
@@ -199,7 +199,7 @@ def test_read_worst_access_over_both_edges(tmp_path, delays, worst):
 
 
 def test_read_trace_with_the_trailing_edge(tmp_path):
-    write_run(tmp_path, "read.txt", read_columns({(3, 7): 1.5}, tail=1, drops={(3, "bln9"): 0.12}))
+    write_run(tmp_path, "read.txt", read_columns({(2, 7): 1.5}, tail=1, drops={(2, "bln9"): 0.12}))
     figures = dict(measure_read(tmp_path, VDD))
     assert figures == pytest.approx({"wrong_bits": 0, "taa_ns": 1.5, "bl_swing_mv": 120, **STATISTICS}, abs=1e-6)
 
@@ -207,9 +207,9 @@ def test_read_trace_with_the_trailing_edge(tmp_path):
 @pytest.mark.parametrize(
     "drops, swing",
     [
-        ({(2, "bl0"): 0.15}, 150),
-        ({(2, "bl2"): 0.12, (3, "bln5"): 0.18}, 180),
-        ({(2, "bl2"): 0.18, (3, "bln5"): 0.12}, 180),
+        ({(1, "bl0"): 0.15}, 150),
+        ({(1, "bl2"): 0.12, (2, "bln5"): 0.18}, 180),
+        ({(1, "bl2"): 0.18, (2, "bln5"): 0.12}, 180),
         ({(2, "bln15"): 0.21, (2, "bl15"): 0.09}, 210),
         ({(2, "bln15"): 0.09, (2, "bl15"): 0.21}, 210),
     ],
@@ -220,9 +220,9 @@ def test_read_bitline_swing(tmp_path, drops, swing):
     assert dict(measure_read(tmp_path, VDD))["bl_swing_mv"] == pytest.approx(swing, abs=1e-6)
 
 
-def test_read_bitline_swing_leaves_out_writes_and_the_first_read(tmp_path):
-    # plan cycle 0 is the write and cycle 1 the read after it, which inverts only half of the word
-    drops = {(0, "bl4"): VDD, (0, "bln4"): VDD, (1, "bl8"): 0.6, (3, "bl1"): 0.1}
+def test_read_bitline_swing_leaves_out_the_write(tmp_path):
+    # plan cycle 0 is the write, which empties one line of every pair
+    drops = {(0, "bl4"): VDD, (0, "bln4"): VDD, (1, "bl8"): 0.1, (2, "bl1"): 0.05}
     write_run(tmp_path, "read.txt", read_columns(drops=drops))
     assert dict(measure_read(tmp_path, VDD))["bl_swing_mv"] == pytest.approx(100, abs=1e-6)
 
@@ -237,19 +237,28 @@ def test_read_missing_bitline_fails(tmp_path, name):
     assert name in message
 
 
-@pytest.mark.parametrize("level, reason", [(0.75 * VDD, "does not reach"), (0.2 * VDD, "not within 0.1 VDD")],
-                         ids=["high", "low"])
-def test_read_dout_off_the_opposite_rail_fails(tmp_path, level, reason):
-    # bit 6 of EVEN is 1 and bit 7 is 0, and either level reads as the right bit but lies too far from the rail;
-    # bit 6 rises in the first read and fails its own timing, bit 7 fails at the start of the next read
-    bit = 6 if level > 0.5 * VDD else 7
-    write_run(tmp_path, "read.txt", read_columns(levels={(1, bit): level}))
+@pytest.mark.parametrize("index, level", [(1, 0.75 * VDD), (2, 0.2 * VDD)], ids=["high", "low"])
+def test_read_dout_short_of_its_rail_fails(tmp_path, index, level):
+    # every bit rises in the first read and falls in the second; either level reads as the right bit but
+    # stops too far from the rail, so the bit fails its own timing
+    write_run(tmp_path, "read.txt", read_columns(levels={(index, 6): level}))
     figures, message = figures_before_failure(measure_read, tmp_path)
     assert figures == {"wrong_bits": 0}
-    assert reason in message
+    assert "does not reach" in message
 
 
-@pytest.mark.parametrize("flips, count", [({3: 1 << 3}, 1), ({2: 1 << 0, 3: 1 << 9 | 1 << 12}, 3)])
+def test_read_dout_off_the_opposite_rail_fails(tmp_path):
+    # DOUT of bit 6 left at 0.2 VDD until the first read, which raises it from there
+    columns = read_columns()
+    columns["v(dout6)"] = np.where(columns["time"] < (edge(2) + 0.5) * NS, np.maximum(columns["v(dout6)"], 0.2 * VDD),
+                                   columns["v(dout6)"])
+    write_run(tmp_path, "read.txt", columns)
+    figures, message = figures_before_failure(measure_read, tmp_path)
+    assert figures == {"wrong_bits": 0}
+    assert "not within 0.1 VDD" in message
+
+
+@pytest.mark.parametrize("flips, count", [({2: 1 << 3}, 1), ({1: 1 << 0, 2: 1 << 9 | 1 << 12}, 3)])
 def test_read_wrong_bits_are_counted(tmp_path, flips, count):
     words = {index: word ^ flips.get(index, 0) for index, word in READ_WORDS.items()}
     write_run(tmp_path, "read.txt", read_columns(words=words))
@@ -269,7 +278,7 @@ def test_read_missing_column_fails(tmp_path, name):
 
 def test_read_truncated_trace_fails(tmp_path):
     write_run(tmp_path, "read.txt", cut(read_columns(), edge(len(READ))))
-    with pytest.raises(MeasureError, match="4 CLK edges"):
+    with pytest.raises(MeasureError, match="3 CLK edges"):
         dict(measure_read(tmp_path, VDD))
 
 

@@ -114,7 +114,7 @@ in `signoff/pending`, so the macro is not signed off yet.
 | `make check` | runs the Python tests, then `signoff run` whole on `signoff/athrix.toml` and `signoff/athrix_column.toml` |
 | `make layout-plot` | draws the lowest two tiles of the column from its GDS with KLayout |
 | `make cell-study` | runs the one-cell bench at tt, ss_cold, ff_hot and ss_cold at 0.90 V |
-| `make crossings` | runs the one-cell, pattern and read benches at the crossings of the ranges, outside CI (logs in build/crossings) |
+| `make crossings` | runs the one-cell, pattern and read benches at six crossings of the ranges, outside CI (logs in build/crossings, results in the document on corner crossings); it lists a crossing with a missed row and fails at the end |
 
 `make check` is the test command, and `.ci/run` runs it after installing pytest and NumPy. It prints its
 wall time and, with the shell's `times`, the CPU time of every process it started.
