@@ -28,11 +28,18 @@ Levers
 ------
 
 Words held from the start
-  The read bench holds row 5 and writes only row 10 before its three reads, so its first read still follows
-  a write (four cycles in place of five). The standby bench holds every word and stops the clock after the
-  idle cycles, with a 1 ns largest step in its settling tail, and the energy bench holds every word and reads
-  rows 0 and 1. Their figures move as the design does, not with the lever: the read at tt, 1.08 V, fast
-  mode gave 1.9684 ns both ways.
+  The read bench holds all ones in row 5 and writes all zeros into row 10, then reads row 5 and row 10:
+  every DOUT rises in the first read, which follows a write of the opposite data on every bitline, and
+  falls in the second (three cycles in place of five). The standby bench holds every word and stops the
+  clock after the idle cycles, with a 1 ns largest step in its settling tail, and the energy bench holds
+  every word and reads rows 0 and 1. Their figures move as the design does, not with the lever: the read
+  at ss_cold, 1.08 V, fast mode gave 2.5285 ns against 2.5271 ns with the five-cycle plan, and a
+  four-cycle plan gave 1.9684 ns at tt both ways.
+
+Trace ends after the trailing edge
+  The whole-macro decks that end with an idle cycle stop 0.5 ns after its CLK edge instead of running it
+  to its end, since the post steps sample the last read just before that edge. The checkerboard deck
+  now has that trailing edge too, as the other decks had.
 
 Start without an operating point
   ``make`` writes the reset level of every periphery node as a ``.ic``; with the cells' words and the wells
@@ -50,6 +57,11 @@ Upset step
   where they act. At tt, 1.08 V the double-node figure moved from 0.9002 to 0.8984 ns and the 40 fC one
   from 3.1436 to 3.1513 ns, and the run took 21 s in place of 60 s.
 
+Split step
+  The split bench takes a 100 ps largest step in place of 50 ps. At tt the split of one sample moved from
+  238.5 to 240.6 mV in the slow mode and from 245.8 to 244.5 mV in the fast mode, and the slow-mode run
+  took 17 % fewer iterations (2 % in the fast mode).
+
 Planted read-access fault on the column
   The fault that puts the read access devices on the wrong bitlines is judged by the drawn column's own
   row (column_function, ten column runs of a few seconds) instead of split_fast (40 mismatch runs of the
@@ -58,9 +70,10 @@ Planted read-access fault on the column
 Levers tried and dropped
   A 250 ps largest step in the function benches: with trtol 14 the pattern run at sf_cold in the fast
   mode stopped with 'timestep too small' at the bench's clock buffer, and with trtol 7 alone it saved
-  less than trtol 14 at 100 ps. A 200 ps step in the split bench saved 17 % in the slow mode and 6 % in
-  the fast mode but moved the split by about 1 %, and a 200 ps step made the offset bench slower. A 1 ns
-  step and the trapezoidal method are in the design failures.
+  less than trtol 14 at 100 ps. A 200 ps step in the split bench took 2,947 iterations in the slow mode
+  against 3,053 at 100 ps and 3,698 at 50 ps, and was not taken; a 200 ps step made the offset bench
+  slower. A 1 ns step and the trapezoidal method are in the
+  design failures.
 
 Per bench
 ---------

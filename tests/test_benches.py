@@ -117,7 +117,8 @@ def edge(cycle):
 def macro_columns(count, words, delays=None, levels=None, tail=0):
     """CLK and DOUT of a deck of count plan cycles, DOUT taking words[k] delays[(k, bit)] ns after the CLK of plan cycle k.
 
-    Like the deck's own trace, it ends 0.5 ns before the CLK edge of the trailing idle cycle, or tail periods later.
+    It ends 0.5 ns before the CLK edge of the trailing idle cycle, so the last read is sampled at the trace end, or tail
+    periods later. The deck's own trace ends 0.5 ns after that edge.
     """
     delays, levels = delays or {}, levels or {}
     t = grid(2 + PERIOD * (count + 1 + tail))
@@ -202,6 +203,13 @@ def test_read_trace_with_the_trailing_edge(tmp_path):
     write_run(tmp_path, "read.txt", read_columns({(2, 7): 1.5}, tail=1, drops={(2, "bln9"): 0.12}))
     figures = dict(measure_read(tmp_path, VDD))
     assert figures == pytest.approx({"wrong_bits": 0, "taa_ns": 1.5, "bl_swing_mv": 120, **STATISTICS}, abs=1e-6)
+
+
+def test_read_trace_ending_just_after_the_trailing_edge(tmp_path):
+    # as the deck's own trace: the trailing CLK edge has crossed 0.5 VDD and the trace stops 0.5 ns after it
+    write_run(tmp_path, "read.txt", cut(read_columns({(2, 3): 1.7}, tail=1), edge(len(READ) + 1) + 0.5))
+    figures = dict(measure_read(tmp_path, VDD))
+    assert figures == pytest.approx({"wrong_bits": 0, "taa_ns": 1.7, "bl_swing_mv": 0, **STATISTICS}, abs=1e-6)
 
 
 @pytest.mark.parametrize(
