@@ -51,7 +51,7 @@ def read():
 
 
 def fill():
-    """A word in every row, with no two neighbouring rows or bits alike."""
+    """A word in every row: the checkerboard, with alternate nibbles inverted in every second pair of rows."""
     return {row: checkerboard_word(row) ^ (0x0F0F if row & 2 else 0) for row in range(WORDS)}
 
 

@@ -78,22 +78,44 @@ Levers tried and dropped
 Per bench
 ---------
 
-CPU-minutes. "First cut" is the plan's table; "before" is the clean-clone ``.ci/run`` of the design with the
-extracted column in every bench (before the levers above); "after" is the run named under the table.
+CPU-minutes. "First cut" is the plan's table. "Before" is the clean-clone ``.ci/run`` of the design with the
+extracted column in every bench, before the levers above (CI CPU not printed, since that run stopped on the
+planted fault). "After" is the clean-clone ``.ci/run`` of the commit whose whole-macro traces stop after the
+trailing CLK edge (2026-12-24), which holds every lever above: 1,704 s of wall time on 8 cores and
+190.3 CPU-minutes in the children of ``.ci/run``. A clean-clone run of the commit before the three-cycle
+read plan, the 100 ps split step and the shorter traces printed 187.3 CPU-minutes in 1,718 s.
 
 =============================  ====  =========  ======  =====  ====
 bench                          runs  first cut  before  after  aim
 =============================  ====  =========  ======  =====  ====
-checkerboard                   8     85         76.0    AFTER_CB   36
-pattern                        15    65         52.4    AFTER_PA   26
-read                           12    58         47.5    AFTER_RD   18
-standby, energy                2     23         20.1    AFTER_SE   7
-upset                          15               11.9    AFTER_UP
-split                          80               27.9    AFTER_SP
-sa_offset                      120              8.8     AFTER_SA
-upset, split, sa_offset        215   44         48.6    AFTER_US   20
-planted read-access fault      40               about   AFTER_FA
-                                                14
+checkerboard                   8     85         76.0    68.2   36
+pattern                        15    65         52.4    40.3   26
+read                           12    58         47.5    27.8   18
+standby, energy                2     23         20.1    3.0    7
+upset                          15               11.9    4.6
+split                          80               27.9    27.3
+sa_offset                      120              8.8     10.1
+upset, split, sa_offset        215   44         48.6    42.0   20
+planted read-access fault      40, 10           14      2.0
 =============================  ====  =========  ======  =====  ====
 
-RUN_NOTE
+The planted fault's "before" is 40 split runs at about 21 s each (that run crashed them on a ``.ic``
+name, Design failures); "after" is its ten column runs in the drawn column's configuration.
+
+The Newton iterations of the same benches fell by more than their CPU time: checkerboard 105,163 to
+87,371, pattern 59,174 to 47,710, read 51,363 to 32,707, split 267,546 to 233,004. The CPU time of one
+iteration varied by about 10 % from run to run on this machine (checkerboard 42 ms in the run that
+printed 187.3 CPU-minutes, 47 ms in the run above), so a whole run lands between about 180 and 195
+CPU-minutes.
+
+Not met
+-------
+
+The whole run stays above the plan's 180 CPU-minutes, and far above its aim of 150, with the model and
+the logic benches still to come. Its simulations are bound by iterations, not by time points: each
+whole-macro cycle that switches costs 500 to 700 iterations of about 45 ms, and the locked rows fix the
+cycles (64 checkerboard cycles in each mode, four in each of 15 pattern runs, three in each of 12 read
+runs). The levers the plan names are used, and the looser step control is kept to the benches that judge
+only wrong bits. ``ci_cpu_time`` stays in ``signoff/pending`` with this figure, after three recorded
+attempts: the node set of the periphery, the larger step and looser control tried on the timing benches
+(Design failures), and the levers of this document.

@@ -162,7 +162,7 @@ Two of the rows below come from the first cut's results.
      - blocks the specification
      - The standby bench feeds each block from its own supply in the binding transient and averages only
        after two 10 ns windows agree within 2 %. The cells draw 2.4 uA there, not 0.57 uA. The row stays
-       open after three attempts (rows not met).
+       open after three attempts (rows not met), at 9.11 uA on the extracted column.
      - ``standby`` bench, per-block currents
    * - 16
      - With only a direction check, a strike table one cell off would print 0 ns for a cell that moved by
@@ -185,11 +185,15 @@ Two of the rows below come from the first cut's results.
      - blocks the specification
      - The replica taps sixteen cells in the fast mode and eight in the slow mode, and a read stop from a
        second detector on RBL closes the wordline 0.17 ns after det at tt (schematic). The energy row stays
-       open at 4.32 pJ, with the bitlines at 0.24 pJ.
+       open at 4.32 pJ on the schematic, with the bitlines at 0.24 pJ, and at 4.84 pJ on the extracted
+       column, with the bitlines at 0.43 pJ.
      - ``energy`` bench; the read bench's ``bl_swing_mv``; split rows with mismatch
    * - 19
      - The CPU budget had no reserve and undercounted the model.
      - fails CI on a 2-core machine
-     - ``.ci/run`` prints its CPU time. The operating point now starts from a node set of the periphery.
-       The clean-clone runs of this design still take about 230 CPU-minutes, so the item stands open.
+     - ``.ci/run`` prints its CPU time. The whole-macro benches hold the words they only read, start
+       without an operating point, and those that judge only wrong bits use a looser truncation-error
+       bound; the fault on the read access runs on the drawn column alone. The last clean-clone run took
+       190.3 CPU-minutes (187.3 in the one before), bound by Newton iterations that the locked cycles fix,
+       so the item stands open (CPU time document).
      - ``.ci/run``; ``ci_cpu_time`` in ``signoff/pending``

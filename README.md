@@ -49,8 +49,7 @@ datasheet measures them.
 ## Results
 
 The figures below come from the whole `signoff run signoff/athrix.toml` that `.ci/run` made on a clean
-clone of the commit whose benches hold the words they only read and start without an operating point
-(2026-12-24), with the extracted column in every column position, unless the row names another run. Rows
+clone of the commit whose whole-macro traces stop after the trailing CLK edge (2026-12-24), with the extracted column in every column position, unless the row names another run. Rows
 marked open stand in `signoff/pending`, with their analysis in the document on rows not met.
 
 | Row | Limit | Figure | Worst at | State |
@@ -59,10 +58,10 @@ marked open stand in `signoff/pending`, with their analysis in the document on r
 | function_fast, function_slow: pattern at every corner | 0 wrong bits | 0 | every corner | met |
 | taa_fast: fast-mode access, 1.08 V | 5 ns | 2.53 ns | ss_cold | met |
 | taa_fast_hot: slow process, 125 C | 5 ns | 2.49 ns | ss, 125 C | met |
-| taa_slow: slow-mode access, 0.90 V | 12 ns | 5.09 ns | ss_cold | met |
-| taa_slow_cold (stretch): 0.90 V, -40 C | 8 ns | 5.09 ns | ss_cold | met |
-| split_fast: mean less 3 sigma, 20 samples | over 6 offset sigma | 190 mV, 20 sigma | tt | met |
-| split_slow: the same at 0.90 V | over 6 offset sigma | 167 mV, 18 sigma | tt | met |
+| taa_slow: slow-mode access, 0.90 V | 12 ns | 5.08 ns | ss_cold | met |
+| taa_slow_cold (stretch): 0.90 V, -40 C | 8 ns | 5.08 ns | ss_cold | met |
+| split_fast: mean less 3 sigma, 20 samples | over 6 offset sigma | 189 mV, 20 sigma | tt | met |
+| split_slow: the same at 0.90 V | over 6 offset sigma | 168 mV, 18 sigma | tt | met |
 | sa_offset_sigma (stretch): 30 samples, untrimmed | 12 mV | 9.38 mV | tt, 1.08 V | met |
 | snu_recovery, snu_recovery_low | 2 ns, 4 ns | 3.14 ns at ff_hot, 1.32 V; 10 ns (window) elsewhere | every corner | open, out of reach |
 | dnu_recovery: 20 fC at S0 and S1 | 2 ns | 0.47 to 1.05 ns; 2.79 ns | ss_cold | open |
@@ -74,7 +73,7 @@ marked open stand in `signoff/pending`, with their analysis in the document on r
 | model_taa, logic_bench, logic_reset, flow rows | | not built yet | | open |
 
 The split figures above are the mean less 3 sigma of the 20 samples of each mode at tt. The read bench's
-bitline swing is 473 mV at tt, 1.08 V, fast mode. The replica wordline rises 24 to 122 ps after the data
+bitline swing is 478 mV at tt, 1.08 V, fast mode. The replica wordline rises 25 to 125 ps after the data
 wordline (`wl_skew_ps` of the read bench) across the corners. After a write the bitlines are back within
 0.02 mV of VDD when DONE falls (`recharge_mv` of the split bench, first cut), so the opposite-data read
 that follows at the 6 ns and 12 ns cycle of the benches sees no leftover difference. The planted
@@ -117,16 +116,18 @@ in `signoff/pending`, so the macro is not signed off yet.
 | `make crossings` | runs the one-cell, pattern and read benches at six crossings of the ranges, outside CI (logs in build/crossings, results in the document on corner crossings); it lists a crossing with a missed row and fails at the end |
 
 `make check` is the test command, and `.ci/run` runs it after installing pytest and NumPy. It prints its
-wall time and, with the shell's `times`, the CPU time of every process it started.
+wall time and, with the shell's `times`, the CPU time of every process it started. The last clean-clone run
+took 1,704 s on 8 cores and 190.3 CPU-minutes, over the plan's 180 (`ci_cpu_time` in `signoff/pending`;
+the document on CPU time gives each bench before and after).
 
 `make` also solves the macro's operating point in reset once, at tt and 1.2 V, and writes the level of
 every node of the periphery, as a fraction of VDD, into build/nodeset as `.ic` lines. The whole-macro
 benches include it beside the `.ic` of every cell's word and start their transient from these levels
 (`uic`), with no operating point of their own; at another corner the reset cycle settles the difference.
-The benches that only read or hold a word start with it latched instead of writing it (read, standby,
-energy), and the benches that judge only wrong bits (checkerboard, pattern) take a 250 ps largest step
-and a truncation-error factor of 14 in place of 7. The design failures record each bench's CPU time
-before and after.
+The standby bench alone solves its operating point, with these levels as `.nodeset`, so that the cells
+start at their settled hold levels. The benches that only read or hold a word start with it latched
+instead of writing it (read, standby, energy), and the benches that judge only wrong bits (checkerboard,
+pattern) use a truncation-error factor of 14 in place of 7.
 
 Every bench that instantiates `athrix_column` simulates its extracted netlist (capacitance only) in every
 column position, because `signoff/athrix.toml` lists the column with its layout. The extracted column is
