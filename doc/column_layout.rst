@@ -154,10 +154,14 @@ DRC                                        0 errors                             
 LVS                                        match, 256 transistors and 36 ports             met
 column_function, 0.90 and 1.32 V           0 wrong bits at every corner, extracted column  met
 Planted fault, P5 and P6 wells on VDD      LVS fails, q_foot and qb_foot unmatched         caught
+Planted fault, N8 and N10 on swapped BLs    column_function fails, 5 of 5 reads wrong      caught
 =========================================  ==============================================  =========
 
-The whole run, with its fault, took 1.9 CPU-minutes (1 min 49 s user and 3 s system) and 60 s of wall
-time on two cores of a shared machine. Each bench run took 7.7 to 9.7 CPU-s for 1,483 to 1,621 time
+With its first fault alone, the whole run took 1.9 CPU-minutes (1 min 49 s user and 3 s system) and 60 s
+of wall time on two cores of a shared machine. With both faults it took 3.8 CPU-minutes (3 min 45 s user
+and 6 s system, ``time signoff run signoff/athrix_column.toml``) and 57 s on eight cores; the faults item
+took 42 s in the clean-clone ``.ci/run`` of the commit whose whole-macro traces stop after the trailing
+CLK edge. Each bench run took 7.7 to 9.7 CPU-s for 1,483 to 1,621 time
 points.
 
 .. image:: plots/column_layout.png

@@ -85,27 +85,27 @@ trailing CLK edge (2026-12-24), which holds every lever above: 1,704 s of wall t
 190.3 CPU-minutes in the children of ``.ci/run``. A clean-clone run of the commit before the three-cycle
 read plan, the 100 ps split step and the shorter traces printed 187.3 CPU-minutes in 1,718 s.
 
-=============================  ====  =========  ======  =====  ====
-bench                          runs  first cut  before  after  aim
-=============================  ====  =========  ======  =====  ====
-checkerboard                   8     85         76.0    68.2   36
-pattern                        15    65         52.4    40.3   26
-read                           12    58         47.5    27.8   18
-standby, energy                2     23         20.1    3.0    7
-upset                          15               11.9    4.6
-split                          80               27.9    27.3
-sa_offset                      120              8.8     10.1
-upset, split, sa_offset        215   44         48.6    42.0   20
-planted read-access fault      40, 10           14      2.0
-=============================  ====  =========  ======  =====  ====
+=============================  =====  =========  ======  =====  ====
+bench                          runs   first cut  before  after  aim
+=============================  =====  =========  ======  =====  ====
+checkerboard                   8      85         76.0    68.2   36
+pattern                        15     65         52.4    40.3   26
+read                           12     58         47.5    27.8   18
+standby, energy                2      23         20.1    3.0    7
+upset                          15                11.9    4.6
+split                          80                27.9    27.3
+sa_offset                      120               8.8     10.1
+upset, split, sa_offset        215    44         48.6    42.0   20
+planted read-access fault      40/10             14      2.0
+=============================  =====  =========  ======  =====  ====
 
 The planted fault's "before" is 40 split runs at about 21 s each (that run crashed them on a ``.ic``
 name, Design failures); "after" is its ten column runs in the drawn column's configuration.
 
-The Newton iterations of the same benches fell by more than their CPU time: checkerboard 105,163 to
+The Newton iterations of the same benches fell as follows: checkerboard 105,163 to
 87,371, pattern 59,174 to 47,710, read 51,363 to 32,707, split 267,546 to 233,004. The CPU time of one
-iteration varied by about 10 % from run to run on this machine (checkerboard 42 ms in the run that
-printed 187.3 CPU-minutes, 47 ms in the run above), so a whole run lands between about 180 and 195
+iteration, taken as a bench's elapsed time over its iterations, varied by about 10 % from run to run on
+this machine (checkerboard 42 ms in the run that printed 187.3 CPU-minutes, 47 ms in the run above), so a whole run lands between about 180 and 195
 CPU-minutes.
 
 Not met

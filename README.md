@@ -78,7 +78,7 @@ wordline (`wl_skew_ps` of the read bench) across the corners. After a write the 
 0.02 mV of VDD when DONE falls (`recharge_mv` of the split bench, first cut), so the opposite-data read
 that follows at the 6 ns and 12 ns cycle of the benches sees no leftover difference. The planted
 read-access fault (read access devices on the wrong bitlines, in the schematic and the layout) is judged
-in the drawn column's configuration, where the column reads every bit inverted and column_function fails.
+in the drawn column's configuration, where all five reads of the column come out wrong at every corner and column_function fails.
 
 ![read cycle](doc/plots/read_cycle.png)
 
