@@ -5,15 +5,15 @@ CPU time of CI
 started. The plan holds the whole run to 180 CPU-minutes and aims at 150, because CI must land within
 120 minutes on a machine that may have only two cores. This document gives the CPU time of each bench
 before and after the levers below, as the sum of ngspice's "Total elapsed time" over the runs of that bench
-in the run named (one thread a run, so elapsed and CPU time agree within a few percent; the upset deck
-prints no statistics, so its figure is the sum of each run's start-to-end time).
+in the run named (one thread a run, so elapsed time stands for CPU time while no run waits for a core;
+the upset deck prints no statistics, so its figure is the sum of each run's start-to-end time).
 
 Where the time goes
 -------------------
 
 A whole-macro run (6,065 transistors) costs about 42 ms of CPU a Newton iteration, 95 % of it in the
 evaluation of the transistor models, and three to five iterations a time point while the macro switches
-(read bench at tt, 1.08 V, fast mode: 4,057 iterations, 980 time points, 174 of 189 s in the model load).
+(read bench at tt, 1.08 V, fast mode, before the levers: 4,057 iterations, 980 time points, 174 of 189 s in the model load).
 Each run also spends about 19 s reading and expanding the netlist, since the kit's transistor wraps its
 model card in the subcircuit of every instance (about 800,000 deck lines after expansion), and before this
 work about 20 s on its operating point, in 26 iterations.
@@ -33,8 +33,8 @@ Words held from the start
   falls in the second (three cycles in place of five). The standby bench holds every word and stops the
   clock after the idle cycles, with a 1 ns largest step in its settling tail, and the energy bench holds
   every word and reads rows 0 and 1. Their figures move as the design does, not with the lever: the read
-  at ss_cold, 1.08 V, fast mode gave 2.5285 ns against 2.5271 ns with the five-cycle plan, and a
-  four-cycle plan gave 1.9684 ns at tt both ways.
+  at ss_cold, 1.08 V, fast mode gave 2.5285 ns against 2.5271 ns with a four-cycle plan, and at tt the
+  four-cycle plan gave 1.9684 ns as the five-cycle plan did.
 
 Trace ends after the trailing edge
   The whole-macro decks that end with an idle cycle stop 0.5 ns after its CLK edge instead of running it
@@ -72,8 +72,7 @@ Levers tried and dropped
   mode stopped with 'timestep too small' at the bench's clock buffer, and with trtol 7 alone it saved
   less than trtol 14 at 100 ps. A 200 ps step in the split bench took 2,947 iterations in the slow mode
   against 3,053 at 100 ps and 3,698 at 50 ps, and was not taken; a 200 ps step made the offset bench
-  slower. A 1 ns step and the trapezoidal method are in the
-  design failures.
+  slower. A 1 ns step and the trapezoidal method are in the design failures.
 
 Per bench
 ---------
