@@ -82,7 +82,9 @@ extracted column in every bench, before the levers above (CI CPU not printed, si
 planted fault). "After" is the clean-clone ``.ci/run`` of the commit whose whole-macro traces stop after the
 trailing CLK edge (2026-12-24), which holds every lever above: 1,704 s of wall time on 8 cores and
 190.3 CPU-minutes in the children of ``.ci/run``. A clean-clone run of the commit before the three-cycle
-read plan, the 100 ps split step and the shorter traces printed 187.3 CPU-minutes in 1,718 s.
+read plan, the 100 ps split step and the shorter traces printed 187.3 CPU-minutes in 1,718 s, and one of
+a later commit that changed only documents and a docstring printed 195.4 CPU-minutes in 1,728 s, with the
+same figures and 72.0 CPU-minutes in the checkerboard.
 
 =============================  =====  =========  ======  =====  ====
 bench                          runs   first cut  before  after  aim
@@ -104,7 +106,7 @@ name, Design failures); "after" is its ten column runs in the drawn column's con
 The Newton iterations of the same benches fell as follows: checkerboard 105,163 to
 87,371, pattern 59,174 to 47,710, read 51,363 to 32,707, split 267,546 to 233,004. The CPU time of one
 iteration, taken as a bench's elapsed time over its iterations, varied by about 10 % from run to run on
-this machine (checkerboard 42 ms in the run that printed 187.3 CPU-minutes, 47 ms in the run above), so a whole run lands between about 180 and 195
+this machine (checkerboard 42 ms in the run that printed 187.3 CPU-minutes, 47 ms in the run above), so a whole run lands between about 185 and 195
 CPU-minutes.
 
 Not met
