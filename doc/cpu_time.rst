@@ -84,7 +84,8 @@ trailing CLK edge (2026-12-24), which holds every lever above: 1,704 s of wall t
 190.3 CPU-minutes in the children of ``.ci/run``. A clean-clone run of the commit before the three-cycle
 read plan, the 100 ps split step and the shorter traces printed 187.3 CPU-minutes in 1,718 s, and one of
 a later commit that changed only documents and a docstring printed 195.4 CPU-minutes in 1,728 s, with the
-same figures and 72.0 CPU-minutes in the checkerboard.
+same figures and 72.0 CPU-minutes in the checkerboard. A clean-clone run of the commit that gave these
+ranges in the documents printed 179.1 CPU-minutes in 1,616 s, again with the same figures.
 
 =============================  =====  =========  ======  =====  ====
 bench                          runs   first cut  before  after  aim
@@ -106,13 +107,13 @@ name, Design failures); "after" is its ten column runs in the drawn column's con
 The Newton iterations of the same benches fell as follows: checkerboard 105,163 to
 87,371, pattern 59,174 to 47,710, read 51,363 to 32,707, split 267,546 to 233,004. The CPU time of one
 iteration, taken as a bench's elapsed time over its iterations, varied by about 10 % from run to run on
-this machine (checkerboard 42 ms in the run that printed 187.3 CPU-minutes, 47 ms in the run above), so a whole run lands between about 185 and 195
-CPU-minutes.
+this machine (checkerboard 42 ms in the run that printed 187.3 CPU-minutes, 47 ms in the run above), so a whole run lands between about 179 and 195
+CPU-minutes, mostly over the budget.
 
 Not met
 -------
 
-The whole run stays above the plan's 180 CPU-minutes, and far above its aim of 150, with the model and
+The whole run stays around and mostly above the plan's 180 CPU-minutes, and far above its aim of 150, with the model and
 the logic benches still to come. Its simulations are bound by iterations, not by time points: each
 whole-macro cycle that switches costs 500 to 700 iterations of about 45 ms, and the locked rows fix the
 cycles (64 checkerboard cycles in each mode, four in each of 15 pattern runs, three in each of 12 read

@@ -193,7 +193,7 @@ Two of the rows below come from the first cut's results.
      - fails CI on a 2-core machine
      - ``.ci/run`` prints its CPU time. The whole-macro benches hold the words they only read, start
        without an operating point, and those that judge only wrong bits use a looser truncation-error
-       bound; the fault on the read access runs on the drawn column alone. The last three clean-clone runs
-       took 187 to 195 CPU-minutes, bound by Newton iterations that the locked cycles fix,
+       bound; the fault on the read access runs on the drawn column alone. The last four clean-clone runs
+       took 179 to 195 CPU-minutes, bound by Newton iterations that the locked cycles fix,
        so the item stands open (CPU time document).
      - ``.ci/run``; ``ci_cpu_time`` in ``signoff/pending``

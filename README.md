@@ -116,8 +116,8 @@ in `signoff/pending`, so the macro is not signed off yet.
 | `make crossings` | runs the one-cell, pattern and read benches at six crossings of the ranges, outside CI (logs in build/crossings, results in the document on corner crossings); it lists a crossing with a missed row and fails at the end |
 
 `make check` is the test command, and `.ci/run` runs it after installing pytest and NumPy. It prints its
-wall time and, with the shell's `times`, the CPU time of every process it started. The last three clean-clone runs
-took 1,704 to 1,728 s on 8 cores and 187 to 195 CPU-minutes, over the plan's 180 (`ci_cpu_time` in `signoff/pending`;
+wall time and, with the shell's `times`, the CPU time of every process it started. The last four clean-clone runs
+took 1,616 to 1,728 s on 8 cores and 179 to 195 CPU-minutes, around and mostly over the plan's 180 (`ci_cpu_time` in `signoff/pending`;
 the document on CPU time gives each bench before and after).
 
 `make` also solves the macro's operating point in reset once, at tt and 1.2 V, and writes the level of
