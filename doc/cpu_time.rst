@@ -113,8 +113,8 @@ CPU-minutes, mostly over the budget.
 Not met
 -------
 
-The whole run stays around and mostly above the plan's 180 CPU-minutes, and far above its aim of 150, with the model and
-the logic benches still to come. Its simulations are bound by iterations, not by time points: each
+The whole run stays around and mostly above the plan's 180 CPU-minutes, and far above its aim of 150,
+with the model and the logic benches still to come. Its simulations are bound by iterations, not by time points: each
 whole-macro cycle that switches costs 500 to 700 iterations of about 45 ms, and the locked rows fix the
 cycles (64 checkerboard cycles in each mode, four in each of 15 pattern runs, three in each of 12 read
 runs). The levers the plan names are used, and the looser step control is kept to the benches that judge
