@@ -21,8 +21,9 @@ fs_cold_low     fs       0.90      -40     typ      slow
 Results
 -------
 
-All six crossings ran with ``make crossings`` on the design whose benches hold the words they only read
-(2026-12-24), with the extracted column in every column position of the pattern and read benches and the
+All six crossings ran with ``make crossings`` on the commit whose function benches keep the 100 ps step
+with trtol 14 (2026-12-24; read bench in its four-cycle plan, whole-macro decks started without an
+operating point), with the extracted column in every column position of the pattern and read benches and the
 one-cell bench on the schematic cell. Every function and access-time row that these benches feed was met at
 every crossing, and the target ended with no missed row.
 

@@ -213,3 +213,11 @@ Skew measure on the first cycle of the read plan
   Once the read bench held row 5 and wrote row 10 first, its replica-wordline measure still took the
   second rise of RWL and printed a skew of -6,012 ps. The rise it takes is now counted from the plan: the
   cycle index of the first access to row 10, plus one, since RWL rises once in every active cycle.
+
+Cells not settled in standby from rail levels
+  Once the whole-macro decks started without an operating point (``uic``), the standby bench started every
+  cell from rail levels too. In ``signoff run signoff/athrix.toml`` (working copy of the commit that
+  presets the words) its first agreeing window came 50 ns after the last CLK edge, and the cells drew
+  3.19 uA against 2.33 uA from an operating point, so the total read 9.80 uA in place of 9.11 uA. The
+  standby bench alone now solves its operating point, with the periphery's reset levels as ``.nodeset``
+  and no ``.ic`` on the wells of P5 and P6, and agrees again in the window from 20 to 30 ns.

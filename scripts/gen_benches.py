@@ -114,7 +114,7 @@ def checkerboard_fields():
     return fields
 
 
-def deck(title, params, fields, count, words, saves, measures, tail="0", minutes_note="", split=False, step="100p", options=None,
+def deck(title, params, fields, count, words, saves, measures, tail="0", split=False, step="100p", options=None,
          settled=False):
     # the trace ends shortly after the CLK edge of the trailing idle cycle, which the post steps take as the
     # end of the last cycle; a bench with a tail runs the whole trailing cycle and then the tail
