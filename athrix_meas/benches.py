@@ -160,26 +160,54 @@ def measure_split(folder, vdd):
     yield from statistics(folder)
 
 
+# the offset bench halves this span of BL less BLN once a decision
+OFFSET_SPAN = 0.16
+OFFSET_DECISIONS = 10
+
+
+def _bisection(path):
+    """(difference, DOUT, VDD) rows of the offset bench's table."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise FormatError(f"{path}: {error.strerror}") from None
+    if not lines or lines[0].split() != ["difference", "dout", "vdd"]:
+        raise FormatError(f"{path}: no header 'difference dout vdd'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            rows.append(tuple(float(field) for field in line.split()))
+        except ValueError:
+            raise FormatError(f"{path}:{number}: unparsed line {line!r}") from None
+        if len(rows[-1]) != 3:
+            raise FormatError(f"{path}:{number}: {len(rows[-1])} fields in place of 3")
+    return rows
+
+
 def measure_sa_offset(folder, vdd):
-    """Offset bench: the input difference at SAE where the decision first turns from 0 to 1."""
+    """Offset bench: the input difference where the decision turns from 0 to 1, by bisection."""
     path = folder / "sa_offset.txt"
-    traces = read_wrdata(path)
-    t = traces["time"]
-    bl, bln, sae, dout = (_column(traces, name, path) for name in ("v(bl)", "v(bln)", "v(sae)", "v(dout)"))
+    rows = _bisection(path)
+    if len(rows) != OFFSET_DECISIONS:
+        raise MeasureError(f"{path}: {len(rows)} decisions in place of {OFFSET_DECISIONS}")
 
-    # each decision is read just before the next SAE rise
-    rises = _rises(t, sae, vdd)
-    if len(rises) < 3:
-        raise MeasureError(f"{path}: only {len(rises)} SAE edges")
-    differences = [float(np.interp(time, t, bl) - np.interp(time, t, bln)) for time in rises[:-1]]
-    decisions = sample_words(t, [dout], [later - 1e-12 for later in rises[1:]], vdd)
-
-    turns = [index for index in range(1, len(decisions)) if decisions[index] != decisions[index - 1]]
-    if decisions[0] != 0 or decisions[-1] != 1 or not turns:
-        raise MeasureError(f"{path}: the decisions do not run from 0 to 1 over the ramp")
-    first = turns[0]
-    yield "offset_mv", 0.5 * (differences[first - 1] + differences[first]) * 1e3
-    yield "decision_turns", len(turns)
+    # every difference must be the middle of what the decisions before it left open, to the 6 digits ngspice prints
+    low, high, unresolved = -OFFSET_SPAN / 2, OFFSET_SPAN / 2, 0
+    for difference, dout, supply in rows:
+        if abs(supply - vdd) > 1e-6 * vdd:
+            raise MeasureError(f"{path}: the deck ran at {supply} V, not {vdd} V")
+        if abs(difference - 0.5 * (low + high)) > 1e-6:
+            raise MeasureError(f"{path}: difference {difference} V is not the middle of {low} to {high} V")
+        if 0.1 * vdd < dout < 0.9 * vdd:
+            unresolved += 1
+        if dout > 0.5 * vdd:
+            high = difference
+        else:
+            low = difference
+    if low == -OFFSET_SPAN / 2 or high == OFFSET_SPAN / 2:
+        raise MeasureError(f"{path}: the decision does not turn from 0 to 1 within the span of {OFFSET_SPAN * 1e3:g} mV")
+    yield "offset_mv", 0.5 * (low + high) * 1e3
+    yield "unresolved_decisions", unresolved
     yield from statistics(folder)
 
 

@@ -18,11 +18,12 @@ TRAILING = "0.5n"
 # settling windows of the standby post step, after the last CLK edge
 STANDBY_TAIL = "100n"
 STANDBY_STEP = "1n"
-# the benches that judge only wrong bits take a looser truncation-error bound (trtol 14 for 7, which moved
-# the access time of the read bench by 3 %); the benches that time a figure keep the default. All keep the
+# the benches that judge only wrong bits take a looser truncation-error bound and relative tolerance
+# (trtol 14 for 7, reltol 2e-3 for 1e-3, which cut a checkerboard part by a fifth; trtol 14 alone moved the
+# access time of the read bench by 3 %); the benches that time a figure keep the defaults. All keep the
 # 100 ps largest step: with 250 ps and trtol 14 the pattern run at sf_cold in the fast mode stopped with
 # 'timestep too small' in a bench buffer
-FUNCTION_OPTIONS = ".option trtol=14"
+FUNCTION_OPTIONS = ".option trtol=14 reltol=2e-3"
 INCLUDES = ["spice/athrix.sp", "spice/athrix_column.sp", "spice/row_decoder.sp", "spice/replica_column.sp", "build/ctrl/athrix_ctrl.spice"]
 NODESET = "build/nodeset/athrix.spice"
 GUESS = "build/nodeset/athrix_guess.spice"

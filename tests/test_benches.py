@@ -596,62 +596,74 @@ def test_column_missing_trace_fails(tmp_path):
 
 # sense amplifier offset
 
-STEPS = 24
-TCLK = 1.5
-SPAN = 0.12
+def bisection(offset, levels=None, supply=VDD):
+    """The offset bench's table for an amplifier whose decision turns at offset (V), DOUT at full swing unless levels are given."""
+    low, high, lines = -0.08, 0.08, ["difference dout vdd"]
+    for index in range(10):
+        middle = 0.5 * (low + high)
+        decision = middle > offset
+        dout = levels[index] if levels else decision * VDD
+        lines.append(f"{middle:.10g} {dout:.6g} {supply:g}")
+        if decision:
+            high = middle
+        else:
+            low = middle
+    return "\n".join(lines) + "\n"
 
 
-def offset_columns(decisions):
-    """BL ramps through BLN by SPAN over one SAE period per decision, and DOUT takes each decision 0.3 ns after SAE rises.
-
-    The difference at SAE rise k is (5 k - 57.5) mV. The last decision is never read, because no SAE rise follows it.
-    """
-    count = len(decisions)
-    t = grid(2 + count * TCLK)
-    common = VDD - 0.1
-    bl = pwl(t, [(0, common - SPAN / 2), (2, common - SPAN / 2), (2 + count * TCLK, common + SPAN / 2)])
-    sae, dout, level = [(0, 0)], [(0, 0.0)], 0.0
-    for index, decision in enumerate(decisions):
-        rise = 2 + (index + 0.5) * TCLK
-        sae += [(rise - 0.05, 0), (rise + 0.05, VDD), (rise + TCLK / 2 - 0.05, VDD), (rise + TCLK / 2 + 0.05, 0)]
-        if decision * VDD != level:
-            dout += [(rise + 0.2, level), (rise + 0.4, decision * VDD)]
-            level = decision * VDD
-    return {"time": t, "v(bl)": bl, "v(bln)": np.full_like(t, common), "v(sae)": pwl(t, sae), "v(dout)": pwl(t, dout)}
+def write_offset(folder, text):
+    write_run(folder)
+    (folder / "sa_offset.txt").write_text(text)
 
 
-@pytest.mark.parametrize(
-    "decisions, offset, turns",
-    [
-        ([0] * 14 + [1] * 10, 10.0, 1),
-        ([0] * 10 + [1] * 14, -10.0, 1),
-        ([0] * 10 + [1, 0, 1] + [1] * 11, -10.0, 3),
-    ],
-    ids=["positive", "negative", "chatter"],
-)
-def test_sa_offset_where_the_decision_turns(tmp_path, decisions, offset, turns):
-    write_run(tmp_path, "sa_offset.txt", offset_columns(decisions))
-    expected = {"offset_mv": offset, "decision_turns": turns, **STATISTICS}
-    assert dict(measure_sa_offset(tmp_path, VDD)) == pytest.approx(expected, abs=1e-6)
+@pytest.mark.parametrize("offset", [0.0123, -0.0377, 0.0791, -0.0001], ids=["positive", "negative", "near the edge", "near zero"])
+def test_sa_offset_by_bisection(tmp_path, offset):
+    write_offset(tmp_path, bisection(offset))
+    figures = dict(measure_sa_offset(tmp_path, VDD))
+    assert abs(figures["offset_mv"] - offset * 1e3) <= 0.5 * 160 / 1024
+    assert figures["unresolved_decisions"] == 0
+    assert {name: figures[name] for name in STATISTICS} == STATISTICS
 
 
-@pytest.mark.parametrize(
-    "decisions",
-    [[0] * STEPS, [1] * STEPS, [1] * 12 + [0] * 12, [0] * 12 + [1] * 10 + [0, 1]],
-    ids=["never 1", "always 1", "1 to 0", "last read 0"],
-)
-def test_sa_offset_without_a_turn_to_1_fails(tmp_path, decisions):
-    write_run(tmp_path, "sa_offset.txt", offset_columns(decisions))
-    with pytest.raises(MeasureError, match="from 0 to 1"):
+def test_sa_offset_counts_unresolved_decisions(tmp_path):
+    # the last two decisions were still on their way to the rail when DOUT was read
+    levels = [0.0] + [VDD] * 7 + [0.8, 0.7]
+    write_offset(tmp_path, bisection(0.0, levels))
+    assert dict(measure_sa_offset(tmp_path, VDD))["unresolved_decisions"] == 2
+
+
+@pytest.mark.parametrize("offset", [0.2, -0.2], ids=["above the span", "below the span"])
+def test_sa_offset_outside_the_span_fails(tmp_path, offset):
+    write_offset(tmp_path, bisection(offset))
+    with pytest.raises(MeasureError, match="does not turn from 0 to 1 within the span"):
         dict(measure_sa_offset(tmp_path, VDD))
 
 
-def test_sa_offset_short_or_incomplete_trace_fails(tmp_path):
-    columns = offset_columns([0] * 14 + [1] * 10)
-    write_run(tmp_path, "sa_offset.txt", cut(columns, 2 + 2 * TCLK))
-    with pytest.raises(MeasureError, match="only 2 SAE edges"):
+def test_sa_offset_difference_off_the_bisection_fails(tmp_path):
+    lines = bisection(0.01).splitlines()
+    lines[4] = "0.033 " + " ".join(lines[4].split()[1:])
+    write_offset(tmp_path, "\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="is not the middle"):
         dict(measure_sa_offset(tmp_path, VDD))
-    del columns["v(dout)"]
-    write_run(tmp_path, "sa_offset.txt", columns)
-    with pytest.raises(FormatError, match=re.escape("v(dout)")):
+
+
+def test_sa_offset_wrong_supply_fails(tmp_path):
+    write_offset(tmp_path, bisection(0.01, supply=0.9))
+    with pytest.raises(MeasureError, match="ran at 0.9 V"):
+        dict(measure_sa_offset(tmp_path, VDD))
+
+
+def test_sa_offset_short_garbled_or_missing_table_fails(tmp_path):
+    text = bisection(0.01)
+    write_offset(tmp_path, "".join(text.splitlines(keepends=True)[:8]))
+    with pytest.raises(MeasureError, match="7 decisions in place of 10"):
+        dict(measure_sa_offset(tmp_path, VDD))
+    write_offset(tmp_path, text.replace("0.02 ", "0.02x ", 1))
+    with pytest.raises(FormatError, match="unparsed line"):
+        dict(measure_sa_offset(tmp_path, VDD))
+    write_offset(tmp_path, text.replace("difference dout vdd", "time v(dout)"))
+    with pytest.raises(FormatError, match="no header"):
+        dict(measure_sa_offset(tmp_path, VDD))
+    (tmp_path / "sa_offset.txt").unlink()
+    with pytest.raises(FormatError, match="No such file"):
         dict(measure_sa_offset(tmp_path, VDD))
