@@ -46,11 +46,15 @@ Start without an operating point
   of P5 and P6 the whole-macro decks start their transient from them (``uic``). On the read bench at tt,
   1.08 V, fast mode this saved about 20 CPU-s a run and gave 1.96825 ns in place of 1.9684 ns.
 
-Looser truncation-error bound where only wrong bits count
-  The checkerboard and pattern benches, which judge only wrong bits, use trtol 14 in place of 7. A
-  checkerboard part at tt in the slow mode fell from 14,268 to 11,745 Newton iterations and still read no
-  wrong bit. The benches that time a figure keep the default, since trtol 14 moved the read bench's access
-  time by 3 % (Design failures, "Looser time-step control moved access time").
+Looser step control where only wrong bits count
+  The checkerboard and pattern benches, which judge only wrong bits, use trtol 14 in place of 7 and a
+  relative tolerance of 2e-3 in place of 1e-3. With trtol 14 alone a checkerboard part at tt in the slow
+  mode fell from 14,268 to 11,915 Newton iterations; reltol 2e-3 took it to 9,874 (542 to 426 s, alone on
+  the machine), still with no wrong bit, and its SAE edges stayed within 42 ps of those at 1e-3. The 15
+  pattern runs fell from 47,710 to 41,844 iterations, with no wrong bit at any corner
+  (``signoff sim signoff/athrix.toml pattern``). The benches that time a figure keep the defaults, since
+  trtol 14 moved the read bench's access time by 3 % (Design failures, "Looser time-step control moved
+  access time").
 
 Upset step
   The upset bench takes a 100 ps largest step in place of 20 ps; the strikes' edges still set the step
@@ -62,6 +66,14 @@ Split step
   238.5 to 240.6 mV in the slow mode and from 245.8 to 244.5 mV in the fast mode, and the slow-mode run
   took 17 % fewer iterations (2 % in the fast mode).
 
+Offset by bisection
+  The offset bench applies a static difference between BL and BLN, fires the sense amplifier once from
+  reset and halves the span of 160 mV by the decision, ten times, in place of clocking 80 decisions over
+  a 240 ns input ramp. A sample costs about 1 s of CPU in place of 4 s, the offset is resolved to 0.16 mV
+  in place of 2 mV, and no decision carries the memory of the one before it. Thirty samples at tt,
+  1.08 V gave a sigma of 9.27 mV against 9.38 mV from the ramp, and thirty at ss_cold, 0.90 V gave
+  7.85 mV (``signoff sim signoff/athrix.toml sa_offset --samples 30``).
+
 Planted read-access fault on the column
   The fault that puts the read access devices on the wrong bitlines is judged by the drawn column's own
   row (column_function, ten column runs of a few seconds) instead of split_fast (40 mismatch runs of the
@@ -70,54 +82,60 @@ Planted read-access fault on the column
 Levers tried and dropped
   A 250 ps largest step in the function benches: with trtol 14 the pattern run at sf_cold in the fast
   mode stopped with 'timestep too small' at the bench's clock buffer, and with trtol 7 alone it saved
-  less than trtol 14 at 100 ps. A 200 ps step in the split bench took 2,947 iterations in the slow mode
-  against 3,053 at 100 ps and 3,698 at 50 ps, and was not taken; a 200 ps step made the offset bench
-  slower. A 1 ns step and the trapezoidal method are in the design failures.
+  less than trtol 14 at 100 ps. On the checkerboard part named above, reltol 3e-3 gave 9,600 iterations,
+  trtol 28 with reltol 1e-3 gave 10,036, and trtol 28 with reltol 2e-3 or 3e-3 gave 9,576 and 9,399, so
+  the looser settings add little to reltol 2e-3 and were not taken. The trapezoidal method took 10,467
+  iterations with trtol 14 and 11,707 with trtol 7. An absolute current tolerance of 1e-10 A, or a
+  voltage tolerance of 10 uV, made that run slower, and each was stopped unfinished after 13 minutes
+  against 9 minutes for the default. A 200 ps step in the split bench took 2,947 iterations in the slow
+  mode against 3,053 at 100 ps and 3,698 at 50 ps, and was not taken, and a 200 ps step made the earlier
+  ramp offset bench slower. A 1 ns step and the trapezoidal method on the read bench are in the design
+  failures.
 
 Per bench
 ---------
 
 CPU-minutes. "First cut" is the plan's table. "Before" is the clean-clone ``.ci/run`` of the design with the
 extracted column in every bench, before the levers above (CI CPU not printed, since that run stopped on the
-planted fault). "After" is the clean-clone ``.ci/run`` of the commit whose whole-macro traces stop after the
-trailing CLK edge (2026-12-24), which holds every lever above: 1,704 s of wall time on 8 cores and
-190.3 CPU-minutes in the children of ``.ci/run``. A clean-clone run of the commit before the three-cycle
-read plan, the 100 ps split step and the shorter traces printed 187.3 CPU-minutes in 1,718 s, and one of
-a later commit that changed only documents and a docstring printed 195.4 CPU-minutes in 1,728 s, with the
-same figures and 72.0 CPU-minutes in the checkerboard. A clean-clone run of the commit that gave these
-ranges in the documents printed 179.1 CPU-minutes in 1,616 s, again with the same figures.
+planted fault). "Held words" is the clean-clone ``.ci/run`` of the commit whose whole-macro traces stop
+after the trailing CLK edge (2026-12-24), with every lever above but the looser relative tolerance and the
+bisection: 1,704 s of wall time on 8 cores and 190.3 CPU-minutes in the children of ``.ci/run``. Three
+more clean-clone runs of that design printed 179.1, 187.3 and 195.4 CPU-minutes. "Now" is the clean-clone
+``.ci/run`` of the commit that brought the bisection and reltol 2e-3 (2026-12-25): 1,404 s on 8 cores and
+154.7 CPU-minutes, with the same figures but the offset sigma (9.27 mV in place of 9.38 mV).
 
-=============================  =====  =========  ======  =====  ====
-bench                          runs   first cut  before  after  aim
-=============================  =====  =========  ======  =====  ====
-checkerboard                   8      85         76.0    68.2   36
-pattern                        15     65         52.4    40.3   26
-read                           12     58         47.5    27.8   18
-standby, energy                2      23         20.1    3.0    7
-upset                          15                11.9    4.6
-split                          80                27.9    27.3
-sa_offset                      120               8.8     10.1
-upset, split, sa_offset        215    44         48.6    42.0   20
-planted read-access fault      40/10             14      2.0
-=============================  =====  =========  ======  =====  ====
+=============================  =====  =========  ======  ==========  =====  ====
+bench                          runs   first cut  before  held words  now    aim
+=============================  =====  =========  ======  ==========  =====  ====
+checkerboard                   8      85         76.0    68.2        48.7   36
+pattern                        15     65         52.4    40.3        34.0   26
+read                           12     58         47.5    27.8        24.8   18
+standby, energy                2      23         20.1    3.0         3.1    7
+upset                          15                11.9    4.6         4.6
+split                          80                27.9    27.3        29.0
+sa_offset                      120               8.8     10.1        3.5
+upset, split, sa_offset        215    44         48.6    42.0        37.1   20
+planted read-access fault      40/10             14      2.0         2.0
+=============================  =====  =========  ======  ==========  =====  ====
 
 The planted fault's "before" is 40 split runs at about 21 s each (that run crashed them on a ``.ic``
-name, Design failures); "after" is its ten column runs in the drawn column's configuration.
+name, Design failures). Its later figures are its ten column runs in the drawn column's configuration,
+out of the column configuration's whole run, which the last two runs did not time on their own.
 
-The Newton iterations of the same benches fell as follows: checkerboard 105,163 to
-87,371, pattern 59,174 to 47,710, read 51,363 to 32,707, split 267,546 to 233,004. The CPU time of one
-iteration, taken as a bench's elapsed time over its iterations, varied by about 10 % from run to run on
-this machine (checkerboard 42 ms in the run that printed 187.3 CPU-minutes, 47 ms in the run above), so a whole run lands between about 179 and 195
-CPU-minutes, mostly over the budget.
+Newton iterations, summed over each bench's runs, in the "held words" run and now: checkerboard 87,371
+and 70,599, pattern 47,710 and 41,844, read 32,707 in both, split 269,112 in both (303,654 with its
+earlier 50 ps step, in the clean-clone run of 2026-12-24 that printed 187.3 CPU-minutes), sa_offset
+2,447,565 and 622,666. The read and split benches did not change, and their CPU time moved by 3 to 11 %
+between runs, which is how much the time of one iteration varies on this machine (42 to 47 ms in the
+checkerboard). The sum over the benches above is 147.7 of the 154.7 CPU-minutes; the rest is the drawn
+column's configuration, the build, the tests and the sign-off command itself.
 
-Not met
--------
+Budget
+------
 
-The whole run stays around and mostly above the plan's 180 CPU-minutes, and far above its aim of 150,
-with the model and the logic benches still to come. Its simulations are bound by iterations, not by time points: each
-whole-macro cycle that switches costs 500 to 700 iterations of about 45 ms, and the locked rows fix the
-cycles (64 checkerboard cycles in each mode, four in each of 15 pattern runs, three in each of 12 read
-runs). The levers the plan names are used, and the looser step control is kept to the benches that judge
-only wrong bits. ``ci_cpu_time`` stays in ``signoff/pending`` with this figure, after three recorded
-attempts: the node set of the periphery, the larger step and looser control tried on the timing benches
-(Design failures), and the levers of this document.
+The whole run is within the plan's 180 CPU-minutes and about 5 above its aim of 150. On two cores it
+would take at least 78 minutes of wall time, within the 120 that CI has, before the model and the logic
+benches add their share (15 and 8 CPU-minutes in the plan). The checkerboard, pattern and read benches
+remain above their aims: each whole-macro cycle that switches costs 400 to 700 iterations of about 45 ms,
+and the locked rows fix the cycles (64 checkerboard cycles in each mode, four in each of 15 pattern runs,
+three in each of 12 read runs).

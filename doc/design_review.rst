@@ -193,7 +193,7 @@ Two of the rows below come from the first cut's results.
      - fails CI on a 2-core machine
      - ``.ci/run`` prints its CPU time. The whole-macro benches hold the words they only read, start
        without an operating point, and those that judge only wrong bits use a looser truncation-error
-       bound; the fault on the read access runs on the drawn column alone. The last four clean-clone runs
-       took 179 to 195 CPU-minutes, bound by Newton iterations that the locked cycles fix,
-       so the item stands open (CPU time document).
-     - ``.ci/run``; ``ci_cpu_time`` in ``signoff/pending``
+       bound and relative tolerance; the offset bench finds each offset by bisection, and the fault on
+       the read access runs on the drawn column alone. The clean-clone run of the commit that brought
+       the bisection took 154.7 CPU-minutes (CPU time document), against 179 to 195 before it.
+     - ``.ci/run``, which prints its CPU time beside the budget

@@ -221,3 +221,11 @@ Cells not settled in standby from rail levels
   3.19 uA against 2.33 uA from an operating point, so the total read 9.80 uA in place of 9.11 uA. The
   standby bench alone now solves its operating point, with the periphery's reset levels as ``.nodeset``
   and no ``.ic`` on the wells of P5 and P6, and agrees again in the window from 20 to 30 ns.
+
+Offset bisection read before the decision settled
+  The first bisection deck read DOUT 1.35 ns after SAE. At ss_cold and 0.90 V a split of a few mV had not
+  resolved by then (DOUT between 0.17 and 0.53 V for 5 to 10 mV), so the decisions steered the search to
+  +8.6 mV for a sample that the ramp bench put at -1.9 mV. Read 2.9 ns after SAE, the same sample gave
+  -3.5 mV. In the clean-clone run of the commit that brought the bisection, 13 of the 120 samples had one
+  decision still short of its rail at that time, and none had two (``unresolved_decisions``). The post step first also refused 4 of 30 samples because it compared each difference with the middle of its
+  interval to 1 nV, while ngspice prints six digits; it now allows 1 uV.

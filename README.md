@@ -49,7 +49,7 @@ datasheet measures them.
 ## Results
 
 The figures below come from the whole `signoff run signoff/athrix.toml` that `.ci/run` made on a clean
-clone of the commit whose whole-macro traces stop after the trailing CLK edge (2026-12-24), with the extracted column in every column position, unless the row names another run. Rows
+clone of the commit that measures the offset by bisection (2026-12-25), with the extracted column in every column position, unless the row names another run. Rows
 marked open stand in `signoff/pending`, with their analysis in the document on rows not met.
 
 | Row | Limit | Figure | Worst at | State |
@@ -62,7 +62,7 @@ marked open stand in `signoff/pending`, with their analysis in the document on r
 | taa_slow_cold (stretch): 0.90 V, -40 C | 8 ns | 5.08 ns | ss_cold | met |
 | split_fast: mean less 3 sigma, 20 samples | over 6 offset sigma | 189 mV, 20 sigma | tt | met |
 | split_slow: the same at 0.90 V | over 6 offset sigma | 168 mV, 18 sigma | tt | met |
-| sa_offset_sigma (stretch): 30 samples, untrimmed | 12 mV | 9.38 mV | tt, 1.08 V | met |
+| sa_offset_sigma (stretch): 30 samples, untrimmed | 12 mV | 9.27 mV | tt, 1.08 V | met |
 | snu_recovery, snu_recovery_low | 2 ns, 4 ns | 3.14 ns at ff_hot, 1.32 V; 10 ns (window) elsewhere | every corner | open, out of reach |
 | dnu_recovery: 20 fC at S0 and S1 | 2 ns | 0.47 to 1.05 ns; 2.79 ns | ss_cold | open |
 | dnu_recovery_low: the same at 0.90 V | 4 ns | 1.67 to 3.45 ns; 4.43, 6.83 and 10 ns | tt, sf_cold, ss_cold | open |
@@ -116,9 +116,9 @@ in `signoff/pending`, so the macro is not signed off yet.
 | `make crossings` | runs the one-cell, pattern and read benches at six crossings of the ranges, outside CI (logs in build/crossings, results in the document on corner crossings); it lists a crossing with a missed row and fails at the end |
 
 `make check` is the test command, and `.ci/run` runs it after installing pytest and NumPy. It prints its
-wall time and, with the shell's `times`, the CPU time of every process it started. The last four clean-clone runs
-took 1,616 to 1,728 s on 8 cores and 179 to 195 CPU-minutes, around and mostly over the plan's 180 (`ci_cpu_time` in `signoff/pending`;
-the document on CPU time gives each bench before and after).
+wall time and, with the shell's `times`, the CPU time of every process it started, beside the plan's budget of
+180 CPU-minutes. The clean-clone run named above took 1,404 s on 8 cores and 154.7 CPU-minutes (the document
+on CPU time gives each bench before and after).
 
 `make` also solves the macro's operating point in reset once, at tt and 1.2 V, and writes the level of
 every node of the periphery, as a fraction of VDD, into build/nodeset as `.ic` lines. The whole-macro
