@@ -227,5 +227,6 @@ Offset bisection read before the decision settled
   resolved by then (DOUT between 0.17 and 0.53 V for 5 to 10 mV), so the decisions steered the search to
   +8.6 mV for a sample that the ramp bench put at -1.9 mV. Read 2.9 ns after SAE, the same sample gave
   -3.5 mV. In the clean-clone run of the commit that brought the bisection, 13 of the 120 samples had one
-  decision still short of its rail at that time, and none had two (``unresolved_decisions``). The post step first also refused 4 of 30 samples because it compared each difference with the middle of its
-  interval to 1 nV, while ngspice prints six digits; it now allows 1 uV.
+  decision still short of its rail at that time, and none had two (``unresolved_decisions``). The post
+  step first also refused 4 of 30 samples because it compared each difference with the middle of its
+  interval to 1 nV, while ngspice prints six digits. It now allows 1 uV.
