@@ -49,8 +49,10 @@ Start without an operating point
 Looser step control where only wrong bits count
   The checkerboard and pattern benches, which judge only wrong bits, use trtol 14 in place of 7 and a
   relative tolerance of 2e-3 in place of 1e-3. With trtol 14 alone a checkerboard part at tt in the slow
-  mode fell from 14,268 to 11,915 Newton iterations; reltol 2e-3 took it to 9,874 (542 to 426 s, alone on
-  the machine), still with no wrong bit, and its SAE edges stayed within 42 ps of those at 1e-3. The 15
+  mode fell from 14,268 to 11,915 Newton iterations. Reltol 2e-3 took it to 9,874 (542 to 426 s, alone on
+  the machine), still with no wrong bit, and its SAE edges stayed within 42 ps of those at 1e-3. These are
+  runs of the deck that ``signoff sim signoff/athrix.toml checkerboard --corner tt --at speed=0 --at part=0``
+  wrote (extracted column), run again by hand with only the options changed. The 15
   pattern runs fell from 47,710 to 41,844 iterations, with no wrong bit at any corner
   (``signoff sim signoff/athrix.toml pattern``). The benches that time a figure keep the defaults, since
   trtol 14 moved the read bench's access time by 3 % (Design failures, "Looser time-step control moved
