@@ -72,9 +72,9 @@ Offset by bisection
   The offset bench applies a static difference between BL and BLN, fires the sense amplifier once from
   reset and halves the span of 160 mV by the decision, ten times, in place of clocking 80 decisions over
   a 240 ns input ramp. A sample costs about 1 s of CPU in place of 4 s, the offset is resolved to 0.16 mV
-  in place of 2 mV, and no decision carries the memory of the one before it. Thirty samples at tt,
-  1.08 V gave a sigma of 9.27 mV against 9.38 mV from the ramp, and thirty at ss_cold, 0.90 V gave
-  7.85 mV (``signoff sim signoff/athrix.toml sa_offset --samples 30``).
+  in place of 2 mV, and no decision carries the memory of the one before it. On the sense amplifier's
+  schematic, thirty samples at tt, 1.08 V gave a sigma of 9.27 mV against 9.38 mV from the ramp, and
+  thirty at ss_cold, 0.90 V gave 7.85 mV (``signoff sim signoff/athrix.toml sa_offset --samples 30``).
 
 Planted read-access fault on the column
   The fault that puts the read access devices on the wrong bitlines is judged by the drawn column's own

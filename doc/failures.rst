@@ -223,9 +223,10 @@ Cells not settled in standby from rail levels
   and no ``.ic`` on the wells of P5 and P6, and agrees again in the window from 20 to 30 ns.
 
 Offset bisection read before the decision settled
-  The first bisection deck read DOUT 1.35 ns after SAE. At ss_cold and 0.90 V a split of a few mV had not
-  resolved by then (DOUT between 0.17 and 0.53 V for 5 to 10 mV), so the decisions steered the search to
-  +8.6 mV for a sample that the ramp bench put at -1.9 mV. Read 2.9 ns after SAE, the same sample gave
+  The first bisection deck read DOUT 1.35 ns after SAE. In a hand run of its sample 1 at ss_cold and
+  0.90 V (sense amplifier schematic) a split of a few mV had not resolved by then (DOUT between 0.17 and
+  0.53 V for 5 to 10 mV), so the decisions steered the search to +8.6 mV for a sample that the ramp bench
+  put at -1.9 mV in the clean-clone run of 2026-12-24. Read 2.9 ns after SAE, the same sample gave
   -3.5 mV. In the clean-clone run of the commit that brought the bisection, 13 of the 120 samples had one
   decision still short of its rail at that time, and none had two (``unresolved_decisions``). The post
   step first also refused 4 of 30 samples because it compared each difference with the middle of its

@@ -603,7 +603,8 @@ def bisection(offset, levels=None, supply=VDD):
         middle = 0.5 * (low + high)
         decision = middle > offset
         dout = levels[index] if levels else decision * VDD
-        lines.append(f"{middle:.10g} {dout:.6g} {supply:g}")
+        # six significant digits, as ngspice echoes them
+        lines.append(f"{middle:.6g} {dout:.6g} {supply:g}")
         if decision:
             high = middle
         else:

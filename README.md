@@ -62,7 +62,7 @@ marked open stand in `signoff/pending`, with their analysis in the document on r
 | taa_slow_cold (stretch): 0.90 V, -40 C | 8 ns | 5.08 ns | ss_cold | met |
 | split_fast: mean less 3 sigma, 20 samples | over 6 offset sigma | 189 mV, 20 sigma | tt | met |
 | split_slow: the same at 0.90 V | over 6 offset sigma | 168 mV, 18 sigma | tt | met |
-| sa_offset_sigma (stretch): 30 samples, untrimmed | 12 mV | 9.27 mV | tt, 1.08 V | met |
+| sa_offset_sigma (stretch): 30 samples, untrimmed, sense amplifier schematic | 12 mV | 9.27 mV | tt, 1.08 V | met |
 | snu_recovery, snu_recovery_low | 2 ns, 4 ns | 3.14 ns at ff_hot, 1.32 V; 10 ns (window) elsewhere | every corner | open, out of reach |
 | dnu_recovery: 20 fC at S0 and S1 | 2 ns | 0.47 to 1.05 ns; 2.79 ns | ss_cold | open |
 | dnu_recovery_low: the same at 0.90 V | 4 ns | 1.67 to 3.45 ns; 4.43, 6.83 and 10 ns | tt, sf_cold, ss_cold | open |
