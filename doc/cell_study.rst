@@ -39,47 +39,29 @@ reaches the settled level within 2 us, at tt and ss_cold it does not. After the 
 Attempts on the recovery band
 -----------------------------
 
-Each attempt changes the baseline netlist as stated and reruns the same bench.
+Each attempt changes the baseline netlist as stated and reruns the same bench. Each has its own record,
+with its change, its run and its figures:
 
-1. P5 and P6 widened to 2 um at minimum length.
+1. P5 and P6 widened to 2 um at minimum length: "snu_recovery, attempt 1: P5 and P6 widened to 2 um".
 
-   ========  =========  ============  ==============  =========
-   corner    settled Q  band          pre-strike      Q at end
-   ========  =========  ============  ==============  =========
-   tt        0.168      none          none            0.335
-   ss_cold   0.243      none          none            0.453
-   ff_hot    0.175      none          2.23 ns         0.195
-   ========  =========  ============  ==============  =========
+2. P5 and P6 in their own n-well tied to their sources (bulk on Q and QB), 0.6/0.13: "snu_recovery,
+   attempt 2: P5 and P6 in their own n-well".
 
-2. P5 and P6 in their own n-well tied to their sources (bulk on Q and QB), 0.6/0.13.
-
-   ========  =========  ============  ==============  =========
-   corner    settled Q  band          pre-strike      Q at end
-   ========  =========  ============  ==============  =========
-   tt        0.061      none          none            0.258
-   ss_cold   0.164      none          none            0.410
-   ff_hot    0.063      6.69 ns       3.07 ns         0.082
-   ========  =========  ============  ==============  =========
-
-3. P2, P3, N2, N3, N7 and N9 lengthened to 0.3 um against leakage.
-
-   ========  =========  ============  ==============  =========
-   corner    settled Q  band          pre-strike      Q at end
-   ========  =========  ============  ==============  =========
-   tt        0.176      none          none            0.375
-   ss_cold   0.276      none          none            0.488
-   ff_hot    0.156      none          6.4 ns          0.224
-   ========  =========  ============  ==============  =========
+3. P2, P3, N2, N3, N7 and N9 lengthened to 0.3 um against leakage: "snu_recovery, attempt 3: P2, P3, N2,
+   N3, N7 and N9 lengthened to 0.3 um".
 
 All three together gave a settled Q of 0.034, 0.147 and 0.031 V and a band recovery of 4.88 ns at
 ff_hot only, with Q at 0.229 and 0.382 V at the end of the window at tt and ss_cold.
 
-The own n-well is the only change that brings the settled level inside the band at tt and ff_hot, because
-it removes the body effect that sets where P5 stops conducting. None of the attempts reaches the band
-within 2 ns, or 4 ns at 0.90 V. After a strike the low Q returns quickly to about one PMOS threshold and
-then only by subthreshold current, so the rows snu_recovery, snu_recovery_low, dnu_recovery and
-dnu_recovery_low are expected out of reach for any sizing of this topology and stay pending with their
-best figures.
+The own n-well is the only change that brings the settled level inside the band at tt and ff_hot, because it
+removes the body effect that sets where P5 stops conducting. None of the attempts reaches the band within 2
+ns. They did not run at 0.90 V (design review, finding 28): the upset bench at 0.90 V, at every corner on
+the extracted column, stands in the records "snu_recovery_low, attempt 1: the first adopted cell at 0.90 V",
+"snu_recovery_low, attempt 2: the adopted cell at 0.90 V" and "snu_recovery_low, attempt 3: P5 and P6 at
+minimum length", and none of them reaches the band within 4 ns. After a strike the low Q returns quickly to
+about one PMOS threshold and then only by subthreshold current, so the rows snu_recovery, snu_recovery_low,
+dnu_recovery and dnu_recovery_low are expected out of reach for any sizing of this topology and stay pending
+with their best figures.
 
 First adopted sizes
 -------------------

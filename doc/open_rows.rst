@@ -17,7 +17,12 @@ Recovery after a strike
   subthreshold current through P5 or P6, and is still at 0.29 V 10 ns later at tt, 1.08 V. At 1.32 V the
   figure is not given at all, because a 20 fC strike lifts the low S0 or S1 to 0.128 V only, inside its
   0.132 V band, so the bench cannot show that the strike took place. The one-cell study records the
-  analysis and three attempts.
+  analysis and three attempts, each in its own record: "snu_recovery, attempt 1: P5 and P6 widened to
+  2 um", "snu_recovery, attempt 2: P5 and P6 in their own n-well" and "snu_recovery, attempt 3: P2, P3,
+  N2, N3, N7 and N9 lengthened to 0.3 um". At 0.90 V the records "snu_recovery_low, attempt 1: the first
+  adopted cell at 0.90 V", "snu_recovery_low, attempt 2: the adopted cell at 0.90 V" and
+  "snu_recovery_low, attempt 3: P5 and P6 at minimum length" give the upset bench at every corner on the
+  extracted column.
 
 ``dnu_recovery``, ``dnu_recovery_low``
   The upset bench on the adopted cell (``signoff sim signoff/athrix.toml upset --corner CORNER -j 2``) gives
@@ -38,43 +43,31 @@ last CLK edge and takes the first window whose total agrees with the window befo
 that ends before two windows agree fails the measurement. In every run below the window from 20 to 30 ns
 after the last edge was the first to agree.
 
-=====================  =========  =========  =========  =========
-block                  first cut  attempt 1  attempt 2  adopted
-=====================  =========  =========  =========  =========
-cells                  2.61       2.43       2.43       2.35
-precharge              1.36       1.41       1.41       1.42
-row decoder            1.49       0.46       0.46       0.46
-control                1.74       1.74       1.74       1.74
-sense amplifiers       1.37       1.31       0.82       0.82
-replica timer, column  0.81       0.72       0.72       0.80
-write drivers          0.07       0.07       0.07       0.07
-total (``idd_ua``)     9.45       8.14       7.65       7.67
-=====================  =========  =========  =========  =========
+=====================  =========  =========
+block                  first cut  adopted
+=====================  =========  =========
+cells                  2.61       2.35
+precharge              1.36       1.42
+row decoder            1.49       0.46
+control                1.74       1.74
+sense amplifiers       1.37       0.82
+replica timer, column  0.81       0.80
+write drivers          0.07       0.07
+total (``idd_ua``)     9.45       7.67
+=====================  =========  =========
 
-All four columns come from the command above, run on the netlist of each stage. The first cut gives 9.45 uA
+Both columns come from the command above, run on the netlist of each stage. The first cut gives 9.45 uA
 in place of the 9.58 uA of the whole sign-off run, which averaged from 9.5 to 19.5 ns after the last edge.
 The precharge supply carries the leakage of the bitlines into the cells and the write drivers. The cells
 draw 2.4 to 2.6 uA in the transient, where the earlier split at the operating point gave 0.57 uA, and this
 is most of the current that the operating point missed.
 
-Attempt 1
-  The wordline driver PMOS (MPWLS and MPWLQ of ``row_driver``) went from 4.5/0.15 and 5.5/0.15 um to
-  2/0.3 um. The decoder fell from 1.49 to 0.46 uA. The netlist also carried attempt 1 of the read energy,
-  whose wider detector PMOS and wider tap moved the timer to 0.72 uA.
-
-Attempt 2
-  In each sense amplifier the SR latch PMOS that do not load the StrongARM outputs (MPHB, MPHNB and the
-  reset pull-up MPHNC) went from 1/0.13 to 1/0.2 um and the DOUT PMOS (MPDOUT) from 2/0.13 to 2/0.2 um. The
-  sense amplifiers fell from 1.31 to 0.82 uA. MPHA and MPHNA were left alone, because they load the
-  StrongARM outputs and the balance of those loads sets the decision memory.
-
-Attempt 3
-  The write-only access devices N7 and N9 of the cell went from 0.5/0.13 to 0.3/0.13 um, in the schematic
-  and in the drawn column, on the adopted periphery and the extracted column. The standby bench gave
-  8.18 uA, with 1.44 uA in the precharge supply, so the bitline leakage did not fall, and the pattern bench
-  lost both written words at ss_cold and 0.90 V in the slow mode (32 wrong bits), because N7 no longer
-  overpowers P2 (``signoff sim signoff/athrix.toml standby --corner ff_hot`` and ``pattern --corner
-  ss_cold --at speed=0 --at vdd=0.9``). The change was not kept.
+Attempts
+  Three attempts stand in their own records, with their runs and figures: "standby, attempt 1: wordline
+  driver PMOS at 2/0.3 um", "standby, attempt 2: sense-amplifier latch and DOUT PMOS at 0.2 um" and
+  "standby, attempt 3: write access devices N7 and N9 at 0.3 um". The first two were adopted, and the
+  third was not kept. Its record also gives its rerun: the write it lost at 0.90 V was lost by its commit
+  unchanged as well, and on the current design it writes at ss_cold and sf_cold, 0.90 V and gives 8.90 uA.
 
 Adopted
   Attempts 1 and 2 with attempt 3 of the read energy, whose second detector on RBL adds 0.08 uA to the
@@ -95,8 +88,8 @@ longer length (Design failures, "Longer NMOS leaks more").
 The remaining levers lie outside the periphery. The control (23 kit flops) draws 1.74 uA and the cells
 2.35 uA, and the bitline leakage into the cells is most of the 1.42 uA of the precharge supply. Even with
 the decoder, sense amplifiers and timer at zero the macro would draw about 5.6 uA. Narrower write access
-devices (attempt 3) neither cut the bitline leakage nor keep the write at 0.90 V, so the row is out of
-reach for this cell and control after three attempts, and it stays pending with its best figure.
+devices (attempt 3) cut the bitline leakage by only 0.18 to 0.22 uA on the extracted column, so the row is
+out of reach for this cell and control after three attempts, and it stays pending with its best figure.
 
 Read energy
 -----------
@@ -190,6 +183,7 @@ On the extracted column
   corners in that mode.
 
 Out-of-reach records
-  The locked limits give the three attempts of ``snu_recovery`` and ``snu_recovery_low`` as citations of
-  the one-cell study. signoff reads each record as the name of a file and reports it missing, so both rows
-  print an error in the spec check beside their figures. They stand in ``signoff/pending`` either way.
+  The locked limits name three records for each of ``snu_recovery``, ``snu_recovery_low`` and ``standby``,
+  the records cited above. The spec check on those three rows alone (``signoff run signoff/athrix.toml
+  --only spec --items 's*n*'`` on a copy of e20ddf9 with the records) prints each row as unmet, open under
+  its pending row and "recorded as out of reach", with no error. They stand in ``signoff/pending``.
