@@ -19,7 +19,8 @@ def generator(name):
     "name, folder, files",
     [
         ("gen_netlists", "spice", ["athrix.sp", "athrix_split.sp", "athrix_column.sp", "row_decoder.sp"]),
-        ("gen_benches", "benches", ["checkerboard.sp", "pattern.sp", "read.sp", "standby.sp", "energy.sp"]),
+        ("gen_benches", "benches", ["checkerboard.sp", "pattern.sp", "read.sp", "standby.sp", "energy.sp", "energy_write.sp",
+                                    "model/read.sp"]),
     ],
 )
 def test_committed_output_is_current(tmp_path, name, folder, files):
