@@ -17,6 +17,7 @@ from .measure import (
     wrong_bits,
 )
 from .netlist import run_statistics, transistors
+from .setup_hold import measure_setup_hold
 from .upset import measure_upset
 from .wrdata import read_wrdata
 
@@ -245,6 +246,77 @@ def measure_standby(folder, vdd):
     yield from statistics(folder)
 
 
+def measure_energy_write(folder, vdd):
+    """Write-energy bench: every bit of the written rows starts at its held word and ends at the written one."""
+    path = folder / "energy_write.txt"
+    traces = read_wrdata(path)
+    cycles = plans.energy_write()
+    start = plans.initial_words(cycles, plans.HELD["energy_write"])
+    wrong = 0
+    for cycle in cycles:
+        for bit in range(WORD_BITS):
+            level = _column(traces, f"v({plans.cell_node(f'xdut.xcolumn{bit}', cycle.address, 'q')})", path)
+            if (level[0] > 0.5 * vdd) != bool(start[cycle.address] >> bit & 1):
+                raise MeasureError(f"cell of row {cycle.address} bit {bit} does not start at its held word (Q = {level[0]:.3g} V)")
+            wrong += (level[-1] > 0.5 * vdd) != bool(cycle.word >> bit & 1)
+    yield "wrong_bits", wrong
+    yield from statistics(folder)
+
+
+def _sampled_errors(t, douts, vdd, times, words):
+    """Wrong bits of the words read at the given times, a DOUT between 0.3 and 0.7 VDD counted wrong."""
+    wrong = 0
+    for time, word in zip(times, words):
+        for bit, dout in enumerate(douts):
+            level = float(np.interp(time, t, dout))
+            wrong += not (level >= 0.7 * vdd if word >> bit & 1 else level <= 0.3 * vdd)
+    return wrong
+
+
+def measure_cycle(folder, vdd):
+    """Read bench at a shortened period: wrong bits, and whether DONE rose and fell inside every cycle."""
+    path = folder / "read.txt"
+    traces = read_wrdata(path)
+    t = traces["time"]
+    cycles = plans.read()
+    done = _column(traces, "v(xdut.done)", path)
+    douts = [_column(traces, f"v(dout{bit})", path) for bit in range(WORD_BITS)]
+    edges = _edges(traces, path, vdd, len(cycles) + 2)
+    if len(edges) < len(cycles) + 2:
+        raise MeasureError(f"{path}: {len(edges)} CLK edges, the plan and its trailing cycle need {len(cycles) + 2}")
+    yield "period_ns", (edges[2] - edges[1]) * 1e9
+
+    # a read is sampled just before the next edge, so a late DOUT counts as wrong
+    reads = plans.reads(cycles)
+    yield "wrong_bits", _sampled_errors(t, douts, vdd, [edges[index + 2] - 1e-12 for index, _ in reads],
+                                        [cycle.word for _, cycle in reads])
+
+    # every cycle must raise DONE and take it low again before the next edge
+    late, lost, falls, margins = 0, 0, [], []
+    for index in range(1, len(cycles) + 2):
+        late += float(np.interp(edges[index], t, done)) > 0.5 * vdd
+    for index in range(1, len(cycles) + 1):
+        try:
+            rise = crossing(t, done, 0.5 * vdd, RISE, edges[index])
+        except MeasureError:
+            rise = None
+        if rise is None or rise >= edges[index + 1]:
+            lost += 1
+            continue
+        try:
+            fall = crossing(t, done, 0.5 * vdd, FALL, rise)
+        except MeasureError:
+            fall = float(t[-1])
+        falls.append(fall - edges[index])
+        margins.append(edges[index + 1] - fall)
+    yield "late_edges", late
+    yield "lost_cycles", lost
+    if falls:
+        yield "done_fall_ns", max(falls) * 1e9
+        yield "done_margin_ns", min(margins) * 1e9
+    yield from statistics(folder)
+
+
 def measure_statistics(folder, vdd):
     """Benches whose figures come from the deck: only the run's statistics."""
     yield from statistics(folder)
@@ -260,4 +332,7 @@ BENCHES = {
     "standby": measure_standby,
     "energy": measure_statistics,
     "upset": measure_upset,
+    "energy_write": measure_energy_write,
+    "cycle": measure_cycle,
+    "setup_hold": measure_setup_hold,
 }

@@ -94,4 +94,19 @@ def toggling_reads(cycles):
     return toggling
 
 
-PLANS = {"pattern": pattern, "read": read, "standby": standby, "energy": energy}
+def model_read():
+    # the model bench's transistor read: row 5 holds all ones and is read at the first edge after reset
+    return [Cycle(False, 5, MASK)]
+
+
+PLANS = {"pattern": pattern, "read": read, "standby": standby, "energy": energy, "model_read": model_read}
+HELD["model_read"] = {5: MASK}
+
+
+def energy_write():
+    # the measured write is the last, and each write inverts every bit of its held word and every DIN register
+    return [Cycle(True, 0, fill()[0] ^ MASK), Cycle(True, 1, fill()[1] ^ MASK)]
+
+
+HELD["energy_write"] = fill()
+PLANS["energy_write"] = energy_write

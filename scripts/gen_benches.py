@@ -26,6 +26,9 @@ STANDBY_STEP = "1n"
 FUNCTION_OPTIONS = ".option trtol=14 reltol=2e-3"
 INCLUDES = ["spice/athrix.sp", "spice/athrix_column.sp", "spice/row_decoder.sp", "spice/replica_column.sp", "build/ctrl/athrix_ctrl.spice"]
 NODESET = "build/nodeset/athrix.spice"
+# the model bench runs its read in the signoff run folder, beside the corner's header, the netlist with the drawn
+# column and the kit cells of the control
+MODEL_INCLUDES = ["header.spice", "cells.spice", "kit.spice"] + [path for path in INCLUDES if path != "spice/athrix_column.sp"]
 GUESS = "build/nodeset/athrix_guess.spice"
 
 
@@ -89,14 +92,15 @@ def nodesets(words, drawn=plans.DRAWN, feet=True):
     return lines
 
 
-def fields_of(cycles):
-    """Per-cycle pin values with an idle reset cycle in front, CE low there and after the last cycle."""
-    fields = {"ce": ["0"] + ["1"] * len(cycles) + ["0"], "we": ["0"] + [str(int(cycle.write)) for cycle in cycles] + ["0"],
-              "speed": ["speed"] * (len(cycles) + 2)}
+def fields_of(cycles, idle=True):
+    """Per-cycle pin values with an idle reset cycle in front unless idle is false, CE low there and after the last cycle."""
+    front = ["0"] if idle else []
+    fields = {"ce": front + ["1"] * len(cycles) + ["0"], "we": front + [str(int(cycle.write)) for cycle in cycles] + ["0"],
+              "speed": ["speed"] * (len(front) + len(cycles) + 1)}
     for bit in range(4):
-        fields[f"addr{bit}"] = ["0"] + [str(cycle.address >> bit & 1) for cycle in cycles] + ["0"]
+        fields[f"addr{bit}"] = front + [str(cycle.address >> bit & 1) for cycle in cycles] + ["0"]
     for bit in range(plans.BITS):
-        fields[f"din{bit}"] = ["0"] + [str(cycle.word >> bit & 1) for cycle in cycles] + ["0"]
+        fields[f"din{bit}"] = front + [str(cycle.word >> bit & 1) for cycle in cycles] + ["0"]
     return fields
 
 
@@ -116,17 +120,17 @@ def checkerboard_fields():
 
 
 def deck(title, params, fields, count, words, saves, measures, tail="0", split=False, step="100p", options=None,
-         settled=False):
+         settled=False, includes=INCLUDES):
     # the trace ends shortly after the CLK edge of the trailing idle cycle, which the post steps take as the
     # end of the last cycle; a bench with a tail runs the whole trailing cycle and then the tail
     tstop = f"{START}+{count}*period+{SETUP}+{TRAILING}" if tail == "0" else f"{START}+{count + 1}*period+{tail}"
     if split:
-        includes = INCLUDES + ["spice/athrix_split.sp"]
+        includes = includes + ["spice/athrix_split.sp"]
         supplies = [f"vdd_{block}" for block in plans.SUPPLY_BLOCKS]
         sources = ["* one supply a block"] + [f"v{block} vdd_{block} 0 {{vdd}}" for block in plans.SUPPLY_BLOCKS]
         dut = macro("athrix_split", supplies)
     else:
-        includes, sources, dut = INCLUDES, ["vdd vdd 0 {vdd}"], macro()
+        sources, dut = ["vdd vdd 0 {vdd}"], macro()
     if settled:
         start = ["* the operating point sets every cell's hold level, from the periphery's levels in reset as a first guess",
                  f".include {GUESS}"]
@@ -175,20 +179,43 @@ def decks():
                           ["v(clk)", "v(xdut.done)", *DOUTS, *currents], [], tail=STANDBY_TAIL, split=True, step=STANDBY_STEP,
                           settled=True)
     cycles = plans.energy()
+    out["energy"] = deck("athrix energy of one fast read cycle with every word held, whole macro", SPEED_PARAMS,
+                         fields_of(cycles), len(cycles) + 1, plans.initial_words(cycles, plans.HELD["energy"]), BASE + currents,
+                         energy_measures(cycles, "read_pj"), split=True)
+    out["energy_write"] = energy_write(currents)
+    cycles = plans.model_read()
+    out["model/read"] = deck("athrix model_read of a held word of ones at the first edge after reset, whole macro", SPEED_PARAMS,
+                             fields_of(cycles, idle=False), len(cycles), plans.initial_words(cycles, plans.HELD["model_read"]),
+                             BASE, [], includes=MODEL_INCLUDES)
+    return out
+
+
+def energy_measures(cycles, total):
+    """Each block's supply charge and energy over the last cycle of the plan, and their sum under total."""
     measured = f"{START}+{len(cycles)}*period"
     energies = []
     for block in plans.SUPPLY_BLOCKS:
         energies += [f".meas tran {block}_charge integ i(v{block}) from={{{measured}}} to={{{measured}+period}}",
                      f".meas tran {block}_pj param='-{block}_charge*vdd*1e12'"]
-    energies.append(".meas tran read_pj param='" + "+".join(f"{block}_pj" for block in plans.SUPPLY_BLOCKS) + "'")
-    out["energy"] = deck("athrix energy of one fast read cycle with every word held, whole macro", SPEED_PARAMS,
-                         fields_of(cycles), len(cycles) + 1, plans.initial_words(cycles, plans.HELD["energy"]), BASE + currents, energies, split=True)
-    return out
+    energies.append(f".meas tran {total} param='" + "+".join(f"{block}_pj" for block in plans.SUPPLY_BLOCKS) + "'")
+    return energies
+
+
+def energy_write(currents):
+    """One write cycle measured as the energy bench's read; the written rows' Q nodes show that every bit flipped."""
+    cycles = plans.energy_write()
+    energies = energy_measures(cycles, "write_cycle_pj")
+    cells = [f"v({plans.cell_node(f'xdut.xcolumn{bit}', cycle.address, 'q')})" for cycle in cycles for bit in range(plans.BITS)]
+    return deck("athrix energy_write of one write cycle that inverts every bit of a held word, whole macro", SPEED_PARAMS,
+                fields_of(cycles), len(cycles) + 1, plans.initial_words(cycles, plans.HELD["energy_write"]), BASE + currents + cells,
+                energies, split=True)
 
 
 def main(folder):
     for name, text in decks().items():
-        (pathlib.Path(folder) / f"{name}.sp").write_text(text)
+        path = pathlib.Path(folder) / f"{name}.sp"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
 
 
 if __name__ == "__main__":

@@ -50,7 +50,8 @@ def run(folder, monkeypatch, capsys, *arguments):
 
 
 def test_bench_names():
-    assert set(BENCHES) == {"checkerboard", "column", "pattern", "read", "standby", "energy", "split", "sa_offset", "upset"}
+    assert set(BENCHES) == {"checkerboard", "column", "pattern", "read", "standby", "energy", "split", "sa_offset", "upset",
+                            "energy_write", "cycle", "setup_hold"}
 
 
 def test_figures_are_printed(tmp_path, monkeypatch, capsys):

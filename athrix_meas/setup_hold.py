@@ -1,0 +1,152 @@
+import dataclasses
+import math
+
+from .errors import FormatError, MeasureError
+
+# inputs whose pins feed one register each, with the register outputs that the bench judges
+DATA_INPUTS = {"ce": "act", "we": "we_q", "speed": "speed_q", "addr": "addr", "din": "din"}
+PINS = {"ce": "ce", "we": "we", "speed": "speed", "addr": "addr0", "din": "din0"}
+OUTPUTS = {
+    "act": ["act"],
+    "we_q": ["we_q"],
+    "speed_q": ["speed_q"],
+    "addr": [f"addr_q{bit}" for bit in range(4)],
+    "din": [f"din_q{bit}" for bit in range(16)],
+}
+OUTPUTS["registers"] = OUTPUTS["we_q"] + OUTPUTS["speed_q"] + OUTPUTS["addr"] + OUTPUTS["din"]
+
+# CLK edges of the deck: a test edge, then a preparing edge that sets each register to the opposite value
+DATA_EDGES = {"setup_rise": 0, "setup_fall": 2, "hold_fall": 4, "hold_rise": 6}
+# RST_N falls before each of these edges and is released at the edge plus sign times the offset
+RESET_EDGES = {"recovery_registers": (7, -1), "recovery_act": (8, -1), "removal_registers": (9, 1), "removal_act": (10, 1)}
+EDGES = 11
+
+# offsets in ps, larger is easier: data or RST_N earlier before CLK, or later after it
+SPAN = (-500.0, 1000.0)
+DECISIONS = 10
+# captured means on the right side of VDD/2 within this many times the settled data's CLK to output delay
+PUSHOUT = 1.1
+
+HEADER = ["run", "test", "offset_ps", "pin_ps", "before", "limit", "late", "delay_ps", "vdd"]
+
+
+@dataclasses.dataclass(frozen=True)
+class Test:
+    key: str
+    edge: int
+    captured: int
+    pin: str
+    pin_rises: bool
+    outputs: str
+    sign: int
+    reference: bool
+    delay_of: str
+    opposite_before: bool
+
+
+def tests():
+    """Every test of the deck, in the order of its rows."""
+    found = []
+    for name, outputs in DATA_INPUTS.items():
+        for test, index in DATA_EDGES.items():
+            captured = int(test in ("setup_rise", "hold_fall"))
+            key = f"{name}_{test}"
+            found.append(Test(key, index, captured, PINS[name], test.endswith("rise"), outputs,
+                              -1 if test.startswith("setup") else 1, True, key, True))
+    for test, (index, sign) in RESET_EDGES.items():
+        recovery = test.startswith("recovery")
+        key, outputs = f"rst_n_{test}", test.split("_")[1]
+        found.append(Test(key, index, int(recovery), "rst_n", True, outputs, sign, recovery,
+                          key if recovery else key.replace("removal", "recovery"), recovery))
+    return found
+
+
+def read_table(path):
+    """Rows of the bench's table as dictionaries, in their order."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise FormatError(f"{path}: {error.strerror}") from None
+    if not lines or lines[0].split() != HEADER:
+        raise FormatError(f"{path}: no header '{' '.join(HEADER)}'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(HEADER):
+            raise FormatError(f"{path}:{number}: {len(fields)} fields in place of {len(HEADER)}")
+        row = {"test": fields[1]}
+        try:
+            row.update((name, float(field)) for name, field in zip(HEADER, fields) if name != "test")
+        except ValueError:
+            raise FormatError(f"{path}:{number}: unparsed line {line!r}") from None
+        if not all(math.isfinite(value) for name, value in row.items() if name != "test"):
+            raise FormatError(f"{path}:{number}: a field is not a finite number")
+        rows.append(row)
+    return rows
+
+
+def _right(level, captured, vdd):
+    return level > 0.5 * vdd if captured else level < 0.5 * vdd
+
+
+def boundary(test, rows, vdd, path="table"):
+    """(offset, pin offset) of the easiest failing and hardest passing decision of one test's bisection."""
+    runs = [row["run"] for row in rows]
+    if runs != list(range(DECISIONS + 1)):
+        raise MeasureError(f"{path}: {test.key} has runs {runs}, in place of 0 to {DECISIONS}")
+    low, high, passed = SPAN[0], SPAN[1], None
+    for row in rows:
+        if abs(row["vdd"] - vdd) > 1e-6 * vdd:
+            raise MeasureError(f"{path}: the deck ran at {row['vdd']} V, not {vdd} V")
+        wanted = high if row["run"] == 0 else 0.5 * (low + high)
+        if abs(row["offset_ps"] - wanted) > 1e-3 + 1e-5 * abs(wanted):
+            raise MeasureError(f"{path}: {test.key} offset {row['offset_ps']} ps in run {row['run']:g} is not {wanted:.6g} ps")
+        if test.opposite_before and _right(row["before"], test.captured, vdd):
+            raise MeasureError(f"{path}: {test.key} outputs already hold the captured value at the CLK edge of run {row['run']:g}")
+        if _right(row["limit"], test.captured, vdd) and _right(row["late"], test.captured, vdd):
+            high, passed = row["offset_ps"], row
+        elif row["run"] == 0:
+            raise MeasureError(f"{path}: {test.key} fails at the top of the span, {SPAN[1]:g} ps")
+        else:
+            low = row["offset_ps"]
+    if low == SPAN[0] or passed is rows[0]:
+        raise MeasureError(f"{path}: the decision of {test.key} does not turn within {SPAN[0]:g} to {SPAN[1]:g} ps")
+    return passed["offset_ps"], passed["pin_ps"]
+
+
+def figures(rows, vdd, path="table"):
+    """Pin offset at the boundary of every test, keyed by test."""
+    expected = [test.key for test in tests()]
+    unknown = sorted({row["test"] for row in rows} - set(expected))
+    if unknown:
+        raise MeasureError(f"{path}: unknown tests {', '.join(unknown)}")
+    found = {}
+    for test in tests():
+        found[test.key] = boundary(test, [row for row in rows if row["test"] == test.key], vdd, path)[1]
+    return found
+
+
+def measure_setup_hold(folder, vdd):
+    """Setup-hold bench: setup and hold of every input class, recovery and removal of RST_N, at the pins."""
+    from .benches import statistics
+
+    path = folder / "setup_hold.txt"
+    rows = read_table(path)
+    found = figures(rows, vdd, path)
+    setups, holds = [], []
+    for name in DATA_INPUTS:
+        for kind, worst in (("setup", setups), ("hold", holds)):
+            rise, fall = found[f"{name}_{kind}_rise"], found[f"{name}_{kind}_fall"]
+            yield f"{name}_{kind}_rise_ps", rise
+            yield f"{name}_{kind}_fall_ps", fall
+            yield f"{name}_{kind}_ps", max(rise, fall)
+            worst.append(max(rise, fall))
+    for kind in ("recovery", "removal"):
+        registers, act = found[f"rst_n_{kind}_registers"], found[f"rst_n_{kind}_act"]
+        yield f"rst_n_{kind}_registers_ps", registers
+        yield f"rst_n_{kind}_act_ps", act
+        yield f"rst_n_{kind}_ps", max(registers, act)
+    yield "setup_ps", max(setups)
+    yield "hold_ps", max(holds)
+    yield "clk_to_q_ps", max(row["delay_ps"] for row in rows if row["run"] == 0 and not row["test"].startswith("rst_n"))
+    yield from statistics(folder)
