@@ -47,7 +47,7 @@ fix or the reason for none, and the test or run that covers it. A run that is no
      - RST_N clears every input register, ACT and the sense amplifiers' SR latches, so DOUT is 0 after
        reset. Benches hold RST_N low through the operating point. The read bench reads a word and its
        inverse back to back, and the access measure fails unless DOUT starts at the opposite rail.
-     - ``read`` bench; measurement tests; the Icarus reset test (pending)
+     - ``read`` bench; measurement tests; the Icarus reset test of the RTL and the gate netlist (``logic`` bench, logic_reset)
    * - 5
      - The replica wordline came straight from WLEN while a data wordline passes predecoder, NAND2 and
        driver, so RBL started one decode delay early and the split shrank.

@@ -231,3 +231,38 @@ Offset bisection read before the decision settled
   decision still short of its rail at that time, and none had two (``unresolved_decisions``). The post
   step first also refused 4 of 30 samples because it compared each difference with the middle of its
   interval to 1 nV, while ngspice prints six digits. It now allows 1 uV.
+
+Cell read current from an operating point
+  The first current block of the model bench took the cell's read current from an operating point with
+  both bitlines held at VDD and the wordline high. At tt, 1.2 V it gave 4.43 uA on BL and on BLN alike,
+  because the operating point settled between the two stored values in spite of the cell's
+  ``.nodeset``. The block now latches the cell with ``.ic``, raises its wordline through a kit buffer and
+  averages the bitline current 0.4 to 0.6 ns later, which gave 72.8 uA on BL, the replica cell's current
+  (``signoff sim signoff/athrix.toml model --corner tt --at vdd=1.2``, schematic cell).
+
+Bitline capacitance fitted without the sense amplifier
+  To save time the first control block of the model bench left out every sense amplifier. The bitline of
+  its drawn column then fell at 1.26 V/ns in place of 1.17 V/ns at tt, 1.2 V, so the fitted bitline
+  capacitance came out at 57.7 fF, short of the input pair that loads it in the macro. Column 0 keeps its
+  sense amplifier now, and the fit gives 62.2 fF (same command as above).
+
+Unknown cycle flag in the model
+  The first logic bench started RST_N at 0. The control's registers reset on the falling edge of RST_N,
+  which a signal that starts at 0 never has, so ACT stayed unknown in Icarus until the first CLK edge and
+  the bench's check of the cycle flag failed at that edge. The benches around the model now take RST_N
+  from x to 0, as the reset test does.
+
+Speed check that read the register it checks
+  The logic bench's first check that SPEED reaches the replica sorted the splits by the model's own
+  SPEED_Q. With the RTL's SPEED_Q register stuck at 1, every split was sorted as a fast-mode one and the
+  check passed with 397 checks and no failure. It now sorts them by the mode that the bench put on the
+  SPEED pin for the cycle, and the same stuck register fails it.
+
+Control's flow short of setup at WR and at the release of RST_N
+  The first run of the control through the kit's OpenROAD flow left -0.088 ns of setup slack at the WR
+  output at the slow corner, where WR drives 0.22 pF of write drivers, and a later one -0.021 ns on the
+  recovery of RST_N, after the hold repair for removal at the fast corner had delayed it. The flow now
+  builds the clock tree from sg13g2_buf_8 only, keeps sg13g2_and2_1 and sg13g2_and2_2 out so that WR comes
+  from a NAND2 and an inverter before its buffer, and repairs hold to a margin of 0.02 ns in place of
+  0.1 ns. The constraints did not change (``python3 -m athrix_meas.flow``, 0.038 ns of setup and 0.040 ns
+  of hold slack).

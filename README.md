@@ -100,6 +100,53 @@ wrong bitlines fail column_function.
 
 ![column layout](doc/plots/column_layout.png)
 
+## Model
+
+`model/athrix.sv` is a real-number SystemVerilog model of the macro with the pins of the SPICE top, one
+module a block. The control is the RTL that is synthesised (`rtl/athrix_ctrl.sv`), which
+`athrix_control` wraps with its clock-to-output and clear delays. Each other block computes its delay or
+voltage from one equation.
+
+| Module | Block | Equation |
+|---|---|---|
+| `athrix_control` | input registers and cycle flag | the RTL, its outputs `T_CLK_ACT` after CLK, ACT cleared `T_DONE_ACT` after DONE |
+| `athrix_timer` | replica bitline, detector, SPEED tap, SAE, WLEN, DONE | RBL reaches `V_DET` `T_RBL_ON + C_RBL (VDD - V_DET) / (K I_REPLICA)` after the replica wordline, K = 16 in the fast mode and 8 in the slow mode, then a gate delay to each output |
+| `athrix_decoder` | predecoders and row drivers | a wordline rises `T_WLEN_WL` after WLEN and falls `T_STOP_WL` after the read stop; the replica row is taken to match a data row |
+| `athrix_column` | 16 cells on a bitline pair | the bitline falls at `I_CELL / C_BL` from `T_WL_BL` after the wordline rises until it falls |
+| `athrix_sense` | StrongARM latch | decides `T_SENSE - TAU ln(split / 1 V)` after SAE |
+| `athrix_output` | SR latch and DOUT driver | DOUT follows the decision after `T_OUT_RISE` or `T_OUT_FALL`, and RST_N clears it |
+
+The model bench (`python3 -m athrix_meas.model`, bench `model`) simulates the blocks on transistors at each
+corner through the run's header and netlist, with the drawn column extracted: the control, timer and
+decoder with the loads of the macro and one drawn column (`benches/model/control.sp`), the replica
+bitline in both modes (`replica.sp`), the sense amplifier and output stage at four splits (`sense.sp`),
+and the read currents and the detector threshold (`currents.sp`). It fits the parameters, reads a word of
+ones in the model in Icarus, reads the same word on the whole macro at the first CLK edge after reset
+(`benches/model/read.sp`, generated with the other whole-macro decks), and prints both access times and
+`taa_error_pct`. The model's default parameters (`model/athrix_typical.sv`) are the fit at tt and 1.2 V
+with the control block's write cycle, written by `make model-typical`.
+
+The model runs in Icarus Verilog. The reset test runs in Icarus as the specification asks, so one
+simulator serves the model, the logic bench and the reset test, and Icarus takes the model's real-valued
+ports and delays. The image's Icarus 13 runs all three. Debian's package (Icarus 12), which `.ci/run`
+installs where the image has none, runs the model and the RTL but not the kit's cell models, whose
+flip-flops clock through the delayed signals of their timing checks, which Icarus 12 leaves undriven, so
+the reset test of the gate netlist would count every output unknown there and fail.
+
+## Control logic
+
+| Check | Bench | What it does |
+|---|---|---|
+| logic_reset | `logic` | runs `benches/reset_tb.sv` on the RTL and on the gate netlist of `make ctrl` with the kit's Verilog cell models, every input unknown, and counts the outputs still unknown under reset |
+| logic_bench | `logic` | runs `benches/logic_tb.sv` around the model at its typical parameters: every word written and read in both modes, a read right after a write, CE low with the address changing, SPEED changing between cycles, reset between cycles and in the middle of a read and of a write, DOUT held between reads, and the slow mode's larger split |
+| flow_setup, flow_hold, flow_violations | `flow` | runs the kit's OpenROAD flow on `athrix_ctrl` with `flow/config.mk` and `flow/athrix_ctrl.sdc` in build/flow, then times the routed netlist with its parasitics in OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate |
+
+The SDC clocks CLK at 6 ns, the fast mode's cycle, with 0.5 ns of input setup at the pins and outputs
+valid within 1 ns. DONE comes from the replica timer and clears ACT through the flip-flop's asynchronous
+reset, so it gets input delays from the read bench's measured DONE edges, which time the recovery and
+removal of that reset, and no false path. The transistor benches simulate the Yosys netlist of `make ctrl`
+(no clock tree); the routed netlist of the flow is timed but not simulated.
+
 ## Building and checking
 
 The sign-off command `signoff` is a tool this project needs. It is installed on the machine, and its last
