@@ -266,3 +266,11 @@ Control's flow short of setup at WR and at the release of RST_N
   from a NAND2 and an inverter before its buffer, and repairs hold to a margin of 0.02 ns in place of
   0.1 ns. The constraints did not change (``python3 -m athrix_meas.flow``, 0.038 ns of setup and 0.040 ns
   of hold slack).
+
+Control block's trace shorter than the cycle at ss_cold
+  Once the model bench's control block ran the read alone, its trace stopped 4.5 ns after the first CLK
+  edge. At ss_cold, 1.08 V DONE falls about 4.4 ns after that edge in this block, and in the clean-clone
+  ``.ci/run`` of the commit that brought the logic bench the fall was not found in the trace, so the model
+  bench failed at ss_cold and the planted replica fault could catch nothing. The trace now runs a whole
+  period after each cycle's edge, and the bench gives 3.36 % at ss_cold (``signoff sim
+  signoff/athrix.toml model --corner ss_cold``).

@@ -177,7 +177,7 @@ xcstop stop 0 cparasitic c=15f
 .ic v(xcell14.q)=0 v(xcell14.qb)={vdd} v(xcell14.s0)={vdd} v(xcell14.s1)=0 v(xcell14.q_foot)=0 v(xcell14.qb_foot)={vdd}
 .ic v(xcell15.q)=0 v(xcell15.qb)={vdd} v(xcell15.s0)={vdd} v(xcell15.s1)=0 v(xcell15.q_foot)=0 v(xcell15.qb_foot)={vdd}
 
-.tran 10p {2.5n+write*period+4.5n} 0 50p
+.tran 10p {2.5n+(write+1)*period} 0 50p
 
 * read at the first edge
 .meas tran clk1 when v(clk)={vdd/2} rise=1
