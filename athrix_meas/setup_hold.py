@@ -21,8 +21,10 @@ DATA_EDGES = {"setup_rise": 0, "setup_fall": 2, "hold_fall": 4, "hold_rise": 6}
 RESET_EDGES = {"recovery_registers": (7, -1), "recovery_act": (8, -1), "removal_registers": (9, 1), "removal_act": (10, 1)}
 EDGES = 11
 
-# offsets in ps, larger is easier: data or RST_N earlier before CLK, or later after it
+# offsets in ps, larger is easier: data or RST_N earlier before CLK, or later after it; at ss_cold and 0.90 V the
+# loaded RST_N net needs more than a nanosecond for recovery, and may be released well before CLK for removal
 SPAN = (-500.0, 1000.0)
+RESET_SPAN = (-2000.0, 2000.0)
 DECISIONS = 10
 # captured means on the right side of VDD/2 within this many times the settled data's CLK to output delay
 PUSHOUT = 1.1
@@ -39,9 +41,11 @@ class Test:
     pin_rises: bool
     outputs: str
     sign: int
-    reference: bool
+    # the edge at which the first run times the outputs' delay from CLK, or None to take that of delay_of
+    reference: int | None
     delay_of: str
     opposite_before: bool
+    span: tuple
 
 
 def tests():
@@ -52,12 +56,15 @@ def tests():
             captured = int(test in ("setup_rise", "hold_fall"))
             key = f"{name}_{test}"
             found.append(Test(key, index, captured, PINS[name], test.endswith("rise"), outputs,
-                              -1 if test.startswith("setup") else 1, True, key, True))
+                              -1 if test.startswith("setup") else 1, index, key, True, SPAN))
+
+    # recovery is judged against the registers' delay with settled data and no reset near the edge, which
+    # the first run gives at the rising setup edge
     for test, (index, sign) in RESET_EDGES.items():
         recovery = test.startswith("recovery")
         key, outputs = f"rst_n_{test}", test.split("_")[1]
-        found.append(Test(key, index, int(recovery), "rst_n", True, outputs, sign, recovery,
-                          key if recovery else key.replace("removal", "recovery"), recovery))
+        found.append(Test(key, index, int(recovery), "rst_n", True, outputs, sign, DATA_EDGES["setup_rise"] if recovery else None,
+                          key if recovery else key.replace("removal", "recovery"), recovery, RESET_SPAN))
     return found
 
 
@@ -94,7 +101,7 @@ def boundary(test, rows, vdd, path="table"):
     runs = [row["run"] for row in rows]
     if runs != list(range(DECISIONS + 1)):
         raise MeasureError(f"{path}: {test.key} has runs {runs}, in place of 0 to {DECISIONS}")
-    low, high, passed = SPAN[0], SPAN[1], None
+    low, high, passed = test.span[0], test.span[1], None
     for row in rows:
         if abs(row["vdd"] - vdd) > 1e-6 * vdd:
             raise MeasureError(f"{path}: the deck ran at {row['vdd']} V, not {vdd} V")
@@ -106,11 +113,11 @@ def boundary(test, rows, vdd, path="table"):
         if _right(row["limit"], test.captured, vdd) and _right(row["late"], test.captured, vdd):
             high, passed = row["offset_ps"], row
         elif row["run"] == 0:
-            raise MeasureError(f"{path}: {test.key} fails at the top of the span, {SPAN[1]:g} ps")
+            raise MeasureError(f"{path}: {test.key} fails at the top of the span, {test.span[1]:g} ps")
         else:
             low = row["offset_ps"]
-    if low == SPAN[0] or passed is rows[0]:
-        raise MeasureError(f"{path}: the decision of {test.key} does not turn within {SPAN[0]:g} to {SPAN[1]:g} ps")
+    if low == test.span[0] or passed is rows[0]:
+        raise MeasureError(f"{path}: the decision of {test.key} does not turn within {test.span[0]:g} to {test.span[1]:g} ps")
     return passed["offset_ps"], passed["pin_ps"]
 
 

@@ -15,12 +15,15 @@ NS = 1e-9
 PS = 1e-12
 EDGE = 100 * PS
 RELEASE = 1 * NS
-FIRST = 3 * NS
-SPACING = 4 * NS
+FIRST = 5 * NS
+SPACING = 6 * NS
 # a test is judged before the next edge and before RST_N falls for the next test, at half the spacing
-LATE = 1.8 * NS
+LATE = 2.6 * NS
 STEP = "5p"
 LARGEST_STEP = "100p"
+# the truncation-error factor is 1 in place of 7: at tt, 1.2 V the figures then come within 4.1 ps of those with
+# a 10 ps largest step, while with the default a 100 ps step was up to 32 ps off and a 50 ps step up to 14 ps
+OPTIONS = ".option trtol=1"
 TABLE = "setup_hold.txt"
 
 BUFFERED = {"clk": ["clk"], "rst_n": ["rst_n"], "ce": ["ce"], "we": ["we"], "speed": ["speed"],
@@ -67,8 +70,9 @@ def breakpoints():
 def netlist_pwl(points):
     """The PWL of one source with every offset at the top of its span, as the deck's own waveform."""
     words, level = ["0", "0"], 0
+    spans = {test.key: test.span for test in timing.tests()}
     for time, new, key, sign in points:
-        at = time + sign * timing.SPAN[1] * PS if key else time
+        at = time + sign * spans[key][1] * PS if key else time
         words += [number(at), "0" if level == 0 else "{vdd}", number(at + EDGE), "0" if new == 0 else "{vdd}"]
         level = new
     return "pwl(" + " ".join(words) + ")"
@@ -110,11 +114,11 @@ def check(test):
     key, index, captured, pins, outputs = test.key, test.edge, test.captured, test.pin, test.outputs
     right, wrong = ("lo", "hi") if captured else ("hi", "lo")
     lines = []
-    if test.reference:
-        direction = "rise" if captured else "fall"
+    if test.reference is not None:
+        direction, start = "rise" if captured else "fall", test.reference
         lines += [f"if $run = 0",
-                  f"  meas tran q_{key} when {right}_{outputs}=$&half {direction}=1 from=$&clk{index}",
-                  f"  let delay = (q_{key} - clk{index}) * 1e12",
+                  f"  meas tran q_{key} when {right}_{outputs}=$&half {direction}=1 from=$&clk{start}",
+                  f"  let delay = (q_{key} - clk{start}) * 1e12",
                   f"  set tcq_{key} = \"$&delay\"",
                   "end"]
     pin_direction = "rise" if test.pin_rises else "fall"
@@ -170,21 +174,22 @@ def deck():
                   f"xsense{bit} bl{bit} bln{bit} sae rst_n dout{bit} vdd 0 sense_amp",
                   f"xcbl{bit} bl{bit} 0 cparasitic c=36f", f"xcbln{bit} bln{bit} 0 cparasitic c=41f",
                   f"xcdout{bit} dout{bit} 0 cparasitic c=10f"]
-    lines += ["xcpre pre_n 0 cparasitic c=30f", "xcsae sae 0 cparasitic c=30f", "xcstop stop 0 cparasitic c=15f", ""]
+    lines += ["xcpre pre_n 0 cparasitic c=30f", "xcsae sae 0 cparasitic c=30f", "xcstop stop 0 cparasitic c=15f", "", OPTIONS, ""]
 
     # control section
     stop = edge(timing.EDGES - 1) + SPACING
-    control = [f"* {timing.DECISIONS} decisions halve each span of {timing.SPAN[0]:g} to {timing.SPAN[1]:g} ps after a first run at its top,",
-               "* which gives each output's delay from CLK; a test passes when its outputs are on the right side of",
-               f"* VDD/2 at {timing.PUSHOUT:g} times that delay after CLK and still {LATE / NS:g} ns after the edge",
+    control = [f"* {timing.DECISIONS} decisions halve each span ({timing.SPAN[0]:g} to {timing.SPAN[1]:g} ps, RST_N {timing.RESET_SPAN[0]:g} to "
+               f"{timing.RESET_SPAN[1]:g} ps) after a first run",
+               "* at its top, which gives each output's delay from CLK; a test passes when its outputs are on the right side",
+               f"* of VDD/2 at {timing.PUSHOUT:g} times that delay after CLK and still {LATE / NS:g} ns after the edge",
                ".control",
                "let supply = @vdd[dc]",
                "let half = supply / 2",
                f"echo \"{' '.join(timing.HEADER)}\" > {TABLE}",
                "set run = 0"]
     for test in tests:
-        control += [f"set {test.key}_low = {timing.SPAN[0]:g}", f"set {test.key}_high = {timing.SPAN[1]:g}",
-                    f"set {test.key} = {timing.SPAN[1]:g}"]
+        control += [f"set {test.key}_low = {test.span[0]:g}", f"set {test.key}_high = {test.span[1]:g}",
+                    f"set {test.key} = {test.span[1]:g}"]
     control.append(f"repeat {timing.DECISIONS + 1}")
     body = []
     for name, source in sources.items():

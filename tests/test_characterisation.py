@@ -188,3 +188,40 @@ def test_energy_write_deck_is_current(tmp_path):
     spec.loader.exec_module(module)
     module.main(tmp_path)
     assert (tmp_path / "energy_write.sp").read_text() == (ROOT / "benches" / "energy_write.sp").read_text()
+
+
+# table script
+
+def collector():
+    spec = importlib.util.spec_from_file_location("collect_characterisation", ROOT / "scripts" / "collect_characterisation.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write_point(top, bench, folder, deck, log, post=None):
+    path = top / "spec" / bench / folder
+    path.mkdir(parents=True)
+    (path / "run.sp").write_text(deck)
+    (path / "cells.spice").write_text(".subckt athrix_column BL BLN\nX0 xcell13_s0 WLS13 BLN VSS sg13_lv_nmos w=0.3u l=0.13u\n.ends\n")
+    (path / "run.log").write_text(log)
+    if post is not None:
+        (path / "post.log").write_text(post)
+
+
+def test_table_script_reads_each_run_folder(tmp_path, capsys):
+    deck = "* run at ss, 1.08 V, -40 C\n.temp -40\n.param vdd=1.08\n.param speed=1.0\n.param vdd=1.08\n"
+    write_point(tmp_path, "read", "ss_cold_speed_1.0_temp_-40.0_vdd_1.08", deck,
+                "wl_skew_ps          =  -7.26e+01\nTotal elapsed time (seconds) = 120 \n",
+                "wrong_bits = 0\ntaa_ns = 2.5285\nbl_swing_mv = 489.99\n")
+    write_point(tmp_path, "energy_write", "ss_cold_speed_1.0_temp_-40.0_vdd_1.08", deck,
+                "write_cycle_pj      =  4.53e+00\nTotal elapsed time (seconds) = 60 \n", "wrong_bits = 2\n")
+    write_point(tmp_path, "standby", "ss_cold_speed_1.0_temp_-40.0_vdd_1.08", deck.replace(".temp -40", ".temp 27"),
+                "", "window_ns = 20\nidd_ua = 0.00395\n")
+    assert collector().main([str(tmp_path), "--limits", str(ROOT / "signoff" / "athrix.limits.toml")]) == 1
+    out = capsys.readouterr().out
+    row = next(line for line in out.splitlines() if line.startswith("ss_cold"))
+    assert row.split()[:5] == ["ss_cold", "fast", "1.08", "-40/27", "2.53"] and "no run" in row and "extracted column" in row
+    assert "energy_write at ss_cold, fast mode, 1.08 V: wrong_bits = 2" in out
+    assert "ran at 27.0 C, not at the corner's -40 C" in out
+    assert "3 runs, 3.0 CPU-minutes" in out

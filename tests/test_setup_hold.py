@@ -35,7 +35,7 @@ def boundaries():
     """A boundary offset for every test, unequal so that a swapped pair shows."""
     found = {}
     for number, test in enumerate(timing.tests()):
-        found[test.key] = -120.0 + 17.3 * number
+        found[test.key] = -120.0 + 17.3 * number if test.span == timing.SPAN else 350.0 - 440.0 * (number % 4)
     return found
 
 
@@ -43,7 +43,7 @@ def table(passes=None, supply=VDD, delays=None):
     """The deck's table for decisions that pass at or above each test's boundary, as its bisection would run."""
     passes = passes or (lambda key, offset: offset >= boundaries()[key])
     lines = [" ".join(timing.HEADER)]
-    state = {test.key: [timing.SPAN[0], timing.SPAN[1], timing.SPAN[1]] for test in timing.tests()}
+    state = {test.key: [test.span[0], test.span[1], test.span[1]] for test in timing.tests()}
     for run in range(timing.DECISIONS + 1):
         for test in timing.tests():
             low, high, offset = state[test.key]
@@ -76,20 +76,21 @@ def test_tests_of_the_deck():
     keys = [test.key for test in timing.tests()]
     assert len(keys) == len(set(keys)) == 4 * len(timing.DATA_INPUTS) + 4
     removal = next(test for test in timing.tests() if test.key == "rst_n_removal_act")
-    assert (removal.captured, removal.delay_of, removal.reference) == (0, "rst_n_recovery_act", False)
+    assert (removal.captured, removal.delay_of, removal.reference, removal.span) == (0, "rst_n_recovery_act", None, timing.RESET_SPAN)
+    recovery = next(test for test in timing.tests() if test.key == "rst_n_recovery_registers")
+    assert (recovery.captured, recovery.reference, recovery.outputs) == (1, timing.DATA_EDGES["setup_rise"], "registers")
     setup = next(test for test in timing.tests() if test.key == "din_setup_fall")
-    assert (setup.captured, setup.sign, setup.pin, setup.outputs) == (0, -1, "din0", "din")
+    assert (setup.captured, setup.sign, setup.pin, setup.outputs, setup.span) == (0, -1, "din0", "din", timing.SPAN)
 
 
 def test_known_boundaries(tmp_path):
     write_run(tmp_path, table())
     figures = dict(measure_setup_hold(tmp_path, VDD))
-    resolution = (timing.SPAN[1] - timing.SPAN[0]) / 2 ** timing.DECISIONS
     for test in timing.tests():
         # the figure is the pin offset of the hardest decision that passed, at or just above the boundary
+        resolution = (test.span[1] - test.span[0]) / 2 ** timing.DECISIONS
         pin = boundaries()[test.key] + (SKEW if test.sign < 0 else -SKEW)
-        name = f"{test.key}_ps" if test.key.startswith("rst_n") else f"{test.key}_ps"
-        assert pin <= figures[name] <= pin + resolution + 1e-3, test.key
+        assert pin <= figures[f"{test.key}_ps"] <= pin + resolution + 1e-3, test.key
     assert figures["ce_setup_ps"] == max(figures["ce_setup_rise_ps"], figures["ce_setup_fall_ps"])
     assert figures["setup_ps"] == max(figures[f"{name}_setup_ps"] for name in timing.DATA_INPUTS)
     assert figures["hold_ps"] == max(figures[f"{name}_hold_ps"] for name in timing.DATA_INPUTS)
