@@ -132,12 +132,34 @@ between runs, which is how much the time of one iteration varies on this machine
 checkerboard). The sum over the benches above is 147.7 of the 154.7 CPU-minutes; the rest is the drawn
 column's configuration, the build, the tests and the sign-off command itself.
 
+Model, logic and flow
+---------------------
+
+The model bench runs five corners, and its planted fault five more. Alone on the machine one run took
+80 CPU-s at ss_cold (``signoff sim signoff/athrix.toml model --corner ss_cold``, after the control
+block's trace was lengthened), of which the macro's read is about 50 CPU-s and the control block 29, and
+the five corners took 7.5 CPU-minutes together (``signoff sim signoff/athrix.toml model -j 3``, with the
+control block's earlier write cycle). The macro's read starts at the first CLK edge after reset and ends a
+cycle later, 9 ns in all, in place of the read bench's four cycles, and the control block runs the read
+alone, since no read figure depends on its write cycle. The flow of the control took 50 to 65 CPU-s with
+two cores, and the logic bench and the reset test a few seconds each.
+
+The clean-clone ``.ci/run`` of 82f6dc8 (2026-12-25), the first with the model, the logic bench and the
+flow, took 1,932 s of wall time on 8 cores and printed 135.9 CPU-minutes in the children of ``.ci/run``.
+A characterisation run of the datasheet held four of the cores for all of that time, so the elapsed times
+that ngspice prints for each run were up to half again their CPU time there, and the table above keeps
+the figures of the earlier runs. The CPU figure is the shell's and does not depend on that sharing, but
+it fell by 19 CPU-minutes against the run of the bisection while the work grew, which this document does
+not explain. The clean-clone run of the commit before it (2026-12-25), which failed on the model bench's
+control block at ss_cold, is not counted.
+
 Budget
 ------
 
-The whole run is within the plan's 180 CPU-minutes and about 5 above its aim of 150. On two cores it
-would take at least 78 minutes of wall time, within the 120 that CI has, before the model and the logic
-benches add their share (15 and 8 CPU-minutes in the plan). The checkerboard, pattern and read benches
+The whole run is within the plan's 180 CPU-minutes, at 135.9 CPU-minutes in the run of 82f6dc8 and
+about 170 if the model's 15 CPU-minutes and the flow's 1 are added to the 154.7 of the run before (the
+plan gave the model 15 and the logic and flow 8). On two cores 170 CPU-minutes take at least 85 minutes of
+wall time, within the 120 that CI has. The checkerboard, pattern and read benches
 remain above their aims: each whole-macro cycle that switches costs 400 to 700 iterations of about 45 ms,
 and the locked rows fix the cycles (64 checkerboard cycles in each mode, four in each of 15 pattern runs,
 three in each of 12 read runs).

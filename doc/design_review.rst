@@ -195,5 +195,8 @@ Two of the rows below come from the first cut's results.
        without an operating point, and those that judge only wrong bits use a looser truncation-error
        bound and relative tolerance; the offset bench finds each offset by bisection, and the fault on
        the read access runs on the drawn column alone. The clean-clone run of the commit that brought
-       the bisection took 154.7 CPU-minutes (CPU time document), against 179 to 195 before it.
+       the bisection took 154.7 CPU-minutes (CPU time document), against 179 to 195 before it. The model
+       bench reads the macro for one cycle from reset and runs its control block without a write, and
+       the clean-clone run of 82f6dc8, with the model, its fault, the logic bench and the flow, printed
+       135.9 CPU-minutes.
      - ``.ci/run``, which prints its CPU time beside the budget

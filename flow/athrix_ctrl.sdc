@@ -25,9 +25,9 @@ set_input_delay -clock CLK -min 0.0 $sync_inputs
 
 # RST_N is asynchronous. Its fall clears every register whatever CLK does and has no check, because
 # OpenSTA does not time clear arcs and the assertion needs none. Its rise releases the 23 registers and
-# is timed by their recovery and removal checks, in the datasheet's window for any input (0.5 ns before
-# a CLK edge, and no earlier than the edge before). The benches release it at 1 ns, 1.5 ns before the
-# first edge.
+# is timed by their recovery and removal checks in the data inputs' window (0.5 ns before a CLK edge, and
+# no earlier than the edge before) at the kit's views, which cover the fast mode's supplies. At 0.90 V the
+# datasheet asks for an earlier release. The benches release it 1.5 ns before the first edge.
 set_input_delay -clock CLK -max [expr {$clk_period - 0.5}] [get_ports RST_N]
 set_input_delay -clock CLK -min 0.0 [get_ports RST_N]
 

@@ -1,0 +1,404 @@
+Athrix datasheet
+================
+
+Athrix is a 256-bit static memory (16 words of 16 bits) on IHP SG13G2, built from sg13_lv devices on one
+supply, whose every bit recovers from a particle strike. It holds the configuration and state of a
+safety controller where ECC on so small a store would cost too much area and delay. Each bit is an
+HRLP16T cell, which stores its value on four nodes (Q, QB, S0 and S1), so that a strike at any one of
+them, or at S0 and S1 together, decays back to the stored value (Design of A Highly Reliable and Low-Power
+SRAM With Double-Node Upset Recovery for Safety-critical Applications, Section II.B).
+
+The macro is clocked by the system and times itself. A rising CLK edge with CE high starts a cycle, which
+reads or writes one word. The SPEED pin selects the fast mode, which reads within 5 ns from 1.08 to 1.32 V,
+or the slow mode, which waits for twice the bitline split and works from 0.90 to 1.32 V. Both modes run from
+-40 to 125 C. The next edge may come once the minimum cycle of the mode has passed.
+
+Every figure below names the run that made it and whether it came from the schematic, the extracted
+column (the drawn column in every column position, the periphery as schematic) or the model.
+
+Ports
+-----
+
+==========  =========  ==================================================================================
+Port        Direction  Function
+==========  =========  ==================================================================================
+CLK         input      a rising edge starts a cycle when CE is high
+CE          input      chip enable, sampled at the rising edge of CLK
+WE          input      1 writes DIN into the addressed word, 0 reads it, sampled at the rising edge
+ADDR[3:0]   input      word address, sampled at the rising edge
+DIN[15:0]   input      write data, sampled at the rising edge
+SPEED       input      1 selects the fast mode, 0 the slow mode, sampled at the rising edge
+RST_N       input      asynchronous reset, active low, clears the input registers, the cycle flag and the
+                       output latches, so DOUT is 0 under reset
+DOUT[15:0]  output     read data, valid the access time after CLK and held until the next read
+VDD, VSS    supply     one supply, 0.90 to 1.32 V
+==========  =========  ==================================================================================
+
+The inputs are registered at the CLK edge. DOUT changes only in a read and under reset. A write and a
+cycle with CE low leave it as the last read left it. Words are unknown after power-up until written, and
+reset keeps them, except a word whose write the reset interrupts.
+
+The cycle
+---------
+
+A cycle runs through these steps, all timed inside the macro.
+
+====  ============================================================================================
+Step  Event
+====  ============================================================================================
+1     CLK rises. The inputs are registered and the cycle flag ACT rises if CE is high.
+2     The precharge turns off. WLEN rises, and the addressed wordline WLS (with WLQ in a write) and
+      the replica wordline rise together through matched decode paths.
+3     The replica bitline, pulled down by 16 replica cells in the fast mode and 8 in the slow mode (or
+      by the write pull-down in a write), reaches the detector. In a read the wordline is pulled down
+      and SAE rises.
+4     The sense amplifiers decide, and the SR latches drive DOUT. DONE rises a delay line later.
+5     DONE clears ACT. SAE falls, the bitlines and the replica bitline recharge, and DONE falls.
+====  ============================================================================================
+
+A read in the fast mode::
+
+    CLK   __/~~~~~~~~~~~~~~~~~\________________________/~~~
+    ADDR  ==X=====================X=========================   (setup before, hold after the edge)
+    ACT   ____/~~~~~~~~~~~~~~~~~~~~~~~~\_____________________
+    WLS   _________/~~~~~~~~\____________________________
+    RBL   ~~~~~~~~~~~~\______________/~~~~~~~~~~~~~~~~~~~~~~
+    SAE   ______________/~~~~~~~~~~~~\_________________________
+    DOUT  ==================X=====================================  (valid the access time after CLK)
+    DONE  ___________________/~~~~~~~~~~\______________________
+                                         |<- next edge after DONE has fallen
+
+A cycle whose CLK edge comes while DONE is still high, or before the cycle flag has recovered from DONE's
+fall, is lost, because DONE holds the cycle flag clear through its asynchronous reset.
+
+Timing
+------
+
+Every input pin goes to one register of the control, so the macro's setup and hold are those of these
+registers with the macro's loads, measured at the pins on the control's transistor netlist (the setup and
+hold bench, ``make characterise-setup-hold`` on e20ddf9 with the characterisation benches, 2026-12-25,
+schematic). The figures are the worst over the input classes (CE, WE, SPEED, ADDR and DIN differ by a few
+ps) and over both data edges. A negative removal means that RST_N may be released that long before an edge
+that is still to be ignored.
+
+=========  =======  ==========  =========  ===============  ==============  ==============
+corner     VDD (V)  setup (ns)  hold (ns)  RST_N recovery   RST_N removal   CLK to Q (ns)
+                                           (ns)             (ns)
+=========  =======  ==========  =========  ===============  ==============  ==============
+tt         0.90     0.18        0.09       0.67             -0.46           0.81
+tt         1.32     0.06        0.02       0.23             -0.15           0.34
+ss_cold    0.90     0.28        0.19       1.06             -0.75           1.19
+ss_cold    1.32     0.07        0.03       0.28             -0.19           0.39
+ff_hot     0.90     0.13        0.04       0.42             -0.28           0.55
+ff_hot     1.32     0.06        0.01       0.20             -0.13           0.29
+sf_cold    0.90     0.24        0.13       0.74             -0.52           0.89
+sf_cold    1.32     0.06        0.03       0.24             -0.16           0.32
+fs_hot     0.90     0.16        0.05       0.57             -0.38           0.79
+fs_hot     1.32     0.07        0.01       0.23             -0.15           0.37
+=========  =======  ==========  =========  ===============  ==============  ==============
+
+Over the whole range the inputs must therefore be valid 0.3 ns before the CLK edge and held 0.2 ns after
+it, and RST_N must be released 1.1 ns before the first edge that is to start a cycle. The benches give
+0.5 ns of setup, hold the inputs until the next cycle starts and release RST_N 1.5 ns before the first edge.
+In the fast mode's range the control's routed netlist also meets the 0.5 ns setup and 0 ns hold of its
+constraints at the kit's slow and fast corners (Control logic, below).
+
+The minimum cycle is set at ss_cold, the slowest corner, where the read bench ran at shortened periods
+(``make characterise-cycle`` on e20ddf9 with the characterisation benches, 2026-12-25, extracted column). A
+period passes when every cycle ends with DONE low before the next edge and every read is right.
+
+=====  =======  ===========  ===========  ===============
+mode   VDD (V)  passes (ns)  fails (ns)   minimum cycle
+=====  =======  ===========  ===========  ===============
+fast   1.08     4.8, 5.2     4.4, 4.6     4.8 ns
+slow   0.90     9.3, 9.6     8.4, 9.0     9.3 ns
+=====  =======  ===========  ===========  ===============
+
+In each failing run the cycle after the write was lost. DONE was already low at its edge, but the cycle
+flag, which DONE holds clear through an asynchronous reset, had not yet recovered from it. The benches of
+the specification run at 6 ns (fast) and 12 ns (slow).
+
+Access time, energy and standby current
+---------------------------------------
+
+Access time is CLK to DOUT at 0.5 VDD, the worse of both DOUT edges over a read right after a write of the
+opposite data and the read that follows it. Read and write energy are the macro's VDD charge over one cycle
+times VDD, at the benches' cycle of 6 ns (fast) and 12 ns (slow), with every word held, and the write inverts
+every bit of a held word. Standby is the VDD current with the clock stopped and every word held, once
+settled. Every figure comes from the extracted column, run by ``make characterise-corners`` on e20ddf9 with
+the characterisation benches (2026-12-25), the corner's temperature kept and the supply set as given.
+
+=======  ====  =======  ========  =========  ==========  ============
+corner   mode  VDD (V)  taa (ns)  read (pJ)  write (pJ)  standby (uA)
+=======  ====  =======  ========  =========  ==========  ============
+tt       fast  1.08     1.97      3.89       4.72        0.0451
+tt       fast  1.32     1.26      5.93       7.27        0.0966
+tt       slow  0.90     3.37      2.64       3.17        0.0287
+tt       slow  1.08     2.02      3.93       4.72        0.0442
+tt       slow  1.32     1.29      5.99       7.27        0.0949
+ss_cold  fast  1.08     2.53      3.77       4.53        0.00395
+ss_cold  fast  1.32     1.47      5.76       7.04        0.0122
+ss_cold  slow  0.90     5.08      2.56       3.05        0.00144
+ss_cold  slow  1.08     2.60      3.85       4.58        0.00366
+ss_cold  slow  1.32     1.50      5.82       7.06        0.0117
+ff_hot   fast  1.08     1.54      4.15       5.34        7.86
+ff_hot   fast  1.32     1.10      6.44       8.32        9.11
+ff_hot   slow  0.90     2.27      2.91       3.68        7.13
+ff_hot   slow  1.08     1.57      4.23       5.39        7.89
+ff_hot   slow  1.32     1.12      6.55       8.40        9.14
+sf_cold  fast  1.08     1.96      3.84       4.93        0.013
+sf_cold  fast  1.32     1.20      5.84       7.55        0.0333
+sf_cold  slow  0.90     3.59      2.57       3.34        0.006
+sf_cold  slow  1.08     2.01      3.90       4.94        0.0125
+sf_cold  slow  1.32     1.23      5.89       7.54        0.0325
+fs_hot   fast  1.08     1.98      4.06       4.80        1.9
+fs_hot   fast  1.32     1.35      6.16       7.45        2.28
+fs_hot   slow  0.90     3.12      2.79       3.23        1.69
+fs_hot   slow  1.08     2.03      4.11       4.82        1.9
+fs_hot   slow  1.32     1.38      6.27       7.47        2.27
+=======  ====  =======  ========  =========  ==========  ============
+
+At the specification's own points the sign-off run of 82f6dc8 gives 4.84 pJ for a fast-mode read at tt,
+1.2 V and 27 C, above the limit of 4 pJ, and 9.11 uA of standby at ff_hot, 1.32 V and 125 C, above the
+limit of 5 uA. Both rows stand open. Standby is out of reach after three recorded attempts ("standby,
+attempt 1" to "attempt 3"), because the 272 cells, the 23 flip-flops of the control and the leakage of the
+precharged bitlines into the cells draw 5.65 uA before any other periphery (rows-not-met document).
+
+Upsets
+------
+
+A strike is a current source from the struck node to VSS, I(t) = Q / (ta - tb) (exp(-t/ta) - exp(-t/tb)),
+with Q = 20 fC (40 fC for the stretch rows), ta = 200 ps and tb = 50 ps, so it peaks at 63 uA 92 ps after
+it starts for 20 fC. Each strike drives its node toward the opposite rail. A node at 1 loses the charge and
+a node at 0 gains it. The upset bench strikes its own cell of the drawn column for each of the eight
+single-node cases (Q, QB, S0 and S1 in both stored values), the double strike on S0 and S1 in both values,
+a strike right after a read of the struck cell, and the double strike at 40 fC, each from the cell's
+settled hold level.
+
+Recovery is counted from the start of the strike to the moment after which every storage node of the
+struck cell stays within 0.1 VDD of its rail to the end of the 10 ns window. A node that never returns
+gives the window's length. The time back to within 0.1 VDD of each node's level before the strike is
+given beside it.
+
+The tables give every strike's recovery in the sign-off run (``signoff run signoff/athrix.toml`` in
+``.ci/run`` on a clean clone of 82f6dc8, extracted column). Each cell gives the time back into the band and
+the time back to within 0.1 VDD of the level before the strike, in ns, and 10 is the whole window (no
+return). After a read the struck Q starts from the level the read left (Q 1.07 V and S1 0.93 V at tt,
+1.08 V), and it returns to its rail rather than to that level, so its second figure is the window's. At
+1.32 V a 20 fC strike at a low S0 or S1 moves it by less than the 0.132 V band and counts as recovered at
+once (0.00).
+
+At 0.90 V (band / back to the level before the strike, ns):
+
+============================  =============  =============  =============  =============  =============
+strike                        tt             ss_cold        ff_hot         sf_cold        fs_hot       
+============================  =============  =============  =============  =============  =============
+stored 0, Q                   10 / 10        10 / 10        6.69 / 4.61    10 / 10        10 / 10      
+stored 0, QB                  0.48 / 0.48    10 / 0.61      0.45 / 0.45    0.45 / 0.45    0.54 / 0.54  
+stored 0, S0                  1.00 / 1.00    10 / 1.50      0.87 / 0.87    0.95 / 0.95    1.14 / 1.14  
+stored 0, S1                  0.43 / 0.43    10 / 0.57      0.40 / 0.40    0.51 / 0.51    0.42 / 0.42  
+stored 1, Q                   0.48 / 0.48    10 / 0.60      0.44 / 0.44    0.45 / 0.45    0.53 / 0.53  
+stored 1, QB                  10 / 10        10 / 10        7.40 / 5.06    10 / 10        10 / 10      
+stored 1, S0                  0.43 / 0.43    10 / 0.56      0.39 / 0.39    0.51 / 0.51    0.42 / 0.42  
+stored 1, S1                  1.00 / 1.00    10 / 1.46      0.87 / 0.87    0.94 / 0.94    1.14 / 1.14  
+stored 1, Q after a read      0.47 / 10      10 / 10        0.44 / 10      0.45 / 10      0.52 / 10    
+stored 0, QB after a read     0.47 / 0.46    10 / 0.58      0.44 / 0.42    0.45 / 0.44    0.53 / 0.50  
+stored 0, S0 and S1           1.69 / 1.69    4.08 / 4.08    1.10 / 1.10    1.96 / 1.96    1.65 / 1.65  
+stored 1, S0 and S1           4.43 / 4.43    10 / 10        1.67 / 1.67    6.83 / 6.83    3.45 / 3.45  
+stored 0, S0 and S1, 40 fC    2.79 / 2.79    5.34 / 5.34    2.01 / 2.01    3.08 / 3.08    2.70 / 2.70  
+stored 1, S0 and S1, 40 fC    5.94 / 5.94    10 / 10        3.03 / 3.03    7.94 / 7.94    4.85 / 4.85  
+============================  =============  =============  =============  =============  =============
+
+At 1.08 V (band / back to the level before the strike, ns):
+
+============================  =============  =============  =============  =============  =============
+strike                        tt             ss_cold        ff_hot         sf_cold        fs_hot       
+============================  =============  =============  =============  =============  =============
+stored 0, Q                   10 / 10        10 / 10        4.52 / 3.22    10 / 10        10 / 10      
+stored 0, QB                  0.35 / 0.35    0.40 / 0.40    0.34 / 0.34    0.32 / 0.32    0.40 / 0.40  
+stored 0, S0                  0.67 / 0.67    6.44 / 0.83    0.64 / 0.64    0.63 / 0.63    0.77 / 0.77  
+stored 0, S1                  0.25 / 0.25    0.54 / 0.27    0.27 / 0.27    0.26 / 0.26    0.28 / 0.28  
+stored 1, Q                   0.35 / 0.35    0.40 / 0.40    0.34 / 0.34    0.32 / 0.32    0.40 / 0.40  
+stored 1, QB                  10 / 10        10 / 10        4.96 / 3.49    10 / 10        10 / 10      
+stored 1, S0                  0.25 / 0.25    0.72 / 0.27    0.27 / 0.27    0.25 / 0.25    0.28 / 0.28  
+stored 1, S1                  0.68 / 0.68    0.84 / 0.84    0.64 / 0.64    0.63 / 0.63    0.77 / 0.77  
+stored 1, Q after a read      0.34 / 10      0.39 / 10      0.33 / 10      0.31 / 10      0.39 / 10    
+stored 0, QB after a read     0.35 / 0.34    0.39 / 0.39    0.33 / 0.32    0.32 / 0.31    0.39 / 0.37  
+stored 0, S0 and S1           0.75 / 0.75    1.22 / 1.22    0.67 / 0.67    0.75 / 0.75    0.82 / 0.82  
+stored 1, S0 and S1           0.90 / 0.90    2.79 / 2.79    0.69 / 0.69    1.05 / 1.05    0.92 / 0.92  
+stored 0, S0 and S1, 40 fC    1.72 / 1.72    2.71 / 2.71    1.36 / 1.36    1.78 / 1.78    1.83 / 1.83  
+stored 1, S0 and S1, 40 fC    3.15 / 3.15    8.72 / 8.72    2.13 / 2.13    3.72 / 3.72    2.97 / 2.97  
+============================  =============  =============  =============  =============  =============
+
+At 1.32 V (band / back to the level before the strike, ns):
+
+============================  =============  =============  =============  =============  =============
+strike                        tt             ss_cold        ff_hot         sf_cold        fs_hot       
+============================  =============  =============  =============  =============  =============
+stored 0, Q                   10 / 10        10 / 10        2.90 / 2.17    10 / 10        10 / 6.47    
+stored 0, QB                  0.24 / 0.24    0.25 / 0.25    0.23 / 0.23    0.18 / 0.18    0.29 / 0.29  
+stored 0, S0                  0.50 / 0.50    0.54 / 0.54    0.49 / 0.49    0.45 / 0.45    0.56 / 0.56  
+stored 0, S1                  0.00 / 0.00    0.21 / 0.00    0.00 / 0.00    0.00 / 0.00    0.00 / 0.00  
+stored 1, Q                   0.24 / 0.24    0.26 / 0.26    0.23 / 0.23    0.19 / 0.19    0.29 / 0.29  
+stored 1, QB                  10 / 10        10 / 10        3.14 / 2.31    10 / 10        10 / 7.14    
+stored 1, S0                  0.00 / 0.00    0.37 / 0.00    0.00 / 0.00    0.00 / 0.00    0.00 / 0.00  
+stored 1, S1                  0.50 / 0.50    0.54 / 0.54    0.49 / 0.49    0.45 / 0.45    0.56 / 0.56  
+stored 1, Q after a read      0.22 / 10      0.24 / 10      0.22 / 10      0.18 / 1.20    0.27 / 10    
+stored 0, QB after a read     0.22 / 0.23    0.24 / 0.25    0.22 / 0.23    0.18 / 0.20    0.27 / 0.27  
+stored 0, S0 and S1           0.51 / 0.51    0.55 / 0.55    0.50 / 0.50    0.46 / 0.46    0.57 / 0.57  
+stored 1, S0 and S1           0.51 / 0.51    0.56 / 0.56    0.50 / 0.50    0.47 / 0.47    0.58 / 0.58  
+stored 0, S0 and S1, 40 fC    0.90 / 0.90    1.26 / 1.26    0.77 / 0.77    0.87 / 0.87    1.00 / 1.00  
+stored 1, S0 and S1, 40 fC    1.63 / 1.63    3.24 / 3.24    0.99 / 0.99    1.79 / 1.79    1.78 / 1.78  
+============================  =============  =============  =============  =============  =============
+
+
+Single-node recovery, out of reach
+  Single-node recovery misses its limits of 2 ns (1.08 V and up) and 4 ns (0.90 V) at every corner but
+  ff_hot, where it takes 3.14 ns at 1.32 V, 4.96 ns at 1.08 V and 7.40 ns at 0.90 V. The low one of Q and
+  QB is pulled down only through P5 or P6. After a strike lifts it, it falls quickly to about one PMOS
+  threshold and then only by subthreshold current, so it stays above its band for microseconds. Three
+  attempts on each row are recorded ("snu_recovery, attempt 1" to "attempt 3" and "snu_recovery_low,
+  attempt 1" to "attempt 3"), and the rows are printed unmet and out of reach. The analysis is in the
+  rows-not-met document and the one-cell study.
+
+Double-node recovery at -40 C and at 0.90 V
+  The double strike recovers within 2 ns at 1.08 and 1.32 V at every corner but ss_cold (2.79 ns at
+  1.08 V), and within 4 ns at 0.90 V at ff_hot and fs_hot only. The settled low Q at ss_cold sits at the
+  edge of its band before any strike, because the gate current of P3 and P1 into Q exceeds what P5 sinks
+  there, and at 0.90 V the drawn tile's wiring on S0 and S1 slows their return through P1 and P4. Both
+  rows stand open. At 40 fC (stretch rows) the double strike recovers in 0.99 to 8.72 ns from 1.08 V up and
+  in 3.03 to 10 ns at 0.90 V.
+
+Cell and column
+---------------
+
+The cell is drawn once in Magic and placed 16 times in the column, every second row mirrored so that
+neighbouring rows share a supply rail (the drawn-column document gives the tile, its wells and ties, and
+the extraction). Sizes are drawn as ``make layout`` prints them.
+
+=====================  ========================
+Item                   Drawn
+=====================  ========================
+cell (tile)            19.89 um by 7.70 um, 153.15 um2
+column of 16 cells     19.89 um by 123.60 um, 2458.4 um2
+bitline wiring         35.7 fF (BL), 40.6 fF (BLN), extracted
+=====================  ========================
+
+The node spacing is the smallest drawn distance between the diffusions of each pair of storage nodes, and
+the same with the island wells of P5 (q_foot, counted with Q) and P6 (qb_foot, counted with QB), over the
+cell, the mirrored rows above and below and the columns that abut on either side. A double strike on QB
+and S0, or on QB and S1, flips the cell, so the reference paper asks for a wide separation of those pairs
+(Section II.B), and every diffusion and well of QB is drawn at least 2 um from every diffusion of S0 and S1.
+
+=========  ==================  ==========================
+Pair       diffusion (um)      diffusion or well (um)
+=========  ==================  ==========================
+Q, QB      0.62                0.62
+Q, S0      2.02                2.02
+Q, S1      0.90                0.90
+QB, S0     3.11                2.00
+QB, S1     2.02                2.02
+S0, S1     0.78                0.78
+=========  ==================  ==========================
+
+.. image:: plots/column_layout.png
+
+The split wordline
+------------------
+
+The reference cell has one wordline on all four access devices (Design of A Highly Reliable and Low-Power
+SRAM With Double-Node Upset Recovery for Safety-critical Applications, Section II.A). Athrix splits it.
+WLS opens N8 and N10, which join S1 to BL and S0 to BLN, on every access, and WLQ opens N7 and N9, which
+join Q to BL and QB to BLN, on writes only. A write still uses all four devices as in the reference, and
+the row driver raises WLQ only when WE is registered high.
+
+With one wordline a read ties the low one of Q and QB to a bitline held at VDD. P5 and P6 cannot pull a
+node below a PMOS threshold, so the read lifts that node to about VDD/2, and it stays near 0.45 V for
+microseconds after the read, with P1 and P3 starved of gate drive. A strike at QB right after such a read
+was estimated in the design review to flip the cell at ss_cold and 0.90 V (finding 2). The split wordline reads through N8, N4 and
+N5 (or N10, N1 and N2) and never connects Q or QB to a bitline, and the upset bench's strikes right after a
+read show that the cell keeps its value.
+
+The model
+---------
+
+The model (``model/athrix.sv``) is a real-number SystemVerilog model with the macro's pins, one module a
+block: the control's own RTL with its clock-to-output delay, the replica bitline and detector with the
+SPEED tap, the decoder and wordline delay, the bitline slew from the cell's read current and the bitline
+capacitance, the sense delay against the split, and the output stage. It stores data, reads and writes in
+both modes, and gives DOUT its time. The model bench fits its parameters at each corner from block
+simulations on transistors, reads a word of ones in the model and on the whole macro, and compares the
+two fast-mode access times. The specification holds the model within 15 % of the transistors at each
+corner.
+
+The fitted parameters and both access times of the sign-off run (model bench at 1.08 V and fast mode at
+each corner, blocks and macro on the extracted column) are:
+
+====================================  =========  =========  =========  =========  =========
+quantity                              tt         ss_cold    ff_hot     sf_cold    fs_hot   
+====================================  =========  =========  =========  =========  =========
+CLK to ACT (ps)                       357        465        263        351        353      
+ACT to WLEN (ps)                      278        349        217        263        286      
+WLEN to wordline (ps)                 462        585        368        457        468      
+replica wordline to RBL start (ps)    143        184        103        131        146      
+C_RBL (fF)                            108        137        74.0       129        76.0     
+I_REPLICA (uA)                        51.2       40.0       59.1       45.1       53.7     
+V_DET (V)                             0.605      0.573      0.646      0.625      0.592    
+detector to SAE (ps)                  188        233        160        193        194      
+I_CELL (uA)                           51.2       40.0       59.1       45.1       53.7     
+C_BL (fF)                             59.5       57.8       59.6       56.4       63.0     
+T_SENSE (ps)                          149        188        124        159        142      
+TAU (ps)                              8.81       10.7       7.92       9.18       8.7      
+output stage, rise (ps)               297        367        248        288        315      
+model access (ns)                     1.95       2.49       1.53       1.94       1.96     
+macro access (ns)                     2          2.58       1.56       1.99       2.01     
+error (%)                             2.64       3.36       2.1        2.55       2.57     
+====================================  =========  =========  =========  =========  =========
+
+The model reads 2.1 to 3.4 % early at every corner. It takes the replica wordline to rise with a data
+wordline, while in the macro it rises 25 to 125 ps later (``wl_skew_ps`` of the read bench), which is of
+the size of the difference. C_RBL is an effective capacitance fitted from the two taps, and
+it also holds the tap switch's resistance in the fast mode. The model's default parameters
+(``model/athrix_typical.sv``) are the fit at tt and 1.2 V with the control block's write cycle, and the
+logic bench runs with them.
+
+Control logic
+-------------
+
+The control is the synthesisable RTL ``athrix_ctrl`` (23 registers). Its reset test runs in Icarus with
+every input unknown and RST_N asserted, on the RTL and on the gate netlist that the transistor benches
+simulate, and counts the outputs still unknown. The kit's OpenROAD flow places and routes it, and
+OpenSTA times the routed netlist with its extracted parasitics at the kit's slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) corners with a 5 % derate, at a 6 ns clock with 0.5 ns of input setup and outputs due
+1 ns after the edge. DONE clears the cycle flag asynchronously and is constrained by its measured edges,
+so the recovery and removal of that clear are timed.
+
+=================  ==========================================  ======================
+Check              Figure                                      Limit
+=================  ==========================================  ======================
+logic_reset        0 unknown outputs, RTL and gate netlist     0
+logic_bench        0 failed checks of 397                      0
+flow_setup         0.038 ns (slow corner), 0.362 ns (fast)     not negative
+flow_hold          0.097 ns (slow corner), 0.040 ns (fast)     not negative
+flow_violations    0                                           0
+=================  ==========================================  ======================
+
+These figures come from the ``logic`` and ``flow`` benches of the sign-off run named under Upsets. The flow
+took about 50 CPU-seconds. The worst setup path is the WR output at the slow corner, which drives the
+write drivers of all 16 columns, and the worst hold path a DIN input at the fast corner.
+
+Plots
+-----
+
+.. image:: plots/read_cycle.png
+
+.. image:: plots/strikes.png
+
+.. image:: plots/access_supply.png
+
+.. image:: plots/column_layout.png
+
+The plots are drawn by ``scripts/plot_figures.py``. The read cycle is the read bench at ss_cold, 1.08 V,
+fast mode, and the strikes are the upset bench at tt, 1.08 V, both from the sign-off run of 82f6dc8 on the
+extracted column. Access time against supply comes from the characterisation table above, and the layout
+plot from ``make layout-plot``.

@@ -29,8 +29,8 @@ down by all sixteen replica cells in the fast mode and by eight in the slow mode
 amplifiers fire and when the wordlines fall. On a read a second detector on the replica bitline also
 pulls the selected wordline down directly, ahead of the decode path. A new edge may come once DONE is low again, which also covers the
 recharge of a bitline that a write emptied. The benches run at a cycle of 6 ns in the fast mode and 12 ns
-in the slow mode with 0.5 ns of input setup, and these stand as the minimum cycle and setup time until the
-datasheet measures them.
+in the slow mode with 0.5 ns of input setup. The datasheet gives the minimum cycle of each mode and the
+setup and hold of every input as measured on the extracted column and the control.
 
 ## Ports
 
@@ -49,8 +49,9 @@ datasheet measures them.
 ## Results
 
 The figures below come from the whole `signoff run signoff/athrix.toml` that `.ci/run` made on a clean
-clone of the commit that measures the offset by bisection (2026-12-25), with the extracted column in every column position, unless the row names another run. Rows
-marked open stand in `signoff/pending`, with their analysis in the document on rows not met.
+clone of 82f6dc8 (2026-12-25), with the extracted column in every column position, unless the row names
+another run. Rows marked open stand in `signoff/pending`, with their analysis in the document on rows not
+met, and the rows out of reach have three recorded attempts each.
 
 | Row | Limit | Figure | Worst at | State |
 |---|---|---|---|---|
@@ -67,26 +68,40 @@ marked open stand in `signoff/pending`, with their analysis in the document on r
 | dnu_recovery: 20 fC at S0 and S1 | 2 ns | 0.47 to 1.05 ns; 2.79 ns | ss_cold | open |
 | dnu_recovery_low: the same at 0.90 V | 4 ns | 1.67 to 3.45 ns; 4.43, 6.83 and 10 ns | tt, sf_cold, ss_cold | open |
 | dnu_40fc, dnu_40fc_low (stretch) | 2 ns, 4 ns | 0.99 to 10 ns | ss_cold | missed |
-| standby: clock stopped, ff_hot | 5 uA | 9.11 uA | ff_hot | open |
+| standby: clock stopped, ff_hot | 5 uA | 9.11 uA | ff_hot | open, out of reach |
 | read_energy: one fast read, tt | 4 pJ | 4.84 pJ | tt | open |
 | column_function: drawn column alone | 0 wrong bits | 0 at every corner, 0.90 and 1.32 V (`signoff run signoff/athrix_column.toml`) | | met |
-| model_taa, logic_bench, logic_reset, flow rows | | not built yet | | open |
+| model_taa: model against transistors, fast-mode access, 1.08 V | 15 % | 2.10 to 3.36 % (model 2.49 ns, macro 2.58 ns) | ss_cold | met |
+| logic_bench: self-checking bench around the model | 0 failures | 0 of 397 checks | | met |
+| logic_reset: unknown outputs under reset, RTL and gates | 0 | 0 | | met |
+| flow_setup, flow_hold: routed control, 5% derate | 0 ns | 0.038 ns setup (slow), 0.040 ns hold (fast) | | met |
+| flow_violations: detailed routing | 0 | 0 | | met |
 
 The split figures above are the mean less 3 sigma of the 20 samples of each mode at tt. The read bench's
 bitline swing is 478 mV at tt, 1.08 V, fast mode. The replica wordline rises 25 to 125 ps after the data
 wordline (`wl_skew_ps` of the read bench) across the corners. After a write the bitlines are back within
 0.02 mV of VDD when DONE falls (`recharge_mv` of the split bench, first cut), so the opposite-data read
-that follows at the 6 ns and 12 ns cycle of the benches sees no leftover difference. The planted
-read-access fault (read access devices on the wrong bitlines, in the schematic and the layout) is judged
-in the drawn column's configuration, where all five reads of the column come out wrong at every corner and column_function fails.
+that follows at the 6 ns and 12 ns cycle of the benches sees no leftover difference.
+
+Four planted faults are caught in that run. The read access devices on the wrong bitlines (schematic and
+layout) fail column_function, and the wells of P5 and P6 tapped to VDD fail LVS, both in the drawn
+column's configuration. The read stop of the replica's dummy row tied to VDD slows the replica wordline,
+which the model takes to match a data row, and fails model_taa. The SPEED register left out of reset fails
+logic_reset.
+
+The datasheet (doc/datasheet.rst) gives every figure at every corner and supply, the setup and hold of
+each input, the minimum cycle in each mode and the recovery of every strike.
 
 ![read cycle](doc/plots/read_cycle.png)
 
 ![strikes](doc/plots/strikes.png)
 
-The plots are drawn by `scripts/plot_figures.py` from the first cut's sign-off run: the read bench at ss_cold,
-1.08 V, fast mode, and the upset bench at tt, 1.08 V. The strike at the low Q leaves Q at 0.29 V after
-10 ns, above its 0.108 V band, while the double strike on S0 and S1 recovers in 1.39 ns.
+![access time](doc/plots/access_supply.png)
+
+The plots are drawn by `scripts/plot_figures.py`: the read bench at ss_cold, 1.08 V, fast mode, and the
+upset bench at tt, 1.08 V, from the sign-off run named above, and access time against supply from the
+characterisation run of the datasheet. The strike at the low Q leaves Q at 0.21 V after 10 ns, above its
+0.108 V band, while the double strike on S0 and S1 recovers in 0.75 ns (stored 0) and 0.90 ns (stored 1).
 
 ## Drawn column
 
@@ -161,6 +176,11 @@ in `signoff/pending`, so the macro is not signed off yet.
 | `make layout-plot` | draws the lowest two tiles of the column from its GDS with KLayout |
 | `make cell-study` | runs the one-cell bench at tt, ss_cold, ff_hot and ss_cold at 0.90 V |
 | `make crossings` | runs the one-cell, pattern and read benches at six crossings of the ranges, outside CI (logs in build/crossings, results in the document on corner crossings); it lists a crossing with a missed row and fails at the end |
+| `make logic` | runs the reset test and the self-checking bench around the model in Icarus |
+| `make flow` | runs the control through the kit's OpenROAD flow in build/flow and times it at the slow and fast corners |
+| `make model-typical` | fits the model at tt and 1.2 V with the control block's write cycle and writes its default parameters, `model/athrix_typical.sv` |
+| `make characterise` | runs the datasheet's characterisation outside CI: access, energy and standby at every corner and supply (`characterise-corners`), setup and hold (`characterise-setup-hold`) and the minimum cycle (`characterise-cycle`), logs and tables in build/characterisation |
+| `python3 scripts/plot_figures.py READ UPSET --access TABLE` | draws the datasheet's plots from a read and an upset run folder and the characterisation table (needs matplotlib) |
 
 `make check` is the test command, and `.ci/run` runs it after installing pytest and NumPy. It prints its
 wall time and, with the shell's `times`, the CPU time of every process it started, beside the plan's budget of
@@ -189,6 +209,8 @@ therefore finds no cell node in the whole-macro decks.
 | A script of the project's own for LU.b and the wide-line spacing | The sign-off DRC of the drawn column runs the kit's main and maximal decks, which hold both rules (LU.b, M1.e, M1.f, M2.e and the rest). The layout script designs to both as named constants and checks its own tie distance and rail spacing |
 | Stability and start-up | The macro has no feedback amplifier and no self-biased block |
 | Noise | No row of the specification asks for it |
+| The routed control at transistor level | The transistor benches simulate the Yosys netlist of `make ctrl`, which has no clock tree; the flow's routed netlist is timed in OpenSTA but not simulated |
+| The gate-level reset test under Debian's Icarus 12 | The kit's flip-flop models clock through the delayed signals of their timing checks, which Icarus 12 leaves undriven, so that run counts every output unknown; the image's Icarus 13 runs it |
 
 ## Layout of the repository
 
@@ -197,12 +219,14 @@ therefore finds no cell node in the whole-macro decks.
 | cells | xschem leaf cells: `hrlp16t`, `replica_cell`, `replica_timer`, `predecoder`, `row_driver`, `precharge`, `write_driver`, `sense_amp` |
 | spice | SPICE levels above the leaves: `athrix_column`, `replica_column`, `row_decoder` and the top `athrix` |
 | rtl | the control `athrix_ctrl` in SystemVerilog |
+| model | the real-number SystemVerilog model of the macro and its typical parameters |
+| flow | the configuration and constraints of the control's OpenROAD flow |
 | layout | the Magic script that draws the array column `athrix_column` |
-| benches | ngspice benches, run by signoff |
-| athrix_meas | the measurement code that each bench runs as its post step, and the benches' cycle plans |
+| benches | ngspice benches, run by signoff, the model bench's block decks (benches/model) and the SystemVerilog testbenches |
+| athrix_meas | the measurement code that each bench runs as its post step, the benches' cycle plans, and the command benches of the model, the logic and the flow |
 | scripts | synthesis, the SPICE writer of the control, the generators of the regular netlists, the whole-macro benches and the reset levels, and the plots |
 | signoff | the configurations of the macro and of the drawn column, the copies of the locked limits and the pending list |
-| doc | design review, one-cell study, drawn column, rows not met, corner crossings, CPU time, design failures |
+| doc | datasheet, characterisation, design review, one-cell study, drawn column, rows not met and their attempts, corner crossings, CPU time, design failures |
 | tests | tests of the measurement code, and the planted faults |
 | crossings | the configuration that adds the crossing corners to the macro's, for `make crossings` |
 
