@@ -60,6 +60,7 @@ met, and the rows out of reach have three recorded attempts each.
 | taa_fast: fast-mode access, 1.08 V | 5 ns | 2.53 ns | ss_cold | met |
 | taa_fast_hot: slow process, 125 C | 5 ns | 2.49 ns | ss, 125 C | met |
 | taa_slow: slow-mode access, 0.90 V | 12 ns | 5.08 ns | ss_cold | met |
+| taa_slow_hot: slow process, 125 C, 0.90 V | 12 ns | 4.16 ns | ss, 125 C | met |
 | taa_slow_cold (stretch): 0.90 V, -40 C | 8 ns | 5.08 ns | ss_cold | met |
 | split_fast: mean less 3 sigma, 20 samples | over 6 offset sigma | 189 mV, 20 sigma | tt | met |
 | split_slow: the same at 0.90 V | over 6 offset sigma | 168 mV, 18 sigma | tt | met |
