@@ -110,12 +110,20 @@ CONTROL = ["t_clk_act", "t_act_pre", "t_act_wlen", "t_wlen_wl", "bl_slope", "t_w
 CONTROL_WRITE = ["t_act_det_write", "t_done_wlen_write", "t_wlen_wlq", "t_wlen_wlq_fall", "t_wlq_flip"]
 
 
+def bitline(currents, control):
+    """The cell's read current, on whichever bitline it reads, and the bitline capacitance of its slope."""
+    cell = max(-currents["i_bl"], -currents["i_bln"])
+    if cell <= 0.0 or control["bl_slope"] <= 0.0:
+        raise MeasureError(f"read current {cell:.3g} A or bitline slope {control['bl_slope']:.3g} V/s is not positive")
+    return cell, cell / control["bl_slope"]
+
+
 def fit(vdd, currents, control, replica, sense):
     """The model's parameters from the block runs, in SI units under the model's own names."""
-    cell = max(-currents["i_bl"], -currents["i_bln"])
+    cell, capacitance = bitline(currents, control)
     replica_cell = -currents["i_replica"]
-    if cell <= 0.0 or replica_cell <= 0.0:
-        raise MeasureError(f"read currents {cell:.3g} and {replica_cell:.3g} A are not positive")
+    if replica_cell <= 0.0:
+        raise MeasureError(f"replica read current {replica_cell:.3g} A is not positive")
     if not 0.0 < currents["v_det"] < vdd:
         raise MeasureError(f"detector threshold {currents['v_det']:.3g} V lies outside the supply")
 
@@ -156,7 +164,7 @@ def fit(vdd, currents, control, replica, sense):
         "T_WLEN_WL": control["t_wlen_wl"],
         "T_STOP_WL": control["t_det_wloff"] - control["t_det_stop"],
         "I_CELL": cell,
-        "C_BL": cell / control["bl_slope"],
+        "C_BL": capacitance,
         "T_WL_BL": control["t_wl_bl"],
         "T_SENSE": mean_y - slope * mean_x,
         "TAU": -slope,
@@ -253,7 +261,7 @@ def measure(folder, netlist, vdd, speed, kit, typical=None):
     control = expect(simulate(folder, BLOCKS / "control.sp", deck), CONTROL + (CONTROL_WRITE if typical else []), source="control.sp")
     replica = expect(simulate(folder, BLOCKS / "replica.sp"), ["t_rwl_det"], runs=2, source="replica.sp")
     # the sense block's bitlines carry the column's fitted capacitance
-    cbl = max(-currents["i_bl"], -currents["i_bln"]) / control["bl_slope"]
+    _, cbl = bitline(currents, control)
     (folder / "bitlines.spice").write_text(f".param cbl={cbl:.6e} cbln={cbl + wires['BLN'] - wires['BL']:.6e}\n")
     sense_names = ["t_det_sae", "sae_rise"] + [f"{kind}_{stored}{index}" for index in range(len(SPLITS))
                                                for kind in ("decided", "dout") for stored in ("one", "zero")]

@@ -274,3 +274,12 @@ Control block's trace shorter than the cycle at ss_cold
   bench failed at ss_cold and the planted replica fault could catch nothing. The trace now runs a whole
   period after each cycle's edge, and the bench gives 3.36 % at ss_cold (``signoff sim
   signoff/athrix.toml model --corner ss_cold``).
+
+Setup and hold that moved with the time step
+  The first setup and hold bench kept the default truncation-error factor of 7 with a 100 ps largest step.
+  At tt, 1.2 V its worst hold came out at 43.1 ps, and at 23.3 ps with a 50 ps step, and single figures
+  moved by up to 32 ps against a 10 ps step, so its first sweep was stopped. The bench now takes trtol 1,
+  which keeps every figure within 4.1 ps of the 10 ps run. Its second sweep stopped on RST_N at ss_cold,
+  0.90 V, whose recovery to the cycle flag lies beyond 1 ns and its removal beyond -0.5 ns, outside the
+  bench's span; its edges are now 6 ns apart and RST_N is bisected over -2 to 2 ns (characterisation
+  document, "Sweeps that failed").

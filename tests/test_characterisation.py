@@ -6,6 +6,7 @@ import pytest
 
 from athrix_meas import FormatError, MeasureError, plans
 from athrix_meas.benches import measure_cycle, measure_energy_write
+from run_folder import write_run_folder
 
 VDD = 1.2
 NS = 1e-9
@@ -17,18 +18,6 @@ Accepted timepoints = 625
 Rejected timepoints = 119
 Total analysis time (seconds) = 23.8186
 """
-CELLS = """\
-.subckt inv a y vdd vss
-XMN y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMP y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-.ends inv
-"""
-RUN = """\
-* run at ss_cold, 1.08 V, -40 C
-.include cells.spice
-xinv a b vdd 0 inv
-.end
-"""
 STATISTICS = {"transistors": 2, "time_points": 625, "cpu_s": 23.8186}
 
 
@@ -38,9 +27,7 @@ def pwl(t, points):
 
 
 def write_run(folder, name, columns):
-    (folder / "run.sp").write_text(RUN)
-    (folder / "cells.spice").write_text(CELLS)
-    (folder / "run.log").write_text(LOG)
+    write_run_folder(folder, LOG)
     rows = np.column_stack(list(columns.values()))
     np.savetxt(folder / name, rows, fmt="%.10e", header=" ".join(columns), comments=" ")
 

@@ -8,24 +8,11 @@ import pytest
 from athrix_meas import read_figures
 from athrix_meas.__main__ import main
 from athrix_meas.benches import BENCHES
+from run_folder import write_run_folder
 
 VDD = 1.2
 ROOT = Path(__file__).resolve().parents[1]
 
-CELLS = """\
-.subckt inv a y vdd vss
-XMN y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMP y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-.ends inv
-"""
-RUN = """\
-* run at tt, 1.20 V, 27 C
-.include cells.spice
-xinv0 a b vdd 0 inv
-xinv1 b c vdd 0 inv
-xinv2 c d vdd 0 inv
-.end
-"""
 LOG = """\
 Transient timepoints = 1312
 Accepted timepoints = 1207
@@ -36,9 +23,7 @@ FIGURES = {"transistors": 6, "time_points": 1207, "cpu_s": 4.75}
 
 
 def write_run(folder, log=LOG):
-    (folder / "run.sp").write_text(RUN)
-    (folder / "cells.spice").write_text(CELLS)
-    (folder / "run.log").write_text(log)
+    write_run_folder(folder, log, inverters=3)
 
 
 def run(folder, monkeypatch, capsys, *arguments):

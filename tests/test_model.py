@@ -140,6 +140,13 @@ def test_fit_refuses_a_slow_mode_detector_that_is_not_later():
         model.fit(VDD, currents, control, replica, sense)
 
 
+def test_fit_refuses_a_read_current_that_is_not_positive():
+    currents, control, replica, sense = block_runs()
+    currents.update({"i_bl": 1e-6, "i_bln": 2e-6})
+    with pytest.raises(MeasureError, match="read current"):
+        model.fit(VDD, currents, control, replica, sense)
+
+
 def test_fit_refuses_a_threshold_outside_the_supply():
     currents, control, replica, sense = block_runs()
     currents["v_det"] = 1.2

@@ -6,6 +6,7 @@ import pytest
 from athrix_meas import FormatError, MeasureError
 from athrix_meas import setup_hold as timing
 from athrix_meas.setup_hold import measure_setup_hold
+from run_folder import write_run_folder
 
 VDD = 1.2
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,18 +15,6 @@ Transient timepoints = 4120
 Accepted timepoints = 3980
 Rejected timepoints = 140
 Total analysis time (seconds) = 512.5
-"""
-CELLS = """\
-.subckt inv a y vdd vss
-XMN y a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMP y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-.ends inv
-"""
-RUN = """\
-* run at tt, 1.20 V, 27 C
-.include cells.spice
-xinv a b vdd 0 inv
-.end
 """
 # the CLK buffer drives 23 registers and lags the data buffers by this much at the pins
 SKEW = 86.0
@@ -66,9 +55,7 @@ def table(passes=None, supply=VDD, delays=None):
 
 
 def write_run(folder, text):
-    (folder / "run.sp").write_text(RUN)
-    (folder / "cells.spice").write_text(CELLS)
-    (folder / "run.log").write_text(LOG)
+    write_run_folder(folder, LOG)
     (folder / "setup_hold.txt").write_text(text)
 
 
