@@ -145,21 +145,19 @@ alone, since no read figure depends on its write cycle. The flow of the control 
 two cores, and the logic bench and the reset test a few seconds each.
 
 The clean-clone ``.ci/run`` of 82f6dc8 (2026-12-25), the first with the model, the logic bench and the
-flow, took 1,932 s of wall time on 8 cores and printed 135.9 CPU-minutes in the children of ``.ci/run``.
-A characterisation run of the datasheet held four of the cores for all of that time, so the elapsed times
-that ngspice prints for each run were up to half again their CPU time there, and the table above keeps
-the figures of the earlier runs. The CPU figure is the shell's and does not depend on that sharing, but
-it fell by 19 CPU-minutes against the run of the bisection while the work grew, which this document does
-not explain. The clean-clone run of the commit before it (2026-12-25), which failed on the model bench's
-control block at ss_cold, is not counted.
+flow, took 1,932 s of wall time on 8 cores and printed 135.9 CPU-minutes, but a characterisation run held
+four of the cores for all of that time. The clean-clone run of 14031ae (2026-12-25), with the same design
+and the same figures and alone on the machine, took 1,490 s and printed 159.1 CPU-minutes, 4.4 more than the
+run of the bisection. The shared run's lower figure is not explained here, and the budget below takes the
+run of 14031ae. The clean-clone run of e20e000, which failed on the model bench's control block at ss_cold,
+is not counted.
 
 Budget
 ------
 
-The whole run is within the plan's 180 CPU-minutes, at 135.9 CPU-minutes in the run of 82f6dc8 and
-about 170 if the model's 15 CPU-minutes and the flow's 1 are added to the 154.7 of the run before (the
-plan gave the model 15 and the logic and flow 8). On two cores 170 CPU-minutes take at least 85 minutes of
-wall time, within the 120 that CI has. The checkerboard, pattern and read benches
+The whole run is within the plan's 180 CPU-minutes, at 159.1 CPU-minutes in the run of 14031ae, and about
+9 above its aim of 150 (the plan gave the model 15 and the logic and flow 8). On two cores it would take at
+least 80 minutes of wall time, within the 120 that CI has. The checkerboard, pattern and read benches
 remain above their aims: each whole-macro cycle that switches costs 400 to 700 iterations of about 45 ms,
 and the locked rows fix the cycles (64 checkerboard cycles in each mode, four in each of 15 pattern runs,
 three in each of 12 read runs).

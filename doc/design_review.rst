@@ -197,6 +197,6 @@ Two of the rows below come from the first cut's results.
        the read access runs on the drawn column alone. The clean-clone run of the commit that brought
        the bisection took 154.7 CPU-minutes (CPU time document), against 179 to 195 before it. The model
        bench reads the macro for one cycle from reset and runs its control block without a write, and
-       the clean-clone run of 82f6dc8, with the model, its fault, the logic bench and the flow, printed
-       135.9 CPU-minutes.
+       the clean-clone run of 14031ae, with the model, its fault, the logic bench and the flow, printed
+       159.1 CPU-minutes.
      - ``.ci/run``, which prints its CPU time beside the budget

@@ -185,8 +185,8 @@ in `signoff/pending`, so the macro is not signed off yet.
 
 `make check` is the test command, and `.ci/run` runs it after installing pytest and NumPy. It prints its
 wall time and, with the shell's `times`, the CPU time of every process it started, beside the plan's budget of
-180 CPU-minutes. The clean-clone run named above took 1,404 s on 8 cores and 154.7 CPU-minutes (the document
-on CPU time gives each bench before and after).
+180 CPU-minutes. The clean-clone run of 14031ae, which gave the same figures as the run named above, took
+1,490 s on 8 cores and 159.1 CPU-minutes (the document on CPU time gives each bench).
 
 `make` also solves the macro's operating point in reset once, at tt and 1.2 V, and writes the level of
 every node of the periphery, as a fraction of VDD, into build/nodeset as `.ic` lines. The whole-macro
