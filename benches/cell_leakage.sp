@@ -1,4 +1,4 @@
-athrix currents into a low Q held at 0.1 VDD, stored 0, for two sizings of the HRLP16T cell
+athrix currents into a low Q held at 0.1 VDD, stored 0, for three sizings of the HRLP16T cell
 
 * every device terminal on Q gets its own ammeter, and the other nodes sit at their stored rails
 vdd vdd 0 {vdd}
@@ -44,6 +44,24 @@ vb_p5 q b_p5 0
 vb_n6 q b_n6 0
 vb_n7 q b_n7 0
 
+* adopted sizes with P5 at minimum length
+xp1c s0 c_p1 vdd vdd sg13_lv_pmos w=0.4u l=0.2u ng=1 m=1
+xp2c c_p2 qb vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 m=1
+xp3c qb c_p3 vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 m=1
+xn1c s0 c_n1 c_s0_foot 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
+xn2c c_s0_foot s1 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
+xp5c c_q_foot s1 c_p5 c_q_foot sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xn3c c_q_foot qb 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
+xn6c c_qb_foot c_n6 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
+xn7c bl 0 c_n7 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+vc_p1 q c_p1 0
+vc_p2 q c_p2 0
+vc_p3 q c_p3 0
+vc_n1 q c_n1 0
+vc_p5 q c_p5 0
+vc_n6 q c_n6 0
+vc_n7 q c_n7 0
+
 .option abstol=1e-16
 .control
 op
@@ -63,8 +81,21 @@ let adopted_n1_fa = -i(vb_n1)*1e15
 let adopted_p5_fa = -i(vb_p5)*1e15
 let adopted_n6_fa = -i(vb_n6)*1e15
 let adopted_n7_fa = -i(vb_n7)*1e15
+let short_p1_fa = -i(vc_p1)*1e15
+let short_p2_fa = -i(vc_p2)*1e15
+let short_p3_fa = -i(vc_p3)*1e15
+let short_n1_fa = -i(vc_n1)*1e15
+let short_p5_fa = -i(vc_p5)*1e15
+let short_n6_fa = -i(vc_n6)*1e15
+let short_n7_fa = -i(vc_n7)*1e15
 print first_p1_fa first_p2_fa first_p3_fa first_n1_fa first_p5_fa first_n6_fa first_n7_fa
 print adopted_p1_fa adopted_p2_fa adopted_p3_fa adopted_n1_fa adopted_p5_fa adopted_n6_fa adopted_n7_fa
+print short_p1_fa short_p2_fa short_p3_fa short_n1_fa short_p5_fa short_n6_fa short_n7_fa
+
+* drop across P5, q_foot rides on N3
+let adopted_p5_drop_mv = (v(q)-v(b_q_foot))*1e3
+let short_p5_drop_mv = (v(q)-v(c_q_foot))*1e3
+print adopted_p5_drop_mv short_p5_drop_mv
 quit
 .endc
 .end
