@@ -26,7 +26,7 @@ va_p5 q a_p5 0
 va_n6 q a_n6 0
 va_n7 q a_n7 0
 
-* adopted sizes, n-well of P5 on q_foot
+* sizes of the first drawn tile, n-well of P5 on q_foot
 xp1b s0 b_p1 vdd vdd sg13_lv_pmos w=0.4u l=0.2u ng=1 m=1
 xp2b b_p2 qb vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 m=1
 xp3b qb b_p3 vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 m=1
@@ -44,7 +44,7 @@ vb_p5 q b_p5 0
 vb_n6 q b_n6 0
 vb_n7 q b_n7 0
 
-* adopted sizes with P5 at minimum length
+* the same with P5 at minimum length
 xp1c s0 c_p1 vdd vdd sg13_lv_pmos w=0.4u l=0.2u ng=1 m=1
 xp2c c_p2 qb vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 m=1
 xp3c qb c_p3 vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 m=1
@@ -62,6 +62,24 @@ vc_p5 q c_p5 0
 vc_n6 q c_n6 0
 vc_n7 q c_n7 0
 
+* adopted sizes: P2 and P3 at 0.13 um, P5 at 0.18 um
+xp1d s0 d_p1 vdd vdd sg13_lv_pmos w=0.4u l=0.2u ng=1 m=1
+xp2d d_p2 qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xp3d qb d_p3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xn1d s0 d_n1 d_s0_foot 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
+xn2d d_s0_foot s1 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
+xp5d d_q_foot s1 d_p5 d_q_foot sg13_lv_pmos w=4u l=0.18u ng=1 m=1
+xn3d d_q_foot qb 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
+xn6d d_qb_foot d_n6 0 0 sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
+xn7d bl 0 d_n7 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+vd_p1 q d_p1 0
+vd_p2 q d_p2 0
+vd_p3 q d_p3 0
+vd_n1 q d_n1 0
+vd_p5 q d_p5 0
+vd_n6 q d_n6 0
+vd_n7 q d_n7 0
+
 .option abstol=1e-16
 .control
 op
@@ -74,13 +92,13 @@ let first_n1_fa = -i(va_n1)*1e15
 let first_p5_fa = -i(va_p5)*1e15
 let first_n6_fa = -i(va_n6)*1e15
 let first_n7_fa = -i(va_n7)*1e15
-let adopted_p1_fa = -i(vb_p1)*1e15
-let adopted_p2_fa = -i(vb_p2)*1e15
-let adopted_p3_fa = -i(vb_p3)*1e15
-let adopted_n1_fa = -i(vb_n1)*1e15
-let adopted_p5_fa = -i(vb_p5)*1e15
-let adopted_n6_fa = -i(vb_n6)*1e15
-let adopted_n7_fa = -i(vb_n7)*1e15
+let before_p1_fa = -i(vb_p1)*1e15
+let before_p2_fa = -i(vb_p2)*1e15
+let before_p3_fa = -i(vb_p3)*1e15
+let before_n1_fa = -i(vb_n1)*1e15
+let before_p5_fa = -i(vb_p5)*1e15
+let before_n6_fa = -i(vb_n6)*1e15
+let before_n7_fa = -i(vb_n7)*1e15
 let short_p1_fa = -i(vc_p1)*1e15
 let short_p2_fa = -i(vc_p2)*1e15
 let short_p3_fa = -i(vc_p3)*1e15
@@ -88,14 +106,23 @@ let short_n1_fa = -i(vc_n1)*1e15
 let short_p5_fa = -i(vc_p5)*1e15
 let short_n6_fa = -i(vc_n6)*1e15
 let short_n7_fa = -i(vc_n7)*1e15
+let adopted_p1_fa = -i(vd_p1)*1e15
+let adopted_p2_fa = -i(vd_p2)*1e15
+let adopted_p3_fa = -i(vd_p3)*1e15
+let adopted_n1_fa = -i(vd_n1)*1e15
+let adopted_p5_fa = -i(vd_p5)*1e15
+let adopted_n6_fa = -i(vd_n6)*1e15
+let adopted_n7_fa = -i(vd_n7)*1e15
 print first_p1_fa first_p2_fa first_p3_fa first_n1_fa first_p5_fa first_n6_fa first_n7_fa
-print adopted_p1_fa adopted_p2_fa adopted_p3_fa adopted_n1_fa adopted_p5_fa adopted_n6_fa adopted_n7_fa
+print before_p1_fa before_p2_fa before_p3_fa before_n1_fa before_p5_fa before_n6_fa before_n7_fa
 print short_p1_fa short_p2_fa short_p3_fa short_n1_fa short_p5_fa short_n6_fa short_n7_fa
+print adopted_p1_fa adopted_p2_fa adopted_p3_fa adopted_n1_fa adopted_p5_fa adopted_n6_fa adopted_n7_fa
 
 * drop across P5, q_foot rides on N3
-let adopted_p5_drop_mv = (v(q)-v(b_q_foot))*1e3
+let before_p5_drop_mv = (v(q)-v(b_q_foot))*1e3
 let short_p5_drop_mv = (v(q)-v(c_q_foot))*1e3
-print adopted_p5_drop_mv short_p5_drop_mv
+let adopted_p5_drop_mv = (v(q)-v(d_q_foot))*1e3
+print before_p5_drop_mv short_p5_drop_mv adopted_p5_drop_mv
 quit
 .endc
 .end

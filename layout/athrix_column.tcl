@@ -525,7 +525,7 @@ foreach x [list $vss_x $foot_vss_x] { via 1 $x 0 }
 # rails and word lines on metal3 across the tile
 rect m3 $tile_left [expr {-$rail_width / 2}] $tile_right [expr {$rail_width / 2}]
 rect m3 $tile_left [expr {$tile_height - $rail_width / 2}] $tile_right [expr {$tile_height + $rail_width / 2}]
-foreach y [list $pad_low $wlq_y] { wire m3 $line_width [list $tile_left $y $tile_right $y] }
+foreach y [list $pad_low $wlq_y] { rect m3 $tile_left [expr {$y - $line_width / 2}] $tile_right [expr {$y + $line_width / 2}] }
 
 # labels of the storage nodes
 foreach {net x y} [list Q $q_drain $q_pad_y QB $qb_drain $row3_contact S0 $s0_high $row2_contact S1 $s1_high $row2_contact] {
