@@ -352,3 +352,39 @@ Pattern run stopped by the time step
   runs at every corner and supply, now keeps the default trtol with reltol 2e-3, and its 15 runs (``signoff
   sim signoff/athrix.toml pattern``) gave no wrong bit and took 32.7 CPU-minutes on 8 cores. The checkerboard
   keeps trtol 14.
+
+A single strike flipped the cell on the redrawn tile
+  On the first upset run of the redrawn tile, a 20 fC strike at the high Q or QB flipped the cell at ss_cold,
+  0.90 V (the strikes at the high QB and the high Q and both strikes after a read). The storage nodes had lost
+  about three quarters of their wiring. The struck QB fell to -0.44 V, and P2 and P4, whose gate it is,
+  lifted Q and S1 before P3 could restore it. N1 and N2 then pulled S0 down, and P6 held QB low. The first
+  drawn tile had stood the same strike (10 / 0.61 ns in the datasheet of its sign-off run). P2 and P3 were
+  shortened together to 1/0.13 um, and no strike flips the cell at any corner or supply. At 0.15 um the
+  cell still flipped. The shorter pair adds 2.9 uA of standby at ff_hot (records "Double-node attempt 2" and
+  "Double-node attempt 3", upset bench at every corner on the extracted column).
+
+nBuLay under the neck of the VDD well
+  The first redrawn tile joined its VDD well to the VSS edge through a neck and a bridge 0.62 um wide (NW.a).
+  Magic writes nBuLay under every tapped n-well, and the kit's deck asks 1 um of it (NBL.a), so DRC failed at
+  every neck. Neck and bridge are now 1 um wide. To keep NW.b1 to the wider bridge the qb_foot well moved up,
+  and the tile grew from 7.825 to 8.31 um in height.
+
+Substrate ties on the shared edge
+  A 0.45 by 0.3 um tie centred on the VSS edge is drawn by both rows as one piece, and its pSD stayed under
+  the 0.25 um2 of pSD.k. The ties are 0.8 by 0.4 um, and the script stops if their area falls under the rule.
+
+First DRC of the redrawn tile
+  The first GDS of the three-row tile also broke four rules: the wordline via stacks were short of the
+  0.144 um2 of Metal2 area (M2.d), the WLQ pad of N9 left a poly notch beside its gate (Gat.b), the QB
+  contact of P6 sat 0.11 um from the qb_foot strap (M1.b), and the WLS stack of N10 came 0.209 um from the
+  BLN jog (M2.b). The stacks carry a Metal2 bar of the rule's area, the WLQ pad of N9 moved one poly space
+  away from its gate, the QB contact of P6 went to the top of its strip with the feet at the bottom, and
+  the WLS pad of N10 moved 0.05 um further out.
+
+Checkerboard part stopped by the time step on the redrawn tile
+  In the first clean-clone run of the redrawn tile, the checkerboard's part 2 at tt in the slow mode stopped
+  at 4.15 ns with 'timestep too small' in the bench's CLK buffer, with trtol 14 and reltol 2e-3, and again
+  when run alone. With trtol 12 the same part ran through with no wrong bit in 552 CPU-s (``signoff sim
+  signoff/athrix.toml checkerboard --corner tt --at speed=0 --at part=2`` on a deck with the option
+  changed), and with the default trtol in 632 CPU-s. The other slow-mode parts had taken 574 to 591 CPU-s
+  at trtol 14. The checkerboard now takes trtol 12.

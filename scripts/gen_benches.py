@@ -19,11 +19,12 @@ TRAILING = "0.5n"
 STANDBY_TAIL = "100n"
 STANDBY_STEP = "1n"
 # the benches that judge only wrong bits take a looser truncation-error bound and relative tolerance
-# (trtol 14 for 7, reltol 2e-3 for 1e-3, which cut a checkerboard part by a fifth; trtol 14 alone moved the
-# access time of the read bench by 3 %); the benches that time a figure keep the defaults. All keep the
-# 100 ps largest step: with 250 ps and trtol 14 the pattern run at sf_cold in the fast mode, and the
-# checkerboard's third part at tt in the slow mode, stopped with 'timestep too small' in a bench buffer
-FUNCTION_OPTIONS = ".option trtol=14 reltol=2e-3"
+# (trtol 12 for 7, reltol 2e-3 for 1e-3); the benches that time a figure keep the defaults. trtol 14 cut a
+# checkerboard part by a fifth and alone moved the read bench's access time by 3 %, but on the redrawn tile
+# it stopped the checkerboard's third part at tt in the slow mode with 'timestep too small' in the CLK
+# buffer. All keep the 100 ps largest step: with 250 ps and trtol 14 the pattern run at sf_cold in the fast
+# mode, and that checkerboard part, stopped with 'timestep too small' in a bench buffer
+FUNCTION_OPTIONS = ".option trtol=12 reltol=2e-3"
 # the pattern bench runs at every corner and supply and keeps the default trtol, since with trtol 14 its
 # slow-mode run at tt, 1.32 V stopped with 'timestep too small' in the CLK buffer
 PATTERN_OPTIONS = ".option reltol=2e-3"
