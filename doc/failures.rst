@@ -388,3 +388,10 @@ Checkerboard part stopped by the time step on the redrawn tile
   signoff/athrix.toml checkerboard --corner tt --at speed=0 --at part=2`` on a deck with the option
   changed), and with the default trtol in 632 CPU-s. The other slow-mode parts had taken 574 to 591 CPU-s
   at trtol 14. The checkerboard now takes trtol 12.
+
+Replica loads left at the first drawn tile
+  After the redraw the model read 4.6 to 7.7 % early in place of 1.5 to 3.5 %, and the split at SAE grew to
+  about 290 mV mean less 3 sigma, 14 offset sigma where the amplifier was sized for 8 to 9. The replica
+  column still carried the estimates of the first drawn tile: 115 fF on its wordline, for 6.5 fF of drawn
+  wordline a column, and 36 fF on RBL, for the 35.7 fF of the drawn BL. They now follow the redrawn tile,
+  70 fF (3.67 fF a column) and 21 fF (21.2 fF), so SAE comes earlier, as the lighter bitlines allow.

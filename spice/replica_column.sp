@@ -9,8 +9,8 @@ xrow rp0 rp0 VSS VSS rwl rwlq VDD VSS row_driver
 xcrp0 rp0 VSS cparasitic c=12f
 
 * gates of the 16 access devices a data wordline has beyond the replica's (10 fF), and its wire
-* across 16 drawn columns (6.5 fF each, extracted) and from the decoder
-xcrwl rwl VSS cparasitic c=115f
+* across 16 drawn columns (3.67 fF each, extracted) and from the decoder
+xcrwl rwl VSS cparasitic c=70f
 
 * six cells always, all sixteen in the fast mode through the tap switch
 xcell0 RBL rwl VSS VDD VSS replica_cell
@@ -30,6 +30,6 @@ xcell13 RBL rwl TAP VDD VSS replica_cell
 xcell14 RBL rwl TAP VDD VSS replica_cell
 xcell15 RBL rwl TAP VDD VSS replica_cell
 
-* bitline wire, as the extracted BL of the drawn column (35.7 fF)
-xcrbl RBL VSS cparasitic c=36f
+* bitline wire, as the extracted BL of the drawn column (21.2 fF)
+xcrbl RBL VSS cparasitic c=21f
 .ends
