@@ -138,6 +138,12 @@ proc plan_strip {x segments} {
     return $plan
 }
 
+# the same plan placed so that it ends at x
+proc plan_strip_before {x segments} {
+    set probe [plan_strip 0 $segments]
+    return [plan_strip [expr {$x - [plan_end $probe]}] $segments]
+}
+
 proc plan_start {plan} { return [lindex $plan 0 3] }
 proc plan_end {plan} { return [lindex $plan end 4] }
 
@@ -251,7 +257,7 @@ set qb_pad_y [expr {$row3 + [lindex $size(P3) 0] + $rule(poly_pad) / 2 + $rule(p
 set access_row [expr {$row3 + 0.70}]
 set wlq_y [expr {$qb_pad_y + $rule(poly_pad) / 2 + $rule(metal1_space) + $rule(metal1_width) / 2 + 0.03}]
 
-# S0 and S1 strip; its left end sets the origin, moved right at the end by the QB side's width
+# S0 and S1 strip; its left end is the tile's origin, and the column places the tile one QB side to the right
 set strip_a_segments {
     {contact BLN} {gate WLS N10} {contact S0} {gate Q N1} {bare} {gate S1 N2} {contact VSS}
     {gate S0 N5} {bare} {gate QB N4} {contact S1} {gate WLS N8} {contact BL}
@@ -296,29 +302,27 @@ set n3_left [expr {$vdd_well_right + $rule(nwell_ndiff_space)}]
 set q_well_left [expr {$vdd_well_right + $rule(nwell_other_net_space)}]
 
 # island strips and their wells
-proc island_plan {device source foot} {
+proc island_plan {device gate source foot} {
     global island_fingers
     set segments [list [list contact $foot]]
     for {set finger 1} {$finger <= $island_fingers} {incr finger} {
-        lappend segments [list gate [expr {$device eq "P5" ? "S1" : "S0"}] ${device}_finger]
+        lappend segments [list gate $gate ${device}_finger]
         lappend segments [list contact [expr {$finger % 2 ? $source : $foot}]]
     }
     return $segments
 }
-set p6_segments [island_plan P6 QB qb_foot]
-set p5_segments [island_plan P5 Q q_foot]
-set probe [plan_strip 0 $p6_segments]
-set island_length [plan_end $probe]
+set p6_segments [island_plan P6 S0 QB qb_foot]
+set p5_segments [island_plan P5 S1 Q q_foot]
+set island_length [plan_end [plan_strip 0 $p6_segments]]
 set island_width [expr {max($rule(island_well), $rule(nwell_enclosure) + $island_length + $tap_space + $tap + $rule(ntap_enclosure))}]
 set island_height [expr {max($rule(island_well), [lindex $size(P6_finger) 0] + 2 * $rule(nwell_enclosure))}]
 set qb_well_left [expr {$qb_well_right - $island_width}]
-set strip_p6 [plan_strip [expr {$qb_well_right - $rule(nwell_enclosure) - $island_length}] $p6_segments]
+set strip_p6 [plan_strip_before [expr {$qb_well_right - $rule(nwell_enclosure)}] $p6_segments]
 set p6_row [expr {$qb_well_bottom + $rule(nwell_enclosure)}]
 set q_well_right [expr {$q_well_left + $island_width}]
 set strip_p5 [plan_strip [expr {$q_well_left + $rule(nwell_enclosure)}] $p5_segments]
 set p5_row [expr {$row2_contact + $rule(poly_pad) / 2 + $rule(poly_active_space) + 0.08}]
 set q_well_bottom [expr {$p5_row - $rule(nwell_enclosure)}]
-
 
 # tile edges: half of NW.b1 to the wells of the next column and of the mirrored row
 set margin [expr {$rule(nwell_other_net_space) / 2}]
@@ -330,11 +334,9 @@ set tile_height [on_grid [expr {$qb_well_bottom + $island_height + $margin}]]
 # small strips beside the VDD well: feet and access devices
 set foot_row [expr {$branch_y - 0.5}]
 set foot_contact [expr {$foot_row + $rule(contact_enclosure) + $rule(contact) / 2}]
-set probe [plan_strip 0 {{contact qb_foot} {gate Q N6} {contact VSS}}]
-set strip_n6 [plan_strip [expr {$n6_right - [plan_end $probe]}] {{contact qb_foot} {gate Q N6} {contact VSS}}]
+set strip_n6 [plan_strip_before $n6_right {{contact qb_foot} {gate Q N6} {contact VSS}}]
 set strip_n3 [plan_strip $n3_left {{contact VSS} {gate QB N3} {contact q_foot}}]
-set probe [plan_strip 0 {{contact BLN} {gate WLQ N9} {contact QB}}]
-set strip_n9 [plan_strip [expr {$n9_right - [plan_end $probe]}] {{contact BLN} {gate WLQ N9} {contact QB}}]
+set strip_n9 [plan_strip_before $n9_right {{contact BLN} {gate WLQ N9} {contact QB}}]
 set strip_n7 [plan_strip $n3_left {{contact Q} {gate WLQ N7} {contact BL}}]
 set access_low [expr {$access_row + $rule(contact_enclosure) + $rule(contact) / 2}]
 set access_high [expr {$access_row + [lindex $size(N9) 0] - $rule(contact_enclosure) - $rule(contact) / 2}]
@@ -348,7 +350,7 @@ draw_strip ndiff $strip_n9 $access_row $access_low [list QB $access_high]
 draw_strip ndiff $strip_n7 $access_row $access_low [list BL $access_high]
 set foot_height [expr {max($p6_row + $rule(contact_enclosure) + $rule(contact) / 2, $qb_well_bottom + $rule(ntap_enclosure) + $tap_long / 2)}]
 draw_strip pdiff $strip_p6 $p6_row $foot_height [list QB $qb_pad_y]
-set foot_height_q [expr {$foot_contact}]
+set foot_height_q $foot_contact
 draw_strip pdiff $strip_p5 $p5_row $foot_height_q [list Q $q_pad_y]
 
 # wells, and the island taps on their feet
@@ -436,16 +438,19 @@ foreach {x y} [list $wls_left $pad_low $wls_right $pad_low $wlq_left $wlq_y $n7_
 }
 
 # island gates: the fingers joined under the strip, with the pad under the finger nearest the S node
-proc island_gates {strip row pad_y pad_device_index} {
+proc island_gates {strip row pad_y pad_finger} {
     global rule
     set xs {}
     foreach segment $strip {
         lassign $segment kind net device x1 x2
-        if {$kind eq "gate"} { lappend xs [expr {($x1 + $x2) / 2}] }
+        if {$kind eq "gate"} {
+            lappend xs [expr {($x1 + $x2) / 2}]
+            rect poly $x1 $pad_y $x2 [expr {$row - $rule(poly_endcap)}]
+            set length [expr {$x2 - $x1}]
+        }
     }
-    foreach x $xs { rect poly [expr {$x - 0.1}] $pad_y [expr {$x + 0.1}] [expr {$row - $rule(poly_endcap)}] }
-    wire poly 0.2 [list [lindex $xs 0] $pad_y [lindex $xs end] $pad_y]
-    set pad_x [lindex $xs $pad_device_index]
+    wire poly $length [list [lindex $xs 0] $pad_y [lindex $xs end] $pad_y]
+    set pad_x [lindex $xs $pad_finger]
     gate_pad $pad_x $pad_y
     return $pad_x
 }
