@@ -1,4 +1,4 @@
-athrix currents into a low Q held at 0.1 VDD, stored 0, for three sizings of the HRLP16T cell
+athrix currents into a low Q held at 0.1 VDD, stored 0, for four sizings of the HRLP16T cell
 
 * every device terminal on Q gets its own ammeter, and the other nodes sit at their stored rails
 vdd vdd 0 {vdd}

@@ -19,10 +19,10 @@ TRAILING = "0.5n"
 STANDBY_TAIL = "100n"
 STANDBY_STEP = "1n"
 # the benches that judge only wrong bits take a looser truncation-error bound and relative tolerance
-# (trtol 12 for 7, reltol 2e-3 for 1e-3); the benches that time a figure keep the defaults. trtol 14 cut a
-# checkerboard part by a fifth and alone moved the read bench's access time by 3 %, but on the redrawn tile
-# it stopped the checkerboard's third part at tt in the slow mode with 'timestep too small' in the CLK
-# buffer. All keep the 100 ps largest step: with 250 ps and trtol 14 the pattern run at sf_cold in the fast
+# (trtol 12 for 7, reltol 2e-3 for 1e-3); the benches that time a figure keep the defaults. trtol 14 with
+# reltol 2e-3 cut a checkerboard part by a fifth, and trtol 14 alone moved the read bench's access time by
+# 3 %, but on the redrawn tile it stopped the checkerboard's third part at tt in the slow mode with
+# 'timestep too small' in the CLK buffer. All keep the 100 ps largest step: with 250 ps and trtol 14 the pattern run at sf_cold in the fast
 # mode, and that checkerboard part, stopped with 'timestep too small' in a bench buffer
 FUNCTION_OPTIONS = ".option trtol=12 reltol=2e-3"
 # the pattern bench runs at every corner and supply and keeps the default trtol, since with trtol 14 its
