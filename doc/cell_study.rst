@@ -261,3 +261,16 @@ it at 0.90 V, and the double strike takes 2.39 ns at 1.08 V. None of the three a
 double-node rows at ss_cold, so dnu_recovery and dnu_recovery_low stay pending there with the figures
 above. The 40 fC double strike at ss_cold and at sf_cold, 0.90 V, and every single-node row also stay
 pending.
+
+Sizes on the redrawn tile
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drawn column was redrawn with each storage node wired within its own devices (the drawn-column
+document). On the new tile the storage nodes carry 1.23 to 1.53 fF of wiring in place of 5.1 to 6.8 fF, and
+with the sizes above a 20 fC strike at the high Q or QB flipped the cell at ss_cold, 0.90 V. The double-node
+rows were then worked on the extracted column rather than on this bench, with three attempts in their own
+records ("Double-node attempt 1: P5 and P6 at minimum length", "Double-node attempt 2: P2 with P3 at
+0.13 um" and "Double-node attempt 3: P2 and P3 at 0.13 um with P5 and P6 at 0.18 um"). The third was
+adopted: P2 and P3 at 1/0.13 um and P5 and P6 at 4/0.18 um, every other size as above. No strike flips the
+cell, the settled low Q at ss_cold is 0.0861 V at 0.90 V and 0.1011 V at 1.08 V, and this bench gives a
+hold current of 22.55 nA a cell at ff_hot, 1.32 V, against 11.00 nA with P2 and P3 at 0.2 um.

@@ -151,20 +151,25 @@ Results
 Access time, energy and standby current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make characterise-corners`` on 3715b2e (2026-12-25), 100 runs, extracted column, 194.0 CPU-minutes of
-ngspice while other runs shared the machine. Every run passed, with no wrong bit in the read and
-write-energy benches.
+The commands of ``make characterise-corners`` on f9eef13 (2026-12-25), run as two makes at once, one with
+tt, ss_cold and ff_hot and one with sf_cold and fs_hot (``CHAR_CORNERS`` set on the command line, four
+cores each), with the table script run again over all 100 run folders once both had finished. Every run
+passed, with no wrong bit in the read and write-energy benches, in 164.0 CPU-minutes of ngspice and 30
+minutes of wall time. The runs at tt and sf_cold extracted the layout of f9eef13. While the sweep ran the
+layout was rebuilt from eb02981, whose only change draws the poly under P5 and P6 0.01 um narrower on each
+side of a finger, and the runs at ss_cold, ff_hot and fs_hot extracted that layout. The storage nodes,
+bitlines and wordlines of the two carry the same wiring to 0.01 fF.
 
 Access time (ns):
 
 =========  ==========  ==========  ==========  ==========  ==========
 corner     fast 1.08   fast 1.32   slow 0.90   slow 1.08   slow 1.32
 =========  ==========  ==========  ==========  ==========  ==========
-tt         1.99        1.28        3.44        2.07        1.32
-ss_cold    2.55        1.48        5.19        2.66        1.54
-ff_hot     1.58        1.13        2.34        1.62        1.16
-sf_cold    1.99        1.22        3.71        2.06        1.26
-fs_hot     2.01        1.38        3.18        2.08        1.42
+tt         1.89        1.21        3.21        1.93        1.24
+ss_cold    2.39        1.39        4.80        2.46        1.43
+ff_hot     1.50        1.08        2.21        1.53        1.10
+sf_cold    1.88        1.16        3.46        1.92        1.18
+fs_hot     1.91        1.31        2.97        1.95        1.33
 =========  ==========  ==========  ==========  ==========  ==========
 
 Read energy (pJ a read):
@@ -172,11 +177,11 @@ Read energy (pJ a read):
 =========  ==========  ==========  ==========  ==========  ==========
 corner     fast 1.08   fast 1.32   slow 0.90   slow 1.08   slow 1.32
 =========  ==========  ==========  ==========  ==========  ==========
-tt         2.70        4.09        1.88        2.76        4.18
-ss_cold    2.67        4.04        1.81        2.69        4.12
-ff_hot     2.83        4.32        2.02        2.93        4.45
-sf_cold    2.66        4.02        1.82        2.71        4.10
-fs_hot     2.81        4.23        1.98        2.87        4.34
+tt         2.55        3.88        1.74        2.57        3.93
+ss_cold    2.49        3.81        1.69        2.49        3.80
+ff_hot     2.71        4.13        1.93        2.80        4.27
+sf_cold    2.50        3.82        1.71        2.50        3.85
+fs_hot     2.65        4.01        1.83        2.69        4.09
 =========  ==========  ==========  ==========  ==========  ==========
 
 Write energy (pJ a write):
@@ -184,11 +189,11 @@ Write energy (pJ a write):
 =========  ==========  ==========  ==========  ==========  ==========
 corner     fast 1.08   fast 1.32   slow 0.90   slow 1.08   slow 1.32
 =========  ==========  ==========  ==========  ==========  ==========
-tt         4.78        7.35        3.25        4.79        7.39
-ss_cold    4.66        7.17        3.11        4.64        7.18
-ff_hot     5.41        8.35        3.72        5.46        8.45
-sf_cold    4.96        7.64        3.40        4.97        7.65
-fs_hot     4.86        7.51        3.28        4.89        7.57
+tt         4.11        6.37        2.76        4.12        6.39
+ss_cold    3.90        6.11        2.56        3.89        6.11
+ff_hot     4.72        7.34        3.25        4.79        7.47
+sf_cold    4.22        6.62        2.84        4.24        6.61
+fs_hot     4.19        6.51        2.81        4.21        6.53
 =========  ==========  ==========  ==========  ==========  ==========
 
 Standby current (uA):
@@ -196,22 +201,38 @@ Standby current (uA):
 =========  ==========  ==========  ==========  ==========  ==========
 corner     fast 1.08   fast 1.32   slow 0.90   slow 1.08   slow 1.32
 =========  ==========  ==========  ==========  ==========  ==========
-tt         0.0451      0.0958      0.029       0.0442      0.0941
-ss_cold    0.00389     0.012       0.00144     0.00359     0.0114
-ff_hot     7.64        8.85        6.93        7.67        8.87
-sf_cold    0.0129      0.033       0.00599     0.0124      0.0321
-fs_hot     1.80        2.15        1.60        1.80        2.15
+tt         0.0489      0.10        0.0322      0.0481      0.0989
+ss_cold    0.00385     0.0119      0.00142     0.00355     0.0113
+ff_hot     10.21       11.99       9.05        10.15       11.92
+sf_cold    0.0132      0.033       0.00626     0.0126      0.0322
+fs_hot     1.90        2.28        1.69        1.90        2.29
 =========  ==========  ==========  ==========  ==========  ==========
 
-The access time is longest at ss_cold (2.55 ns in the fast mode at 1.08 V and 5.19 ns in the slow mode at
-0.90 V) and shortest at ff_hot. A write costs 1.7 to 1.9 times a read, because the precharge restores a
-bitline of every column from near 0 V (2.06 of 4.78 pJ at tt, 1.08 V, fast mode, against 0.35 of 2.70 pJ on
-a read, where the sense amplifiers take 0.80 pJ, the replica timer 0.85 pJ and the control 0.39 pJ). At one
-supply the slow mode costs 1 to 3 % more per read than the fast mode, for its larger bitline swing (495
-against 420 mV at tt, 1.08 V). Standby follows the fast process and the heat, 8.85 uA at ff_hot and 1.32 V,
-and the mode changes it by 0.03 uA at most. The kickback of the read bench is 41.0 mV at ss_cold, 1.08 V,
-fast mode, and 56 to 59 mV at 1.32 V at every corner. Each block's share of every energy and current is in
-``build/characterisation/corners.csv``.
+Kickback (mV):
+
+=========  ==========  ==========  ==========  ==========  ==========
+corner     fast 1.08   fast 1.32   slow 0.90   slow 1.08   slow 1.32
+=========  ==========  ==========  ==========  ==========  ==========
+tt         39.44       52.13       30.80       39.38       51.89
+ss_cold    40.37       54.59       27.11       40.33       55.26
+ff_hot     35.83       47.40       27.37       36.03       47.75
+sf_cold    40.25       56.18       28.96       40.31       56.59
+fs_hot     34.66       47.36       27.57       34.85       46.49
+=========  ==========  ==========  ==========  ==========  ==========
+
+The access time is longest at ss_cold (2.39 ns in the fast mode at 1.08 V and 4.80 ns in the slow mode at
+0.90 V) and shortest at ff_hot. A write costs 1.5 to 1.8 times a read, because the precharge restores a
+bitline of every column from near 0 V (1.80 of 4.11 pJ at tt, 1.08 V, fast mode, against 0.32 of 2.55 pJ on
+a read, where the sense amplifiers take 0.79 pJ, the replica timer 0.79 pJ and the control 0.38 pJ). At one
+supply the slow mode costs up to 3.5 % more per read than the fast mode, for its larger bitline swing (584
+against 513 mV at tt, 1.08 V). Standby follows the fast process and the heat, 11.99 uA at ff_hot and 1.32 V,
+and the mode changes it by 0.07 uA at most. The kickback is at most 40.4 mV at 1.08 V and 56.6 mV at 1.32 V,
+where it passes the design's own bound of 50 mV, which is judged at 1.08 V only. Each block's share of every
+energy and current is in ``build/characterisation/corners.csv``.
+
+The sweep of the first drawn tile (3715b2e, 194.0 CPU-minutes while other runs shared the machine) gave
+2.55 and 5.19 ns at ss_cold, 2.70 pJ for a read and 4.78 pJ for a write at tt, 1.08 V, and 8.85 uA of
+standby at ff_hot, 1.32 V.
 
 Input timing
 ~~~~~~~~~~~~

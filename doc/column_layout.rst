@@ -9,64 +9,80 @@ equals the schematic of the cell. ``make layout`` writes ``build/layout/athrix_c
 Tile
 ----
 
-The tile is 19.89 um wide and 7.70 um high (153.15 um2), as ``make layout`` prints it. The column of 16
-tiles is 19.89 um by 123.60 um including the half rails at both ends (2458.4 um2, the area figure of the
-sign-off run below). The height is set by P5 and P6, whose 4 um wide diffusions stand in the device row,
-and by the half of NW.b1 that their wells keep to the wells of the mirrored row.
+The tile is 13.51 um wide and 8.31 um high (112.27 um2), as ``make layout`` prints it. The column of 16
+tiles is 13.51 um by 133.36 um including the half rails at both ends, and the sign-off run below gives
+1802.5 um2 for its bounding box, which includes the substrate ties on the two end rails.
 
-The transistors sit in one row of horizontal diffusion strips with vertical gates, in this order from the
-left edge:
+The transistors sit in three rows of horizontal diffusion strips with vertical gates, so that each
+storage node is wired within its own devices and no node runs across the tile.
 
 =======================  ===============================================================
-Strip                    Devices, in order along the strip
+Row, from the VSS edge   Devices, in order along the strip
 =======================  ===============================================================
-NMOS, p-well             N10, N1, N2, N5, N4, N8 (BLN, S0, VSS, S1 and BL contacts)
-PMOS, VDD well           P1, P4 (S0, VDD, S1)
-n-well tap               VDD
-PMOS, VDD well           P2, P3 (Q, VDD, QB)
-NMOS, p-well             N7, then N9, then N3
-PMOS, q_foot well        P5 and the q_foot well tap
-NMOS, p-well             N6
-PMOS, qb_foot well       P6 and the qb_foot well tap
+S0 and S1, p-well        N10, N1, N2, N5, N4, N8 (BLN, S0, VSS, S1 and BL contacts)
+P1 and P4, VDD well      P1 on the Q line, P4 on the QB line (S0, VDD, S1)
+P2 and P3, VDD well      P3 on the Q line, P2 on the QB line (QB, VDD, Q)
 =======================  ===============================================================
+
+N1, P1 and P3 share one vertical poly line, the Q line, and N4, P4 and P2 share the QB line, so the gates
+of Q and QB need no metal. P2 and P3 stand 2 um above P1 and P4, which keeps the QB drain of P3 2 um from
+the S0 drain of P1. The feet and the access devices sit in the p-well beside the VDD well: N6 and N9 on
+the left with the qb_foot well of P6 above them, and N3 and N7 on the right with the q_foot well of P5.
+P5 and P6 are each drawn as two fingers of 2 um that share the Q or QB diffusion between them, and LVS
+merges the fingers into the schematic's one device.
 
 N1 and N2 share their foot diffusion, as do N4 and N5, and the foot nodes have no contact. N3 and N6
 (0.2 um) are narrower than a contact with its active enclosure, so their end diffusions are widened to
-0.30 um and step down 0.07 um (Gat.d) before the gate. Each gate runs down to a horizontal Metal1 lane of
-its net. Each source or drain contact carries a stacked via to a short Metal2 stub that reaches its Metal1
-lane, a Metal3 rail or a Metal3 bitline lane. The feet of P5 and P6 are joined to N3 and N6 on Metal1 in
-the device row.
+0.30 um and step down 0.07 um (Gat.d) before the gate.
+
+Storage-node wiring
+-------------------
+
+=========  ===================================================================================
+Node       Wiring
+=========  ===================================================================================
+S0         first metal from the N10 and N1 contact up to the drain of P1, a branch to the N5 pad
+           between the strip and P1, and a run to the gate pad of P6 under the qb_foot well
+S1         first metal from the N4 and N8 contact up to the drain of P4, a branch under the strip
+           to the N2 pad, and a run to the gate pad of P5 under the q_foot well
+Q          the Q line, a branch of it in poly to N6, and first metal from its pad under P3 to the
+           drain of P2, N7 and the middle diffusion of P5
+QB         the QB line, a branch of it in poly to N3, and first metal from its pad above P2 to the
+           drain of P3, N9 and the middle diffusion of P6
+=========  ===================================================================================
+
+The branches of the Q and QB lines cross the storage gap between P1 and P3 above the VSS ends of N6 and
+N3, and the fingers of P5 and P6 are joined by poly under their strips.
 
 =========  ==========================================================================
 Layer      Use
 =========  ==========================================================================
-Metal1     WLS, WLQ (across the tile), Q, QB, S0 and S1 lanes, device row pads, foot straps
-Metal2     BL and BLN over the whole height, contact stubs
-Metal3     VDD rail on one tile edge, VSS rail on the other (0.40 um), BL and BLN lanes
+Metal1     storage nodes, feet, contact pads and the jogs to the bitlines
+Metal2     BL and BLN over the whole height, VDD and VSS stubs to the rails
+Metal3     VSS rail on the bottom edge, VDD rail on the top edge (0.40 um), WLS and WLQ
 Metal4     one VDD and one VSS strap over the height of the column
 =========  ==========================================================================
 
-The BL and BLN lanes on Metal3 are placed 1.5 um apart because the first draft ran them 0.3 um apart over
-the width of the tile, which coupled 19.4 fF between the bitlines. The rails are wide lines and keep
-0.24 um to the bitline lanes.
+WLS runs over the S0 and S1 strip beside the VSS edge and WLQ over the access row of N7 and N9, 5.86 um
+apart, and each reaches its gates through a stack of contact and vias on a poly pad. The rails are wide
+lines and keep 0.24 um to WLS and WLQ.
 
 Wells and ties
 --------------
 
-P1 to P4 are in one VDD n-well that runs the height of the column. P5 is in its own n-well, tied to
-q_foot, and P6 in its own n-well, tied to qb_foot, as in the schematic. The tap of each of these wells is
-placed beside the Q or QB source contact, 0.6 um above the contact row, and a Metal1 strap runs from the
-foot contact over the source to the tap. Wells of different nets are at least 1.8 um apart (NW.b1). This
-sets the width of the p-well between the wells and, across the shared VSS rail, the gap between the wells
-of neighbouring rows.
+P1 to P4 are in one VDD n-well, which reaches the VSS edge through a neck left of the S0 and S1 strip, so
+it runs the height of the column through every pair of rows. P5 is in its own n-well, tapped to q_foot,
+and P6 in its own n-well, tapped to qb_foot, as in the schematic. Wells of different nets are at least
+1.8 um apart (NW.b1), within the tile and across its edges, and the script stops if they are not. The
+qb_foot well stands over the neck by that distance, which sets the height of the tile.
 
-The q_foot and qb_foot wells must be at least 2.30 um in each direction. Magic writes nBuLay under every
-tapped n-well, and its GDS reader takes a smaller well island with nBuLay as a pnp, which then fails LVS.
-The script widens them to 2.30 um, and with P5 and P6 at 4 um they are 4.62 um high.
+Magic writes nBuLay under every tapped n-well, and its GDS reader takes a smaller well island with
+nBuLay as a pnp, which then fails LVS. The q_foot and qb_foot wells are therefore at least 2.30 um in each
+direction, and the neck of the VDD well is 1 um wide, the width that nBuLay needs (NBL.a).
 
-Every tile has a p+ substrate tie beside the VSS rail at each of its three NMOS source contacts, and one
-n-well tap in each well. The script checks that every corner of an n+ diffusion lies within 20 um of a
-substrate tie (LU.b).
+Every tile has two p+ substrate ties on its VSS edge, 0.8 by 0.4 um so that their pSD meets its area
+rule, an n-well tap of the VDD well in the storage gap and one tap in each island well. The script checks
+that every corner of an n+ diffusion lies within 20 um of a substrate tie (LU.b).
 
 Node spacing
 ------------
@@ -75,18 +91,18 @@ Node spacing
 and the same with the island wells included. The q_foot well is counted with Q and the qb_foot well with
 QB, because each holds the source diffusion of P5 or P6 on that node. The figures include the mirrored
 rows above and below and the columns that abut on either side. Every diffusion of QB and the qb_foot well
-are at least 2 um from every diffusion of S0 and S1, and the script stops if they are not. The smallest QB
-to S0 figure (2.00 um) is from the qb_foot well to the S0 diffusion of the next column.
+are at least 2 um from every diffusion of S0 and S1, and the script stops if they are not. The QB to S0
+figure (2.00 um) is from the QB drain of P3 to the S0 drain of P1 below it.
 
 =========  ====================  ==========================
 Pair       Diffusions (um)       Diffusions and wells (um)
 =========  ====================  ==========================
-Q, QB      0.62                  0.62
-Q, S0      2.02                  2.02
-Q, S1      0.90                  0.90
-QB, S0     3.11                  2.00
-QB, S1     2.02                  2.02
-S0, S1     0.78                  0.78
+Q, QB      1.60                  1.60
+Q, S0      2.58                  2.58
+Q, S1      2.00                  2.00
+QB, S0     2.00                  2.00
+QB, S1     2.58                  2.58
+S0, S1     1.60                  1.60
 =========  ====================  ==========================
 
 Ports
@@ -98,8 +114,8 @@ Every port is labelled on metal in the top cell.
 Port          Layer     Place
 ============  ========  ==============================================
 BL, BLN       Metal2    bottom edge
-WLS0..WLS15   Metal1    both side edges of their row
-WLQ0..WLQ15   Metal1    both side edges of their row
+WLS0..WLS15   Metal3    both side edges of their row
+WLQ0..WLQ15   Metal3    both side edges of their row
 VDD, VSS      Metal4    supply straps
 ============  ========  ==============================================
 
@@ -109,28 +125,32 @@ Extraction
 ``signoff extract signoff/athrix_column.toml athrix_column`` writes the flat netlist with wiring
 capacitance only. A cell's storage nodes are named ``xcell0_q``, ``xcell0_qb``, ``xcell0_s0`` and
 ``xcell0_s1`` there, and the foot nodes ``xcell0_s0_foot``, ``xcell0_s1_foot``, ``xcell0_q_foot`` and
-``xcell0_qb_foot``. The figures below are the sums of the extracted capacitors on each net in the netlist
-of the sign-off run below (``signoff run signoff/athrix_column.toml -j 2``, extracted layout, 430.8 fF of
-wiring in all). Junction and gate capacitance come from the transistor models and are not included.
+``xcell0_qb_foot``. The figures below are the sums of the extracted capacitors on each net, couplings
+included, in the netlist of the sign-off run below (``signoff run signoff/athrix_column.toml -j 2``,
+extracted layout, 214.5 fF of wiring in all). Junction and gate capacitance come from the transistor
+models and are not included. The storage nodes of the other 15 cells carry the same figures within
+0.01 fF.
 
 ==============  ===========
 Net             Wiring (fF)
 ==============  ===========
-BL              35.7
-BLN             40.6
-BL to BLN       7.7
-WLS0            6.5
-WLQ0            5.0
-xcell0_q        5.1
-xcell0_qb       6.8
-xcell0_s0       6.5
-xcell0_s1       5.8
-xcell0_q_foot   0.9
-xcell0_qb_foot  0.6
+BL              21.2
+BLN             25.6
+BL to BLN       0
+WLS0            3.67
+WLQ0            1.69
+WLS0 to WLQ0    0.093
+xcell0_q        1.47
+xcell0_qb       1.53
+xcell0_s0       1.41
+xcell0_s1       1.23
+xcell0_q_foot   0.59
+xcell0_qb_foot  0.79
 ==============  ===========
 
-The bitlines carry more than twice the 16 fF that the schematic column used to add as an estimate, which
-is now removed from the SPICE column.
+Each storage node carries less than the 2 fF that the plan allows, and Q, S0 and S1 less than the 1.5 fF
+it aims at. The first drawn tile, which ran every node on a Metal1 lane across its 19.89 um width, carried
+5.1 (Q), 6.8 (QB), 6.5 (S0) and 5.8 fF (S1), coupled WLS0 to WLQ0 by 3.2 fF and BL to BLN by 7.7 fF.
 
 Sign-off
 --------
@@ -157,12 +177,9 @@ Planted fault, P5 and P6 wells on VDD      LVS fails, q_foot and qb_foot unmatch
 Planted fault, N8 and N10 on swapped BLs    column_function fails, 5 of 5 reads wrong      caught
 =========================================  ==============================================  =========
 
-With its first fault alone, the whole run took 1.9 CPU-minutes (1 min 49 s user and 3 s system) and 60 s
-of wall time on two cores of a shared machine. With both faults it took 3.8 CPU-minutes (3 min 45 s user
-and 6 s system, ``time signoff run signoff/athrix_column.toml``) and 57 s on eight cores; the faults item
-took 42 s in the clean-clone ``.ci/run`` of the commit whose whole-macro traces stop after the trailing
-CLK edge. Each bench run took 7.7 to 9.7 CPU-s for 1,483 to 1,621 time
-points.
+In the clean-clone ``.ci/run`` of f9eef13 the drawn column's configuration took 6 s for DRC, 1 s each for
+LVS and extraction, 20 s for the ten column_function runs and 32 s for its two planted faults, on eight
+cores.
 
 .. image:: plots/column_layout.png
 

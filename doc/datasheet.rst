@@ -120,7 +120,9 @@ slow   0.90     9.0, 9.3     8.4          9.0 ns
 
 In each failing run the cycle after the write was lost. DONE was already low at its edge, but the cycle
 flag, which DONE holds clear through an asynchronous reset, had not yet recovered from it. The benches of
-the specification run at 6 ns (fast) and 12 ns (slow).
+the specification run at 6 ns (fast) and 12 ns (slow). The input timing and the minimum cycle were
+characterised on the first drawn tile and were not run again on the redrawn one, whose reads end earlier
+(access 2.39 in place of 2.55 ns at ss_cold, 1.08 V).
 
 Access time, energy and standby current
 ---------------------------------------
@@ -129,46 +131,50 @@ Access time is CLK to DOUT at 0.5 VDD, the worse of both DOUT edges over a read 
 opposite data and the read that follows it. Read and write energy are the macro's VDD charge over one cycle
 times VDD, at the benches' cycle of 6 ns (fast) and 12 ns (slow), with every word held, and the write inverts
 every bit of a held word. Standby is the VDD current with the clock stopped and every word held, once
-settled. Every figure comes from the extracted column, run by ``make characterise-corners`` on 3715b2e
-(2026-12-25), the corner's temperature kept and the supply set as given.
+settled. Every figure comes from the extracted column, run by the commands of ``make
+characterise-corners`` on f9eef13 (2026-12-25), the corner's temperature kept and the supply set as given
+(the characterisation document names the layout of each corner).
 
 =======  ====  =======  ========  =========  ==========  ============
 corner   mode  VDD (V)  taa (ns)  read (pJ)  write (pJ)  standby (uA)
 =======  ====  =======  ========  =========  ==========  ============
-tt       fast  1.08     1.99      2.70       4.78        0.0451
-tt       fast  1.32     1.28      4.09       7.35        0.0958
-tt       slow  0.90     3.44      1.88       3.25        0.029
-tt       slow  1.08     2.07      2.76       4.79        0.0442
-tt       slow  1.32     1.32      4.18       7.39        0.0941
-ss_cold  fast  1.08     2.55      2.67       4.66        0.00389
-ss_cold  fast  1.32     1.48      4.04       7.17        0.012
-ss_cold  slow  0.90     5.19      1.81       3.11        0.00144
-ss_cold  slow  1.08     2.66      2.69       4.64        0.00359
-ss_cold  slow  1.32     1.54      4.12       7.18        0.0114
-ff_hot   fast  1.08     1.58      2.83       5.41        7.64
-ff_hot   fast  1.32     1.13      4.32       8.35        8.85
-ff_hot   slow  0.90     2.34      2.02       3.72        6.93
-ff_hot   slow  1.08     1.62      2.93       5.46        7.67
-ff_hot   slow  1.32     1.16      4.45       8.45        8.87
-sf_cold  fast  1.08     1.99      2.66       4.96        0.0129
-sf_cold  fast  1.32     1.22      4.02       7.64        0.033
-sf_cold  slow  0.90     3.71      1.82       3.40        0.00599
-sf_cold  slow  1.08     2.06      2.71       4.97        0.0124
-sf_cold  slow  1.32     1.26      4.10       7.65        0.0321
-fs_hot   fast  1.08     2.01      2.81       4.86        1.80
-fs_hot   fast  1.32     1.38      4.23       7.51        2.15
-fs_hot   slow  0.90     3.18      1.98       3.28        1.60
-fs_hot   slow  1.08     2.08      2.87       4.89        1.80
-fs_hot   slow  1.32     1.42      4.34       7.57        2.15
+tt       fast  1.08     1.89      2.55       4.11        0.0489
+tt       fast  1.32     1.21      3.88       6.37        0.101
+tt       slow  0.90     3.21      1.74       2.76        0.0322
+tt       slow  1.08     1.93      2.57       4.12        0.0481
+tt       slow  1.32     1.24      3.93       6.39        0.0989
+ss_cold  fast  1.08     2.39      2.49       3.9         0.00385
+ss_cold  fast  1.32     1.39      3.81       6.11        0.0119
+ss_cold  slow  0.90     4.8       1.69       2.56        0.00142
+ss_cold  slow  1.08     2.46      2.49       3.89        0.00355
+ss_cold  slow  1.32     1.43      3.8        6.11        0.0113
+ff_hot   fast  1.08     1.5       2.71       4.72        10.2
+ff_hot   fast  1.32     1.08      4.13       7.34        12
+ff_hot   slow  0.90     2.21      1.93       3.25        9.05
+ff_hot   slow  1.08     1.53      2.8        4.79        10.1
+ff_hot   slow  1.32     1.1       4.27       7.47        11.9
+sf_cold  fast  1.08     1.88      2.5        4.22        0.0132
+sf_cold  fast  1.32     1.16      3.82       6.62        0.033
+sf_cold  slow  0.90     3.46      1.71       2.84        0.00626
+sf_cold  slow  1.08     1.92      2.5        4.24        0.0126
+sf_cold  slow  1.32     1.18      3.85       6.61        0.0322
+fs_hot   fast  1.08     1.91      2.65       4.19        1.9
+fs_hot   fast  1.32     1.31      4.01       6.51        2.28
+fs_hot   slow  0.90     2.97      1.83       2.81        1.69
+fs_hot   slow  1.08     1.95      2.69       4.21        1.9
+fs_hot   slow  1.32     1.33      4.09       6.53        2.29
 =======  ====  =======  ========  =========  ==========  ============
 
-At the specification's own points the sign-off run of 298c01d gives 3.35 pJ for a fast-mode read at tt,
-1.2 V and 27 C, within the limit of 4 pJ, and 8.85 uA of standby at ff_hot, 1.32 V and 125 C, above the
-limit of 5 uA. At the energy point the sense amplifiers take 0.99 pJ, the replica timer and its column
-1.07 pJ, the control 0.47 pJ, the precharge and bitlines 0.43 pJ and the row decoder 0.36 pJ. Standby is
-out of reach after three recorded attempts ("standby, attempt 1" to "attempt 3"), because the 272 cells,
-the control and the leakage of the precharged bitlines into the cells draw more than 5 uA before any other
-periphery (rows-not-met document).
+At the specification's own points the sign-off run of f9eef13 gives 3.17 pJ for a fast-mode read at tt,
+1.2 V and 27 C, within the limit of 4 pJ, and 11.99 uA of standby at ff_hot, 1.32 V and 125 C, above the
+limit of 5 uA. At the energy point the sense amplifiers take 1.00 pJ, the replica timer and its column
+0.99 pJ, the control 0.46 pJ, the precharge and bitlines 0.40 pJ and the row decoder 0.32 pJ. Of the
+standby current the cells draw 5.70 uA, the control 1.88, the row decoder 1.46, the precharge supply 1.35,
+the timer 0.89, the sense amplifiers 0.63 and the write drivers 0.07 uA. Standby is out of reach after
+three recorded attempts ("standby, attempt 1" to "attempt 3"), because the 272 cells, the control and the
+leakage of the precharged bitlines into the cells draw more than 5 uA before any other periphery
+(rows-not-met document). The cells' share doubled with P2 and P3 at 0.13 um, which keep a single strike
+from flipping the cell at ss_cold, 0.90 V (record "Double-node attempt 2").
 
 Sense amplifier
 ---------------
@@ -180,24 +186,23 @@ mismatch samples, at ss_cold, where the cell current is lowest, and the slow mod
 that its floor matches that of the fast mode. The rows take the worse of tt and ss_cold, and the spread at tt
 puts the lower figure there. The input pair's gate area sets both the offset and the
 charge that the pair draws from the bitlines as it turns on, so it was taken as small as the floor allows.
-All figures are from the sign-off run of 298c01d (split and offset on transistors with mismatch, read on
+All figures are from the sign-off run of f9eef13 (split and offset on transistors with mismatch, read on
 the extracted column).
 
 =================================================  ==================================================
 quantity                                           figure
 =================================================  ==================================================
-split at SAE, mean less 3 sigma, ss_cold           207.4 mV (fast, 1.08 V), 203.9 mV (slow, 0.90 V)
-the same, worse of tt and ss_cold                  204.8 mV (fast, tt), 201.8 mV (slow, tt)
+split at SAE, mean less 3 sigma, ss_cold           206.8 mV (fast, 1.08 V), 197.9 mV (slow, 0.90 V)
+the same at tt                                     209.3 mV (fast, 1.08 V), 203.1 mV (slow, 0.90 V)
 untrimmed offset sigma, worst of tt and ss_cold    21.6 mV (tt, 1.08 V, 30 samples)
-split in offset sigmas (6 required)                9.48 (fast), 9.34 (slow)
-kickback on the high bitline within the SAE edge   41.0 mV at ss_cold, 1.08 V (bound of 50 mV)
+split in offset sigmas (6 required)                9.57 (fast), 9.16 (slow)
+kickback on the high bitline within the SAE edge   40.4 mV at ss_cold, 1.08 V (bound of 50 mV)
 =================================================  ==================================================
 
 The kickback is the fall of the bitline that the read leaves high, from SAE's rise through 0.5 VDD until
 150 ps after SAE reaches 0.9 VDD, when the high side of the latch is down. The whole fall of that line until
-the precharge starts again, which adds the falling wordline and the coupling from the partner bitline, is
-56 mV there, and the kickback reaches 56 to 59 mV at 1.32 V (corner sweep above). The offset figure misses
-the stretch row of 12 mV, which was met by the earlier amplifier with a 6 um input pair at 20 sigma.
+the precharge starts again, which adds the falling wordline, is 60 mV there. The offset figure misses the
+stretch row of 12 mV, which was met by the earlier amplifier with a 6 um input pair at 20 sigma.
 
 Upsets
 ------
@@ -216,93 +221,93 @@ gives the window's length. The time back to within 0.1 VDD of each node's level 
 given beside it.
 
 The tables give every strike's recovery in the sign-off run (``signoff run signoff/athrix.toml`` in
-``.ci/run`` on a clean clone of 82f6dc8, extracted column). Each cell gives the time back into the band and
+``.ci/run`` on a clean clone of f9eef13, extracted column). Each cell gives the time back into the band and
 the time back to within 0.1 VDD of the level before the strike, in ns, and 10 is the whole window (no
-return). After a read the struck Q starts from the level the read left (Q 1.07 V and S1 0.93 V at tt,
-1.08 V), and it returns to its rail rather than to that level, so its second figure is the window's. At
-1.32 V a 20 fC strike at a low S0 or S1 moves it by less than the 0.132 V band and counts as recovered at
-once (0.00).
+return). After a read the struck Q starts from the level the read left (Q 1.08 V and S1 1.06 V at tt,
+1.08 V). At 1.32 V a 20 fC strike at a low S0 or S1, or at a high QB, moves it by less than the 0.132 V
+band and counts as recovered at once (0.00).
 
 At 0.90 V (band / back to the level before the strike, ns):
 
 ============================  =============  =============  =============  =============  =============
-strike                        tt             ss_cold        ff_hot         sf_cold        fs_hot       
+strike                        tt             ss_cold        ff_hot         sf_cold        fs_hot
 ============================  =============  =============  =============  =============  =============
-stored 0, Q                   10 / 10        10 / 10        6.69 / 4.61    10 / 10        10 / 10      
-stored 0, QB                  0.48 / 0.48    10 / 0.61      0.45 / 0.45    0.45 / 0.45    0.54 / 0.54  
-stored 0, S0                  1.00 / 1.00    10 / 1.50      0.87 / 0.87    0.95 / 0.95    1.14 / 1.14  
-stored 0, S1                  0.43 / 0.43    10 / 0.57      0.40 / 0.40    0.51 / 0.51    0.42 / 0.42  
-stored 1, Q                   0.48 / 0.48    10 / 0.60      0.44 / 0.44    0.45 / 0.45    0.53 / 0.53  
-stored 1, QB                  10 / 10        10 / 10        7.40 / 5.06    10 / 10        10 / 10      
-stored 1, S0                  0.43 / 0.43    10 / 0.56      0.39 / 0.39    0.51 / 0.51    0.42 / 0.42  
-stored 1, S1                  1.00 / 1.00    10 / 1.46      0.87 / 0.87    0.94 / 0.94    1.14 / 1.14  
-stored 1, Q after a read      0.47 / 10      10 / 10        0.44 / 10      0.45 / 10      0.52 / 10    
-stored 0, QB after a read     0.47 / 0.46    10 / 0.58      0.44 / 0.42    0.45 / 0.44    0.53 / 0.50  
-stored 0, S0 and S1           1.69 / 1.69    4.08 / 4.08    1.10 / 1.10    1.96 / 1.96    1.65 / 1.65  
-stored 1, S0 and S1           4.43 / 4.43    10 / 10        1.67 / 1.67    6.83 / 6.83    3.45 / 3.45  
-stored 0, S0 and S1, 40 fC    2.79 / 2.79    5.34 / 5.34    2.01 / 2.01    3.08 / 3.08    2.70 / 2.70  
-stored 1, S0 and S1, 40 fC    5.94 / 5.94    10 / 10        3.03 / 3.03    7.94 / 7.94    4.85 / 4.85  
+stored 0, Q                   10 / 10        10 / 10        4.04 / 2.48    10 / 10        10 / 10
+stored 0, QB                  0.36 / 0.36    0.54 / 0.54    0.30 / 0.30    0.35 / 0.35    0.40 / 0.40
+stored 0, S0                  0.88 / 0.88    10 / 1.24      0.78 / 0.78    0.82 / 0.82    1.00 / 1.00
+stored 0, S1                  0.40 / 0.40    0.55 / 0.55    0.37 / 0.37    0.48 / 0.48    0.39 / 0.39
+stored 1, Q                   0.36 / 0.36    0.54 / 0.54    0.30 / 0.30    0.35 / 0.35    0.40 / 0.40
+stored 1, QB                  10 / 10        10 / 10        4.06 / 2.49    10 / 10        10 / 10
+stored 1, S0                  0.40 / 0.40    0.55 / 0.55    0.37 / 0.37    0.49 / 0.49    0.39 / 0.39
+stored 1, S1                  0.88 / 0.88    10 / 1.25      0.78 / 0.78    0.82 / 0.82    1.00 / 1.00
+stored 1, Q after a read      0.36 / 0.36    0.53 / 0.53    0.30 / 0.30    0.34 / 0.34    0.39 / 0.39
+stored 0, QB after a read     0.36 / 0.36    0.54 / 0.53    0.30 / 0.30    0.34 / 0.34    0.39 / 0.39
+stored 0, S0 and S1           2.20 / 2.20    3.50 / 3.50    1.44 / 1.44    2.42 / 2.42    1.95 / 1.95
+stored 1, S0 and S1           2.19 / 2.19    3.50 / 3.50    1.44 / 1.44    2.42 / 2.42    1.94 / 1.94
+stored 0, S0 and S1, 40 fC    2.39 / 2.39    3.44 / 3.43    1.63 / 1.63    2.72 / 2.72    2.14 / 2.14
+stored 1, S0 and S1, 40 fC    2.37 / 2.37    3.44 / 3.44    1.62 / 1.62    2.69 / 2.69    2.13 / 2.13
 ============================  =============  =============  =============  =============  =============
 
 At 1.08 V (band / back to the level before the strike, ns):
 
 ============================  =============  =============  =============  =============  =============
-strike                        tt             ss_cold        ff_hot         sf_cold        fs_hot       
+strike                        tt             ss_cold        ff_hot         sf_cold        fs_hot
 ============================  =============  =============  =============  =============  =============
-stored 0, Q                   10 / 10        10 / 10        4.52 / 3.22    10 / 10        10 / 10      
-stored 0, QB                  0.35 / 0.35    0.40 / 0.40    0.34 / 0.34    0.32 / 0.32    0.40 / 0.40  
-stored 0, S0                  0.67 / 0.67    6.44 / 0.83    0.64 / 0.64    0.63 / 0.63    0.77 / 0.77  
-stored 0, S1                  0.25 / 0.25    0.54 / 0.27    0.27 / 0.27    0.26 / 0.26    0.28 / 0.28  
-stored 1, Q                   0.35 / 0.35    0.40 / 0.40    0.34 / 0.34    0.32 / 0.32    0.40 / 0.40  
-stored 1, QB                  10 / 10        10 / 10        4.96 / 3.49    10 / 10        10 / 10      
-stored 1, S0                  0.25 / 0.25    0.72 / 0.27    0.27 / 0.27    0.25 / 0.25    0.28 / 0.28  
-stored 1, S1                  0.68 / 0.68    0.84 / 0.84    0.64 / 0.64    0.63 / 0.63    0.77 / 0.77  
-stored 1, Q after a read      0.34 / 10      0.39 / 10      0.33 / 10      0.31 / 10      0.39 / 10    
-stored 0, QB after a read     0.35 / 0.34    0.39 / 0.39    0.33 / 0.32    0.32 / 0.31    0.39 / 0.37  
-stored 0, S0 and S1           0.75 / 0.75    1.22 / 1.22    0.67 / 0.67    0.75 / 0.75    0.82 / 0.82  
-stored 1, S0 and S1           0.90 / 0.90    2.79 / 2.79    0.69 / 0.69    1.05 / 1.05    0.92 / 0.92  
-stored 0, S0 and S1, 40 fC    1.72 / 1.72    2.71 / 2.71    1.36 / 1.36    1.78 / 1.78    1.83 / 1.83  
-stored 1, S0 and S1, 40 fC    3.15 / 3.15    8.72 / 8.72    2.13 / 2.13    3.72 / 3.72    2.97 / 2.97  
+stored 0, Q                   10 / 10        10 / 10        2.89 / 1.89    10 / 10        10 / 6.85
+stored 0, QB                  0.24 / 0.24    0.32 / 0.32    0.19 / 0.19    0.21 / 0.21    0.28 / 0.28
+stored 0, S0                  0.61 / 0.61    0.72 / 0.72    0.59 / 0.59    0.55 / 0.55    0.69 / 0.69
+stored 0, S1                  0.24 / 0.24    0.45 / 0.26    0.26 / 0.26    0.24 / 0.24    0.27 / 0.27
+stored 1, Q                   0.24 / 0.24    0.32 / 0.32    0.19 / 0.19    0.21 / 0.21    0.28 / 0.28
+stored 1, QB                  10 / 10        10 / 10        2.91 / 1.90    10 / 10        10 / 6.89
+stored 1, S0                  0.24 / 0.24    0.45 / 0.26    0.26 / 0.26    0.24 / 0.24    0.27 / 0.27
+stored 1, S1                  0.61 / 0.61    0.72 / 0.72    0.58 / 0.58    0.55 / 0.55    0.69 / 0.69
+stored 1, Q after a read      0.24 / 0.24    0.31 / 0.31    0.18 / 0.19    0.20 / 0.21    0.27 / 0.27
+stored 0, QB after a read     0.24 / 0.24    0.31 / 0.31    0.19 / 0.19    0.20 / 0.21    0.27 / 0.27
+stored 0, S0 and S1           1.13 / 1.13    2.12 / 2.12    0.67 / 0.67    1.21 / 1.21    1.11 / 1.11
+stored 1, S0 and S1           1.14 / 1.14    2.12 / 2.12    0.68 / 0.68    1.21 / 1.21    1.11 / 1.11
+stored 0, S0 and S1, 40 fC    1.50 / 1.50    2.32 / 2.32    1.22 / 1.22    1.55 / 1.55    1.46 / 1.46
+stored 1, S0 and S1, 40 fC    1.50 / 1.50    2.31 / 2.31    1.22 / 1.22    1.55 / 1.55    1.45 / 1.45
 ============================  =============  =============  =============  =============  =============
 
 At 1.32 V (band / back to the level before the strike, ns):
 
 ============================  =============  =============  =============  =============  =============
-strike                        tt             ss_cold        ff_hot         sf_cold        fs_hot       
+strike                        tt             ss_cold        ff_hot         sf_cold        fs_hot
 ============================  =============  =============  =============  =============  =============
-stored 0, Q                   10 / 10        10 / 10        2.90 / 2.17    10 / 10        10 / 6.47    
-stored 0, QB                  0.24 / 0.24    0.25 / 0.25    0.23 / 0.23    0.18 / 0.18    0.29 / 0.29  
-stored 0, S0                  0.50 / 0.50    0.54 / 0.54    0.49 / 0.49    0.45 / 0.45    0.56 / 0.56  
-stored 0, S1                  0.00 / 0.00    0.21 / 0.00    0.00 / 0.00    0.00 / 0.00    0.00 / 0.00  
-stored 1, Q                   0.24 / 0.24    0.26 / 0.26    0.23 / 0.23    0.19 / 0.19    0.29 / 0.29  
-stored 1, QB                  10 / 10        10 / 10        3.14 / 2.31    10 / 10        10 / 7.14    
-stored 1, S0                  0.00 / 0.00    0.37 / 0.00    0.00 / 0.00    0.00 / 0.00    0.00 / 0.00  
-stored 1, S1                  0.50 / 0.50    0.54 / 0.54    0.49 / 0.49    0.45 / 0.45    0.56 / 0.56  
-stored 1, Q after a read      0.22 / 10      0.24 / 10      0.22 / 10      0.18 / 1.20    0.27 / 10    
-stored 0, QB after a read     0.22 / 0.23    0.24 / 0.25    0.22 / 0.23    0.18 / 0.20    0.27 / 0.27  
-stored 0, S0 and S1           0.51 / 0.51    0.55 / 0.55    0.50 / 0.50    0.46 / 0.46    0.57 / 0.57  
-stored 1, S0 and S1           0.51 / 0.51    0.56 / 0.56    0.50 / 0.50    0.47 / 0.47    0.58 / 0.58  
-stored 0, S0 and S1, 40 fC    0.90 / 0.90    1.26 / 1.26    0.77 / 0.77    0.87 / 0.87    1.00 / 1.00  
-stored 1, S0 and S1, 40 fC    1.63 / 1.63    3.24 / 3.24    0.99 / 0.99    1.79 / 1.79    1.78 / 1.78  
+stored 0, Q                   10 / 10        10 / 10        2.04 / 1.43    10 / 10        7.54 / 3.90
+stored 0, QB                  0.00 / 0.00    0.14 / 0.14    0.00 / 0.00    0.00 / 0.00    0.14 / 0.14
+stored 0, S0                  0.44 / 0.44    0.46 / 0.46    0.45 / 0.45    0.40 / 0.40    0.51 / 0.51
+stored 0, S1                  0.00 / 0.00    0.23 / 0.00    0.00 / 0.00    0.00 / 0.00    0.00 / 0.00
+stored 1, Q                   0.00 / 0.00    0.14 / 0.14    0.00 / 0.00    0.00 / 0.00    0.14 / 0.14
+stored 1, QB                  10 / 10        10 / 10        2.04 / 1.43    10 / 10        7.58 / 3.93
+stored 1, S0                  0.00 / 0.00    0.23 / 0.00    0.00 / 0.00    0.00 / 0.00    0.00 / 0.00
+stored 1, S1                  0.44 / 0.44    0.46 / 0.46    0.45 / 0.45    0.40 / 0.40    0.51 / 0.51
+stored 1, Q after a read      0.00 / 0.00    0.13 / 0.14    0.00 / 0.00    0.00 / 0.00    0.14 / 0.14
+stored 0, QB after a read     0.00 / 0.00    0.13 / 0.14    0.00 / 0.00    0.00 / 0.00    0.14 / 0.14
+stored 0, S0 and S1           0.44 / 0.44    0.50 / 0.50    0.45 / 0.45    0.41 / 0.41    0.51 / 0.51
+stored 1, S0 and S1           0.44 / 0.44    0.50 / 0.50    0.45 / 0.45    0.41 / 0.41    0.51 / 0.51
+stored 0, S0 and S1, 40 fC    1.05 / 1.05    1.31 / 1.31    0.91 / 0.91    1.05 / 1.05    1.07 / 1.07
+stored 1, S0 and S1, 40 fC    1.05 / 1.05    1.31 / 1.31    0.90 / 0.90    1.05 / 1.05    1.06 / 1.06
 ============================  =============  =============  =============  =============  =============
 
 
 Single-node recovery, out of reach
   Single-node recovery misses its limits of 2 ns (1.08 V and up) and 4 ns (0.90 V) at every corner but
-  ff_hot, where it takes 3.14 ns at 1.32 V, 4.96 ns at 1.08 V and 7.40 ns at 0.90 V. The low one of Q and
+  ff_hot, where it takes 2.04 ns at 1.32 V, 2.91 ns at 1.08 V and 4.06 ns at 0.90 V. The low one of Q and
   QB is pulled down only through P5 or P6. After a strike lifts it, it falls quickly to about one PMOS
   threshold and then only by subthreshold current, so it stays above its band for microseconds. Three
   attempts on each row are recorded ("snu_recovery, attempt 1" to "attempt 3" and "snu_recovery_low,
   attempt 1" to "attempt 3"), and the rows are printed unmet and out of reach. The analysis is in the
-  rows-not-met document and the one-cell study.
+  rows-not-met document and the one-cell study. No strike flips the cell at any corner or supply.
 
-Double-node recovery at -40 C and at 0.90 V
-  The double strike recovers within 2 ns at 1.08 and 1.32 V at every corner but ss_cold (2.79 ns at
-  1.08 V), and within 4 ns at 0.90 V at ff_hot and fs_hot only. The settled low Q at ss_cold sits at the
-  edge of its band before any strike, because the gate current of P3 and P1 into Q exceeds what P5 sinks
-  there, and at 0.90 V the drawn tile's wiring on S0 and S1 slows their return through P1 and P4. Both
-  rows stand open. At 40 fC (stretch rows) the double strike recovers in 0.99 to 8.72 ns from 1.08 V up and
-  in 3.03 to 10 ns at 0.90 V.
+Double-node recovery
+  The double strike recovers within 4 ns at 0.90 V at every corner (3.50 ns at ss_cold), and within 2 ns
+  at 1.08 and 1.32 V at every corner but ss_cold, where it takes 2.12 ns at 1.08 V. There Q, S0 and S1
+  come back together once S0 is recharged through P1, whose gate Q the struck S1 has lifted to about
+  0.33 V through the gate of P5. P2 and P3 at 0.2 um would give 1.98 ns, but they let a 20 fC strike at
+  the high Q or QB flip the cell at ss_cold, 0.90 V, so the cell keeps them at 0.13 um and the 1.08 V row
+  stands open with three records ("Double-node attempt 1" to "attempt 3"). At 40 fC (stretch rows) the
+  double strike recovers in 0.91 to 2.32 ns from 1.08 V up and in 1.63 to 3.44 ns at 0.90 V.
 
 Cell and column
 ---------------
@@ -314,10 +319,14 @@ the extraction). Sizes are drawn as ``make layout`` prints them.
 =====================  ========================
 Item                   Drawn
 =====================  ========================
-cell (tile)            19.89 um by 7.70 um, 153.15 um2
-column of 16 cells     19.89 um by 123.60 um, 2458.4 um2
-bitline wiring         35.7 fF (BL), 40.6 fF (BLN), extracted
+cell (tile)            13.51 um by 8.31 um, 112.27 um2
+column of 16 cells     13.51 um by 133.36 um, 1801.7 um2
+storage-node wiring    1.47 fF (Q), 1.53 fF (QB), 1.41 fF (S0), 1.23 fF (S1), extracted
+bitline wiring         21.2 fF (BL), 25.6 fF (BLN), no coupling between them, extracted
 =====================  ========================
+
+The first drawn tile, which ran every storage node on a Metal1 lane across its width, was 19.89 um by
+7.70 um (153.15 um2) and carried 5.1 to 6.8 fF of wiring on each storage node.
 
 The node spacing is the smallest drawn distance between the diffusions of each pair of storage nodes, and
 the same with the island wells of P5 (q_foot, counted with Q) and P6 (qb_foot, counted with QB), over the
@@ -328,12 +337,12 @@ and S0, or on QB and S1, flips the cell, so the reference paper asks for a wide 
 =========  ==================  ==========================
 Pair       diffusion (um)      diffusion or well (um)
 =========  ==================  ==========================
-Q, QB      0.62                0.62
-Q, S0      2.02                2.02
-Q, S1      0.90                0.90
-QB, S0     3.11                2.00
-QB, S1     2.02                2.02
-S0, S1     0.78                0.78
+Q, QB      1.60                1.60
+Q, S0      2.58                2.58
+Q, S1      2.00                2.00
+QB, S0     2.00                2.00
+QB, S1     2.58                2.58
+S0, S1     1.60                1.60
 =========  ==================  ==========================
 
 .. image:: plots/column_layout.png
@@ -366,7 +375,7 @@ simulations on transistors, reads a word of ones in the model and on the whole m
 two fast-mode access times. The specification holds the model within 15 % of the transistors at each
 corner.
 
-The fitted parameters and both access times of the sign-off run of 298c01d (model bench at 1.08 V and fast
+The fitted parameters and both access times of the sign-off run of f9eef13 (model bench at 1.08 V and fast
 mode at each corner, blocks and macro on the extracted column) are:
 
 ====================================  =========  =========  =========  =========  =========
@@ -374,25 +383,25 @@ quantity                              tt         ss_cold    ff_hot     sf_cold  
 ====================================  =========  =========  =========  =========  =========
 CLK to ACT (ps)                       306        386        232        292        307
 ACT to WLEN (ps)                      278        349        217        264        287
-WLEN to wordline (ps)                 462        582        368        460        468
-replica wordline to RBL start (ps)    107        122        84.1       85.5       127
-C_RBL (fF)                            173        219        120        205        114
+WLEN to wordline (ps)                 415        523        333        419        416
+replica wordline to RBL start (ps)    83.2       83.5       71.5       59.5       107
+C_RBL (fF)                            133        174        88.7       167        78.7
 I_REPLICA (uA)                        51.2       40         59.1       45.1       53.7
 V_DET (V)                             0.605      0.573      0.646      0.625      0.592
 detector to SAE (ps)                  181        224        154        187        185
 I_CELL (uA)                           51.2       40         59.1       45.1       53.7
-C_BL (fF)                             56         54.4       55.9       52.7       59.2
-T_SENSE (ps)                          170        208        148        183        164
-TAU (ps)                              10.2       11.5       10.2       10.2       10.8
-output stage, rise (ps)               354        442        293        350        371
-model access (ns)                     1.97       2.5        1.57       1.97       1.99
-macro access (ns)                     2.02       2.59       1.59       2.02       2.04
-error (%)                             2.49       3.45       1.53       2.85       2.6
+C_BL (fF)                             40.4       39         40.2       38         42.6
+T_SENSE (ps)                          170        209        148        184        165
+TAU (ps)                              10.1       11.5       10.2       10.2       10.8
+output stage, rise (ps)               354        443        293        350        371
+model access (ns)                     1.88       2.37       1.5        1.87       1.89
+macro access (ns)                     1.91       2.43       1.52       1.91       1.94
+error (%)                             2.04       2.62       1.11       1.97       2.19
 ====================================  =========  =========  =========  =========  =========
 
-The model reads 1.5 to 3.5 % early at every corner. It takes the replica wordline to rise with a data
-wordline, while in the macro it rises 24 to 127 ps later (``wl_skew_ps`` of the read bench), which is of
-the size of the difference. C_RBL is an effective capacitance fitted from the two taps, and
+The model reads 1.1 to 2.6 % early at every corner. It takes the replica wordline to rise with a data
+wordline, while in the macro the replica's wordline rises 16 to 55 ps after the drawn data wordline
+(``wl_skew_ps`` of the read bench), which is of the size of the difference. C_RBL is an effective capacitance fitted from the two taps, and
 it also holds the tap switch's resistance in the fast mode. The model's default parameters
 (``model/athrix_typical.sv``) are the fit at tt and 1.2 V with the control block's write cycle, and the
 logic bench runs with them.
@@ -419,7 +428,7 @@ flow_hold          0.033 ns (fast corner)                      not negative
 flow_violations    0                                           0
 =================  ==========================================  ======================
 
-These figures come from the ``logic`` and ``flow`` benches of the sign-off run of 298c01d. OpenSTA also
+These figures come from the ``logic`` and ``flow`` benches of the sign-off run of f9eef13. OpenSTA also
 times the enable of each clock gate against CLK with the cell's own setup and hold arcs, on the path from
 the CE or WE pin through an input buffer, a NAND2 and an inverter (``signoff sim signoff/athrix.toml flow`` on a221860,
 routed control: 0.135 ns of setup slack at the slow corner and 0.074 ns of hold slack at the fast corner). The flow puts the two gates
@@ -438,6 +447,6 @@ Plots
 .. image:: plots/column_layout.png
 
 The plots are drawn by ``scripts/plot_figures.py``. The read cycle is the read bench at ss_cold, 1.08 V,
-fast mode, and the strikes are the upset bench at tt, 1.08 V, both from the sign-off run of 298c01d on the
+fast mode, and the strikes are the upset bench at tt, 1.08 V, both from the sign-off run of f9eef13 on the
 extracted column. Access time against supply comes from the characterisation table above, and the layout
 plot from ``make layout-plot``.

@@ -23,8 +23,10 @@ fix or the reason for none, and the test or run that covers it. A run that is no
      - None found. The one-cell study measured the hold level and the strike at tt, ss_cold and ff_hot and
        recorded three attempts, and three more on the cold hold level followed. P5 and P6 now sit in n-wells
        on q_foot and qb_foot, which brings the settled level inside the band at every corner at 1.08 V
-       (0.1075 V at ss_cold) but not at ss_cold, 0.90 V. The recovery rows stay pending with their best
-       figures.
+       (0.1075 V at ss_cold) but not at ss_cold, 0.90 V. On the redrawn tile, with P2 and P3 at 0.13 um and
+       P5 and P6 at 0.18 um, it lies inside the band at ss_cold too (0.0861 V at 0.90 V, 0.1011 V at 1.08
+       V). The single-node rows stay pending with their best figures, since the struck low node still
+       returns by subthreshold current.
      - ``cell`` bench, recorded in the one-cell study; ``upset`` bench
    * - 2
      - With one wordline a read ties the low Q or QB to a bitline at VDD and leaves it near VDD/2, so P1 and
@@ -187,7 +189,8 @@ Two of the rows below come from the first cut's results.
        second detector on RBL closes the wordline 0.17 ns after det at tt (schematic). The energy row stood
        open at 4.32 pJ on the schematic and at 4.84 pJ on the extracted column, and is met at 3.35 pJ in
        the sign-off run of 298c01d, after the sense amplifier was sized from the split floor and the DIN
-       registers took a gated clock (finding 21).
+       registers took a gated clock (finding 21), and at 3.17 pJ in that of f9eef13, with the redrawn tile
+       and the replica's loads following it.
      - ``energy`` bench; the read bench's ``bl_swing_mv``; split rows with mismatch
    * - 19
      - The CPU budget had no reserve and undercounted the model.
@@ -199,7 +202,8 @@ Two of the rows below come from the first cut's results.
        the bisection took 154.7 CPU-minutes (CPU time document), against 179 to 195 before it. The model
        bench reads the macro for one cycle from reset and runs its control block without a write, and
        the clean-clone run of 14031ae, with the model, its fault, the logic bench and the flow, printed
-       159.1 CPU-minutes, and that of 298c01d, with the checkerboard as a march, 168.5.
+       159.1 CPU-minutes, that of 298c01d, with the checkerboard as a march, 168.5, and that of f9eef13,
+       with the redrawn tile and the checkerboard at trtol 12, 177.4.
      - ``.ci/run``, which prints its CPU time beside the budget
 
 Review of the drawn column and its results
@@ -244,6 +248,19 @@ runs are not built yet and stand in ``signoff/pending``.
        4 and 5.
      - ``energy`` bench split by block; ``kickback`` row (``read.kickback_mv``, with ``high_drop_mv`` for
        the whole fall to the precharge); ``sa_offset`` and split rows
+   * - 22
+     - The first drawn tile ran Q, QB, S0 and S1 on Metal1 lanes across its 19.89 um width, 5.1 to 6.8 fF
+       of wiring a node, and the stored-1 double strike took 4.43 ns at tt, 0.90 V against 2.29 ns on the
+       schematic.
+     - blocks the specification (dnu_recovery_low)
+     - The tile is redrawn in three rows: the S0 and S1 strip with P1 and P4 above it, and P2 and P3 one
+       storage spacing higher on the same Q and QB poly lines, with the feet and access devices beside the
+       VDD well and the island wells on either side. Each node is wired within its own devices: 1.47 (Q),
+       1.53 (QB), 1.41 (S0) and 1.23 fF (S1) in the column's sign-off run. The double strike at tt, 0.90 V
+       takes 2.20 ns. With a quarter of the wiring a strike at the high Q or QB flipped the cell at
+       ss_cold, 0.90 V, and P2 and P3 at 0.13 um restore it (finding 26).
+     - column extraction table of the drawn-column document; upset bench at every corner and supply
+       (records double-node attempts 1 to 3); ``dnu_recovery_low``, met
    * - 23
      - The locked rows named each out-of-reach attempt as a citation, and signoff reads each record as a
        file, so both single-node rows printed an error in the spec check.
@@ -251,6 +268,14 @@ runs are not built yet and stand in ``signoff/pending``.
      - Nine records, ``doc/attempts/single_node_{1,2,3}.rst``, ``single_node_low_{1,2,3}.rst`` and
        ``standby_{1,2,3}.rst``, one attempt each, and the lock copy names them.
      - spec check of ``signoff run``: the three rows are printed unmet and out of reach, with no error
+   * - 24
+     - WLS and WLQ of a row ran on adjacent Metal1 lanes of 16 tiles, 3.2 fF apart, and in a write at
+       ss_cold, 1.08 V WLS10 rose to 1.15 V, above VDD, while WLQ10 rose.
+     - minor
+     - Both wordlines run on Metal3, WLS over the S0 and S1 strip by the VSS edge and WLQ above the access
+       row, 5.86 um apart. Their coupling is 0.093 fF a row in the column's sign-off run.
+     - column extraction table of the drawn-column document; WLS10 in the read bench's write at ss_cold,
+       1.08 V (1.092 V at its peak against 1.15 V before, ``signoff sim signoff/athrix.toml read --corner ss_cold --at speed=1 --at vdd=1.08`` on f9eef13)
    * - 25
      - With the WE register clocked only in write cycles, WE_Q stays 1 after a write, so every later read
        becomes a write.
@@ -260,6 +285,18 @@ runs are not built yet and stand in ``signoff/pending``.
      - ``logic`` bench: a write, then two reads, with WE_Q, DIN_Q and DOUT checked after each; ``pattern``
        bench, whose writes of 0x5555 and 0xAAAA come back to back; ``flow`` setup, hold and the gates'
        clock-gating checks; the WE and CE setup to the gates at ss_cold, 0.90 V (characterisation)
+   * - 26
+     - A smaller gate area on Q alone leaves the stored-1 state where it is, a shorter P1 to P4 leaks more,
+       and a stronger P2 or P3 may win against N7 or N9 in a write at ss_cold, 0.90 V.
+     - blocks dnu_recovery_low as first written
+     - P1 to P4 changed only in pairs and by length. On the redrawn tile P5 and P6 went to 0.13 um after
+       the leakage deck showed that at ss_cold they sink only 0.56 (0.90 V) and 0.53 (1.08 V) of the 0.2 um
+       current (attempt 1, not kept), P2 with P3 went to 1/0.13 um (attempt 2), and the two were combined
+       with P5 and P6 at 0.18 um (attempt 3, adopted). Each attempt ran the pattern bench at ss_cold and
+       sf_cold, 0.90 V in the slow mode (0 wrong bits in each), the strike at the high QB at ss_cold, 0.90
+       V and the hold current at ff_hot (22.55 nA a cell, 11.99 uA for the macro, adopted).
+     - ``cell_leakage`` deck; ``upset``, ``pattern``, ``cell`` and ``standby`` benches in the records
+       double-node attempts 1 to 3
    * - 27
      - Sized for 12 sigma at the 189 mV split of that time, the offset would have been 15.8 mV, which
        leaves 6.3 sigma if the replica then moved the split to a 100 mV floor.
@@ -278,3 +315,11 @@ runs are not built yet and stand in ``signoff/pending``.
      - snu_recovery_low names its own three records, each an upset bench run at 0.90 V at every corner on
        the extracted column.
      - spec check of snu_recovery_low with its records
+   * - 29
+     - The plan tied the P5 and P6 wells to Q and QB, while the adopted cell puts them on q_foot and
+       qb_foot, so a tile drawn to the plan would fail LVS.
+     - minor
+     - The plan says q_foot and qb_foot. The redrawn tile taps each island well from its foot strap, and
+       its column matches the SPICE column with its cells (256 transistors, 36 ports).
+     - column LVS; planted fault with the island taps on VDD
+       (``tests/faults/island_wells_tapped_to_vdd.patch``), caught by LVS

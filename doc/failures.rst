@@ -387,7 +387,12 @@ Checkerboard part stopped by the time step on the redrawn tile
   when run alone. With trtol 12 the same part ran through with no wrong bit in 552 CPU-s (``signoff sim
   signoff/athrix.toml checkerboard --corner tt --at speed=0 --at part=2`` on a deck with the option
   changed), and with the default trtol in 632 CPU-s. The other slow-mode parts had taken 574 to 591 CPU-s
-  at trtol 14. The checkerboard now takes trtol 12.
+  at trtol 14. The checkerboard now takes trtol 12. In the next clean-clone run, still with the replica's
+  loads of the first tile, part 3 at tt in the slow mode stopped in the same buffer at 5.39 ns. With those
+  loads corrected all eight parts run through at trtol 12 (``signoff sim signoff/athrix.toml checkerboard
+  -j 8``: no wrong bit, 537 to 541 CPU-s for the slow-mode parts and 425 to 432 CPU-s for the fast-mode
+  parts). The slow-mode parts at tt stay sensitive to the time step, and the default trtol, which ran part 2
+  through, would cost about a sixth more.
 
 Replica loads left at the first drawn tile
   After the redraw the model read 4.6 to 7.7 % early in place of 1.5 to 3.5 %, and the split at SAE grew to

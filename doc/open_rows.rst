@@ -25,12 +25,17 @@ Recovery after a strike
   extracted column.
 
 ``dnu_recovery``, ``dnu_recovery_low``
-  The upset bench on the adopted cell (``signoff sim signoff/athrix.toml upset --corner CORNER -j 2``) gives
-  1.06 ns at tt, 1.08 V, 2.29 ns at tt, 0.90 V, 0.45 to 2.13 ns at ff_hot and fs_hot, and 1.24 ns and
-  2.46 ns at sf_cold, 1.08 and 0.90 V. At ss_cold it gives 2.39 ns at 1.08 V and 10 ns at 0.90 V. The
-  settled low Q at ss_cold is 0.1075 V against the 0.108 V band at 1.08 V and 0.0925 V against 0.090 V at
-  0.90 V, and after the strike S0 returns slowly through P1. The one-cell study records the three attempts
-  on the cold hold level, which at -40 C is set by the gate current of P3 and P1 into the low Q.
+  On the first drawn tile the upset bench gave 2.79 ns at ss_cold, 1.08 V and 4.43 to 10 ns at 0.90 V,
+  because every storage node ran on a lane across the tile. On the redrawn tile, with the adopted sizes
+  of "Double-node attempt 3", the whole sign-off run gives 3.50 ns at ss_cold, 0.90 V and at most 2.42 ns
+  at the other corners at 0.90 V, so ``dnu_recovery_low`` is met. At 1.08 and 1.32 V it gives 0.41 to 1.21
+  ns at every corner but ss_cold, and 2.12 ns at ss_cold, 1.08 V. There Q, S0 and S1 come back together
+  once P1 has recharged S0, and the struck S1 has lifted the gate of P1, Q, to 0.33 V through the gate of
+  P5. P2 and P3 at 0.2 um give 1.98 ns but let a 20 fC strike at the high Q or QB flip the cell at ss_cold,
+  0.90 V. Three attempts on the redrawn tile stand in their own records, "Double-node attempt 1: P5 and P6
+  at minimum length", "Double-node attempt 2: P2 with P3 at 0.13 um" and "Double-node attempt 3: P2 and P3
+  at 0.13 um with P5 and P6 at 0.18 um", with the screens of other sizings in the third. ``dnu_recovery``
+  stays pending with 2.12 ns, its best figure on a cell that no single strike flips.
 
 Standby current
 ---------------
@@ -87,6 +92,12 @@ On the extracted column
   (replica wordline 0.19, detector and logic 0.16, SAE 0.16, RBL 0.15, PRE_N 0.15, stop line 0.08), sense
   amplifiers 0.63 and write drivers 0.07 uA. The smaller amplifier leaks 0.40 uA less and the two gates
   add 0.14 uA to the control.
+
+  On the redrawn tile the bench gives 9.06 uA with the earlier cell (cells 2.57 uA), and 11.99 uA with the
+  adopted cell, whose P2 and P3 at 1/0.13 um keep a single strike from flipping it at ss_cold, 0.90 V:
+  cells 5.70, control 1.88, decoder 1.46, precharge 1.35, timer 0.89, sense amplifiers 0.63 and write
+  drivers 0.07 uA (``signoff sim signoff/athrix.toml standby --corner ff_hot``, records "Double-node
+  attempt 2" and "attempt 3"). The shorter P2 and P3 double the cells' share.
 
 Only PMOS were lengthened, because in the kit's ff model at 125 C an off sg13_lv NMOS leaks more at a
 longer length (Design failures, "Longer NMOS leaks more").

@@ -49,7 +49,7 @@ setup and hold of every input as measured on the extracted column and the contro
 ## Results
 
 The figures below come from the whole `signoff run signoff/athrix.toml` that `.ci/run` made on a clean
-clone of 298c01d (2026-12-25), with the extracted column in every column position, unless the row names
+clone of f9eef13 (2026-12-25), with the extracted column in every column position, unless the row names
 another run. Rows marked open stand in `signoff/pending`, with their analysis in the document on rows not
 met, and the rows out of reach have three recorded attempts each.
 
@@ -57,36 +57,36 @@ met, and the rows out of reach have three recorded attempts each.
 |---|---|---|---|---|
 | function_typical: checkerboard as a march, both modes | 0 wrong bits | 0 in 8 runs, at DOUT and in every cell | tt | met |
 | function_fast, function_slow: pattern at every corner | 0 wrong bits | 0 | every corner | met |
-| taa_fast: fast-mode access, 1.08 V | 5 ns | 2.55 ns | ss_cold | met |
-| taa_fast_hot: slow process, 125 C | 5 ns | 2.53 ns | ss, 125 C | met |
-| taa_slow: slow-mode access, 0.90 V | 12 ns | 5.19 ns | ss_cold | met |
-| taa_slow_hot: slow process, 125 C, 0.90 V | 12 ns | 4.27 ns | ss, 125 C | met |
-| taa_slow_cold (stretch): 0.90 V, -40 C | 8 ns | 5.19 ns | ss_cold | met |
-| split_fast: mean less 3 sigma, 20 samples | over 6 offset sigma | 204.8 mV, 9.48 sigma | tt | met |
-| split_slow: the same at 0.90 V | over 6 offset sigma | 201.8 mV, 9.34 sigma | tt | met |
+| taa_fast: fast-mode access, 1.08 V | 5 ns | 2.39 ns | ss_cold | met |
+| taa_fast_hot: slow process, 125 C | 5 ns | 2.38 ns | ss, 125 C | met |
+| taa_slow: slow-mode access, 0.90 V | 12 ns | 4.80 ns | ss_cold | met |
+| taa_slow_hot: slow process, 125 C, 0.90 V | 12 ns | 3.97 ns | ss, 125 C | met |
+| taa_slow_cold (stretch): 0.90 V, -40 C | 8 ns | 4.80 ns | ss_cold | met |
+| split_fast: mean less 3 sigma, 20 samples | over 6 offset sigma | 206.8 mV, 9.57 sigma | ss_cold | met |
+| split_slow: the same at 0.90 V | over 6 offset sigma | 197.9 mV, 9.16 sigma | ss_cold | met |
 | sa_offset_sigma (stretch): 30 samples, untrimmed, sense amplifier schematic | 12 mV | 21.6 mV | tt, 1.08 V | missed |
-| kickback (the design's own): high bitline within the SAE edge, fast mode, 1.08 V | 50 mV | 41.0 mV | ss_cold | met |
-| snu_recovery, snu_recovery_low | 2 ns, 4 ns | 3.14 ns at ff_hot, 1.32 V; 10 ns (window) elsewhere | every corner | open, out of reach |
-| dnu_recovery: 20 fC at S0 and S1 | 2 ns | 0.47 to 1.05 ns; 2.79 ns | ss_cold | open |
-| dnu_recovery_low: the same at 0.90 V | 4 ns | 1.67 to 3.45 ns; 4.43, 6.83 and 10 ns | tt, sf_cold, ss_cold | open |
-| dnu_40fc, dnu_40fc_low (stretch) | 2 ns, 4 ns | 0.99 to 10 ns | ss_cold | missed |
-| standby: clock stopped, ff_hot | 5 uA | 8.85 uA | ff_hot | open, out of reach |
-| read_energy: one fast read, tt | 4 pJ | 3.35 pJ | tt | met |
+| kickback (the design's own): high bitline within the SAE edge, fast mode, 1.08 V | 50 mV | 40.4 mV | ss_cold | met |
+| snu_recovery, snu_recovery_low | 2 ns, 4 ns | 2.04 ns at ff_hot, 1.32 V, 4.06 ns at ff_hot, 0.90 V; 10 ns (window) elsewhere; no strike flips the cell | every corner | open, out of reach |
+| dnu_recovery: 20 fC at S0 and S1 | 2 ns | 0.41 to 1.21 ns; 2.12 ns | ss_cold, 1.08 V | open (three records) |
+| dnu_recovery_low: the same at 0.90 V | 4 ns | 1.44 to 3.50 ns | ss_cold | met |
+| dnu_40fc, dnu_40fc_low (stretch) | 2 ns, 4 ns | 0.91 to 2.32 ns; 1.63 to 3.44 ns | ss_cold | missed; met |
+| standby: clock stopped, ff_hot | 5 uA | 11.99 uA | ff_hot | open, out of reach |
+| read_energy: one fast read, tt | 4 pJ | 3.17 pJ | tt | met |
 | column_function: drawn column alone | 0 wrong bits | 0 at every corner, 0.90 and 1.32 V (`signoff run signoff/athrix_column.toml`) | | met |
-| model_taa: model against transistors, fast-mode access, 1.08 V | 15 % | 1.53 to 3.45 % (model 2.50 ns, macro 2.59 ns) | ss_cold | met |
+| model_taa: model against transistors, fast-mode access, 1.08 V | 15 % | 1.11 to 2.62 % (model 2.37 ns, macro 2.43 ns) | ss_cold | met |
 | logic_bench: self-checking bench around the model | 0 failures | 0 of 441 checks | | met |
 | logic_reset: unknown outputs under reset, RTL and gates | 0 | 0 | | met |
 | flow_setup, flow_hold: routed control, 5% derate | 0 ns | 0.074 ns setup (slow), 0.033 ns hold (fast) | | met |
 | flow_violations: detailed routing | 0 | 0 | | met |
 
-The split figures above are the mean less 3 sigma of the 20 samples of each mode at tt, the lower of tt and
-ss_cold (207.4 and 203.9 mV at ss_cold). The sense amplifiers are sized for at least 8 sigma of untrimmed
+The split figures above are the mean less 3 sigma of the 20 samples of each mode, the lower of tt and
+ss_cold (209.3 and 203.1 mV at tt). The sense amplifiers are sized for at least 8 sigma of untrimmed
 offset at that floor, with a 0.8 um input pair whose small gate area also bounds the kickback, which misses
-the stretch row on the offset. At SAE the high bitline falls 41.0 mV within the SAE edge at ss_cold,
-1.08 V, fast mode (`kickback_mv`), and 56 mV until the precharge starts again (`high_drop_mv`). The read
-takes 3.35 pJ at tt, 1.2 V: sense amplifiers 0.99, replica timer and column 1.07, control 0.47, precharge
-0.43 and decoder 0.36 pJ. The read bench's bitline swing is 420 mV at tt, 1.08 V, fast mode. The replica
-wordline rises 24 to 127 ps after the data wordline (`wl_skew_ps` of the read bench) across the corners. After a write the bitlines are back within
+the stretch row on the offset. At SAE the high bitline falls 40.4 mV within the SAE edge at ss_cold,
+1.08 V, fast mode (`kickback_mv`), and 60 mV until the precharge starts again (`high_drop_mv`). The read
+takes 3.17 pJ at tt, 1.2 V: sense amplifiers 1.00, replica timer and column 0.99, control 0.46, precharge
+0.40 and decoder 0.32 pJ. The read bench's bitline swing is 513 mV at tt, 1.08 V, fast mode. The replica
+wordline rises 16 to 55 ps after the data wordline (`wl_skew_ps` of the read bench) across the corners. After a write the bitlines are back within
 0.02 mV of VDD when DONE falls (`recharge_mv` of the split bench, first cut), so the opposite-data read
 that follows at the 6 ns and 12 ns cycle of the benches sees no leftover difference.
 
@@ -107,14 +107,16 @@ each input, the minimum cycle in each mode and the recovery of every strike.
 
 The plots are drawn by `scripts/plot_figures.py`: the read bench at ss_cold, 1.08 V, fast mode, and the
 upset bench at tt, 1.08 V, from the sign-off run named above, and access time against supply from the
-characterisation run of the datasheet. The strike at the low Q leaves Q at 0.21 V after 10 ns, above its
-0.108 V band, while the double strike on S0 and S1 recovers in 0.75 ns (stored 0) and 0.90 ns (stored 1).
+characterisation run of the datasheet. The strike at the low Q leaves Q at 0.20 V after 10 ns, above its
+0.108 V band, while the double strike on S0 and S1 recovers in 1.13 ns (stored 0) and 1.14 ns (stored 1).
 
 ## Drawn column
 
 The array column is drawn in Magic and signed off alone with `signoff run signoff/athrix_column.toml`,
-which passes. Its tile is 19.89 by 7.70 um (153.2 um2 a cell), every diffusion of QB and the qb_foot well
-lie at least 2 um from S0 and S1, and the extracted bitlines carry 35.7 fF (BL) and 40.6 fF (BLN) of wiring.
+which passes. Its tile is 13.51 by 8.31 um (112.3 um2 a cell) in three rows of devices, each storage node
+is wired within its own devices (1.23 to 1.53 fF of extracted wiring a node), every diffusion of QB and the
+qb_foot well lie at least 2 um from S0 and S1, and the extracted bitlines carry 21.2 fF (BL) and 25.6 fF
+(BLN) of wiring with no coupling between them.
 In that run the extracted column writes and reads both values in its first and last cells with no wrong
 bit at every corner at 0.90 and 1.32 V. The document on the drawn column gives the tile, the node spacing
 and the run. Of its planted faults, the wells of P5 and P6 tapped to VDD fail LVS, and the read access devices on the
@@ -192,9 +194,8 @@ in `signoff/pending`, so the macro is not signed off yet.
 
 `make check` is the test command, and `.ci/run` runs it after installing pytest and NumPy. It prints its
 wall time and, with the shell's `times`, the CPU time of every process it started, beside the plan's budget of
-180 CPU-minutes. The clean-clone run of 298c01d named above took 1,525 s on 8 cores and 168.5 CPU-minutes
-(the document on CPU time gives each bench). The run of 7de4194 gave the same figures in 1,550 s and
-172.0 CPU-minutes.
+180 CPU-minutes. The clean-clone run of f9eef13 named above took 1,585 s on 8 cores and 177.4 CPU-minutes
+(the document on CPU time gives each bench).
 
 `make` also solves the macro's operating point in reset once, at tt and 1.2 V, and writes the level of
 every node of the periphery, as a fraction of VDD, into build/nodeset as `.ic` lines. The whole-macro
