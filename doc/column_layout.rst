@@ -177,8 +177,8 @@ Planted fault, P5 and P6 wells on VDD      LVS fails, q_foot and qb_foot unmatch
 Planted fault, N8 and N10 on swapped BLs    column_function fails, 5 of 5 reads wrong      caught
 =========================================  ==============================================  =========
 
-In the clean-clone ``.ci/run`` of f9eef13 the drawn column's configuration took 6 s for DRC, 1 s each for
-LVS and extraction, 20 s for the ten column_function runs and 32 s for its two planted faults, on eight
+In the clean-clone ``.ci/run`` of 9400d09 the drawn column's configuration took 6 s for DRC, 1 s each for
+LVS and extraction, 21 s for the ten column_function runs and 36 s for its two planted faults, on eight
 cores.
 
 .. image:: plots/column_layout.png

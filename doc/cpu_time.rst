@@ -172,25 +172,26 @@ is not counted.
 Budget
 ------
 
-The whole run is within the plan's 180 CPU-minutes, at 177.4 CPU-minutes in the clean-clone run of f9eef13
-(2026-12-25, 1,585 s on 8 cores), and 27.4 above its aim of 150. Against the run of 298c01d (168.5
-CPU-minutes), the sum of ``cpu_s`` over each bench's runs gives:
+The whole run is within the plan's 180 CPU-minutes, at 168.9 CPU-minutes in the clean-clone run of 9400d09
+(2026-12-25, 1,530 s on 8 cores), and 18.9 above its aim of 150. The run of f9eef13, with the same benches
+and figures, printed 177.4 CPU-minutes in 1,585 s, which is the spread between runs on this machine. Against
+the run of 298c01d (168.5 CPU-minutes), the sum of ``cpu_s`` over each bench's runs gives:
 
-=========================  =====  =======  =======
-bench                      runs   298c01d  f9eef13
-=========================  =====  =======  =======
-checkerboard               8      58.9     63.6
-pattern                    15     31.0     32.8
-read                       12     21.4     21.8
-split                      80     18.7     19.3
-sa_offset                  120    2.1      2.2
-standby, energy            2      2.0      2.3
-=========================  =====  =======  =======
+=========================  =====  =======  =======  =======
+bench                      runs   298c01d  f9eef13  9400d09
+=========================  =====  =======  =======  =======
+checkerboard               8      58.9     63.6     59.9
+pattern                    15     31.0     32.8     30.4
+read                       12     21.4     21.8     20.5
+split                      80     18.7     19.3     19.2
+sa_offset                  120    2.1      2.2      2.0
+standby, energy            2      2.0      2.3      2.1
+=========================  =====  =======  =======  =======
 
 The checkerboard takes trtol 12 in place of 14 since the redrawn tile (Design failures, "Checkerboard part
-stopped by the time step on the redrawn tile"), and took 4.7 CPU-minutes more. The redrawn column holds
+stopped by the time step on the redrawn tile"), and took 1.0 to 4.7 CPU-minutes more. The redrawn column holds
 half the extracted wiring of the first one (214.5 against 430.8 fF), which did not shorten
-the runs, since the transistors set the time of an iteration. On two cores the run would take at least 89
+the runs, since the transistors set the time of an iteration. On two cores the run would take at least 85 to 89
 minutes of wall time, within the 120 that CI has. The checkerboard, pattern and read benches remain above
 their aims: each whole-macro cycle that switches costs 400 to 700 iterations of about 45 ms, and the
 locked rows fix the cycles (20 a part in the checkerboard's march, four in each of 15 pattern runs, three

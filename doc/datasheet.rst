@@ -165,7 +165,7 @@ fs_hot   slow  1.08     1.95      2.69       4.21        1.9
 fs_hot   slow  1.32     1.33      4.09       6.53        2.29
 =======  ====  =======  ========  =========  ==========  ============
 
-At the specification's own points the sign-off run of f9eef13 gives 3.17 pJ for a fast-mode read at tt,
+At the specification's own points the sign-off run of 9400d09 gives 3.17 pJ for a fast-mode read at tt,
 1.2 V and 27 C, within the limit of 4 pJ, and 11.99 uA of standby at ff_hot, 1.32 V and 125 C, above the
 limit of 5 uA. At the energy point the sense amplifiers take 1.00 pJ, the replica timer and its column
 0.99 pJ, the control 0.46 pJ, the precharge and bitlines 0.40 pJ and the row decoder 0.32 pJ. Of the
@@ -186,7 +186,7 @@ mismatch samples, at ss_cold, where the cell current is lowest, and the slow mod
 that its floor matches that of the fast mode. The rows take the worse of tt and ss_cold, and the spread at tt
 puts the lower figure there. The input pair's gate area sets both the offset and the
 charge that the pair draws from the bitlines as it turns on, so it was taken as small as the floor allows.
-All figures are from the sign-off run of f9eef13 (split and offset on transistors with mismatch, read on
+All figures are from the sign-off run of 9400d09 (split and offset on transistors with mismatch, read on
 the extracted column).
 
 =================================================  ==================================================
@@ -221,7 +221,7 @@ gives the window's length. The time back to within 0.1 VDD of each node's level 
 given beside it.
 
 The tables give every strike's recovery in the sign-off run (``signoff run signoff/athrix.toml`` in
-``.ci/run`` on a clean clone of f9eef13, extracted column). Each cell gives the time back into the band and
+``.ci/run`` on a clean clone of 9400d09, extracted column). Each cell gives the time back into the band and
 the time back to within 0.1 VDD of the level before the strike, in ns, and 10 is the whole window (no
 return). After a read the struck Q starts from the level the read left (Q 1.08 V and S1 1.06 V at tt,
 1.08 V). At 1.32 V a 20 fC strike at a low S0 or S1, or at a high QB, moves it by less than the 0.132 V
@@ -244,7 +244,7 @@ stored 1, Q after a read      0.36 / 0.36    0.53 / 0.53    0.30 / 0.30    0.34 
 stored 0, QB after a read     0.36 / 0.36    0.54 / 0.53    0.30 / 0.30    0.34 / 0.34    0.39 / 0.39
 stored 0, S0 and S1           2.20 / 2.20    3.50 / 3.50    1.44 / 1.44    2.42 / 2.42    1.95 / 1.95
 stored 1, S0 and S1           2.19 / 2.19    3.50 / 3.50    1.44 / 1.44    2.42 / 2.42    1.94 / 1.94
-stored 0, S0 and S1, 40 fC    2.39 / 2.39    3.44 / 3.43    1.63 / 1.63    2.72 / 2.72    2.14 / 2.14
+stored 0, S0 and S1, 40 fC    2.39 / 2.39    3.44 / 3.43    1.62 / 1.62    2.71 / 2.71    2.14 / 2.14
 stored 1, S0 and S1, 40 fC    2.37 / 2.37    3.44 / 3.44    1.62 / 1.62    2.69 / 2.69    2.13 / 2.13
 ============================  =============  =============  =============  =============  =============
 
@@ -307,7 +307,7 @@ Double-node recovery
   0.33 V through the gate of P5. P2 and P3 at 0.2 um would give 1.98 ns, but they let a 20 fC strike at
   the high Q or QB flip the cell at ss_cold, 0.90 V, so the cell keeps them at 0.13 um and the 1.08 V row
   stands open with three records ("Double-node attempt 1" to "attempt 3"). At 40 fC (stretch rows) the
-  double strike recovers in 0.91 to 2.32 ns from 1.08 V up and in 1.63 to 3.44 ns at 0.90 V.
+  double strike recovers in 0.91 to 2.32 ns from 1.08 V up and in 1.62 to 3.44 ns at 0.90 V.
 
 Cell and column
 ---------------
@@ -375,7 +375,7 @@ simulations on transistors, reads a word of ones in the model and on the whole m
 two fast-mode access times. The specification holds the model within 15 % of the transistors at each
 corner.
 
-The fitted parameters and both access times of the sign-off run of f9eef13 (model bench at 1.08 V and fast
+The fitted parameters and both access times of the sign-off run of 9400d09 (model bench at 1.08 V and fast
 mode at each corner, blocks and macro on the extracted column) are:
 
 ====================================  =========  =========  =========  =========  =========
@@ -384,8 +384,8 @@ quantity                              tt         ss_cold    ff_hot     sf_cold  
 CLK to ACT (ps)                       306        386        232        292        307
 ACT to WLEN (ps)                      278        349        217        264        287
 WLEN to wordline (ps)                 415        523        333        419        416
-replica wordline to RBL start (ps)    83.2       83.5       71.5       59.5       107
-C_RBL (fF)                            133        174        88.7       167        78.7
+replica wordline to RBL start (ps)    83.2       83.5       71.6       59.5       107
+C_RBL (fF)                            133        174        88.6       167        78.7
 I_REPLICA (uA)                        51.2       40         59.1       45.1       53.7
 V_DET (V)                             0.605      0.573      0.646      0.625      0.592
 detector to SAE (ps)                  181        224        154        187        185
@@ -428,7 +428,7 @@ flow_hold          0.033 ns (fast corner)                      not negative
 flow_violations    0                                           0
 =================  ==========================================  ======================
 
-These figures come from the ``logic`` and ``flow`` benches of the sign-off run of f9eef13. OpenSTA also
+These figures come from the ``logic`` and ``flow`` benches of the sign-off run of 9400d09. OpenSTA also
 times the enable of each clock gate against CLK with the cell's own setup and hold arcs, on the path from
 the CE or WE pin through an input buffer, a NAND2 and an inverter (``signoff sim signoff/athrix.toml flow`` on a221860,
 routed control: 0.135 ns of setup slack at the slow corner and 0.074 ns of hold slack at the fast corner). The flow puts the two gates
@@ -447,6 +447,6 @@ Plots
 .. image:: plots/column_layout.png
 
 The plots are drawn by ``scripts/plot_figures.py``. The read cycle is the read bench at ss_cold, 1.08 V,
-fast mode, and the strikes are the upset bench at tt, 1.08 V, both from the sign-off run of f9eef13 on the
+fast mode, and the strikes are the upset bench at tt, 1.08 V, both from the sign-off run of 9400d09 on the
 extracted column. Access time against supply comes from the characterisation table above, and the layout
 plot from ``make layout-plot``.
