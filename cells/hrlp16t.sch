@@ -22,13 +22,13 @@ C {devices/lab_pin.sym} 220 -30 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l6 lab=QB}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l7 lab=S1}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP2 model=sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MP2 model=sg13_lv_pmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
 T {holds Q against 20 fC at 0.90 V, -40 C} 460 -50 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=QB}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l11 lab=Q}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP3 model=sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP3 model=sg13_lv_pmos w=1u l=0.13u ng=1 m=1 spiceprefix=X}
 T {as P2, small gate area, since its gate leakage sets the hold level of a low Q at -40 C} 660 -50 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=Q}
@@ -46,13 +46,13 @@ C {devices/lab_pin.sym} 220 120 0 0 {name=l21 lab=S1}
 C {devices/lab_pin.sym} 180 150 0 0 {name=l22 lab=QB}
 C {devices/lab_pin.sym} 220 180 0 0 {name=l23 lab=s1_foot}
 C {devices/lab_pin.sym} 220 150 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 150 0 0 {name=MP5 model=sg13_lv_pmos w=4.0u l=0.18u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 150 0 0 {name=MP5 model=sg13_lv_pmos w=4u l=0.18u ng=1 m=1 spiceprefix=X}
 T {own n-well on q_foot for forward body bias, wide against the gate leakage of P3} 460 100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 120 0 0 {name=l25 lab=Q}
 C {devices/lab_pin.sym} 380 150 0 0 {name=l26 lab=S1}
 C {devices/lab_pin.sym} 420 180 0 0 {name=l27 lab=q_foot}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l28 lab=q_foot}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 150 0 0 {name=MP6 model=sg13_lv_pmos w=4.0u l=0.18u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 150 0 0 {name=MP6 model=sg13_lv_pmos w=4u l=0.18u ng=1 m=1 spiceprefix=X}
 T {as P5, n-well on qb_foot} 660 100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 120 0 0 {name=l29 lab=QB}
 C {devices/lab_pin.sym} 580 150 0 0 {name=l30 lab=S0}

@@ -15,7 +15,6 @@ foreach name {P5 P6} {
 }
 
 # design rules, um
-set rule(active_space) 0.21
 set rule(contact) 0.16
 set rule(contact_enclosure) 0.07
 set rule(contact_gate_space) 0.11
@@ -23,9 +22,7 @@ set rule(poly_width) 0.13
 set rule(poly_endcap) 0.18
 set rule(poly_space) 0.18
 set rule(poly_pad) 0.30
-set rule(poly_contact_active_space) 0.14
 set rule(poly_active_space) 0.07
-set rule(nwell_width) 0.62
 set rule(buried_layer_width) 1.0
 set rule(psd_min_area) 0.25
 set rule(metal2_min_area) 0.144
@@ -33,17 +30,14 @@ set rule(nwell_enclosure) 0.31
 set rule(nwell_ndiff_space) 0.31
 set rule(nwell_other_net_space) 1.8
 set rule(ntap_enclosure) 0.24
-set rule(tap_gate_space) 0.30
-set rule(via) 0.19
 set rule(via_drawn) 0.20
 set rule(active_gate_overhang) 0.23
 set rule(active_min_area) 0.122
 set rule(metal1_width) 0.16
-set rule(metal1_min_area) 0.09
 set rule(via_side) 0.005
 set rule(via_end) 0.05
+set rule(metal1_contact_end) 0.05
 set rule(metal1_space) 0.18
-set rule(metal2_space) 0.21
 set rule(wide_metal_space) 0.24
 set rule(latchup_tie_distance) 20.0
 set rule(island_well) 2.30
@@ -222,7 +216,7 @@ proc gate_pad {x y} {
 proc contact_metal {x y} {
     global rule
     set half [expr {$rule(contact) / 2}]
-    rect m1 [expr {$x - $half}] [expr {$y - $half - $rule(via_end)}] [expr {$x + $half}] [expr {$y + $half + $rule(via_end)}]
+    rect m1 [expr {$x - $half}] [expr {$y - $half - $rule(metal1_contact_end)}] [expr {$x + $half}] [expr {$y + $half + $rule(metal1_contact_end)}]
 }
 
 # vias with square landing pads on both metals
