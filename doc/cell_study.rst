@@ -272,5 +272,6 @@ rows were then worked on the extracted column rather than on this bench, with th
 records ("Double-node attempt 1: P5 and P6 at minimum length", "Double-node attempt 2: P2 with P3 at
 0.13 um" and "Double-node attempt 3: P2 and P3 at 0.13 um with P5 and P6 at 0.18 um"). The third was
 adopted: P2 and P3 at 1/0.13 um and P5 and P6 at 4/0.18 um, every other size as above. No strike flips the
-cell, the settled low Q at ss_cold is 0.0861 V at 0.90 V and 0.1011 V at 1.08 V, and this bench gives a
-hold current of 22.55 nA a cell at ff_hot, 1.32 V, against 11.00 nA with P2 and P3 at 0.2 um.
+cell, the settled low Q at ss_cold is 0.0861 V at 0.90 V and 0.1011 V at 1.08 V (upset bench, extracted
+column, in that record), and this bench gives a hold current of 22.55 nA a cell at ff_hot, 1.32 V, against
+11.00 nA with P2 and P3 at 0.2 um (schematic, runs of that record).

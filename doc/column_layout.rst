@@ -9,7 +9,7 @@ equals the schematic of the cell. ``make layout`` writes ``build/layout/athrix_c
 Tile
 ----
 
-The tile is 13.51 um wide and 8.31 um high (112.27 um2), as ``make layout`` prints it. The column of 16
+The tile is 13.51 um wide and 8.31 um high (112.27 um2), as ``make layout`` prints it on ec930d4. The column of 16
 tiles is 13.51 um by 133.36 um including the half rails at both ends, and the sign-off run below gives
 1802.5 um2 for its bounding box, which includes the substrate ties on the two end rails.
 
@@ -87,7 +87,8 @@ that every corner of an n+ diffusion lies within 20 um of a substrate tie (LU.b)
 Node spacing
 ------------
 
-``make layout`` prints the smallest drawn spacing between the diffusions of each pair of storage nodes,
+``make layout`` prints the smallest drawn spacing between the diffusions of each pair of storage nodes
+(the table below is its output on ec930d4),
 and the same with the island wells included. The q_foot well is counted with Q and the qb_foot well with
 QB, because each holds the source diffusion of P5 or P6 on that node. The figures include the mirrored
 rows above and below and the columns that abut on either side. Every diffusion of QB and the qb_foot well
@@ -126,8 +127,8 @@ Extraction
 capacitance only. A cell's storage nodes are named ``xcell0_q``, ``xcell0_qb``, ``xcell0_s0`` and
 ``xcell0_s1`` there, and the foot nodes ``xcell0_s0_foot``, ``xcell0_s1_foot``, ``xcell0_q_foot`` and
 ``xcell0_qb_foot``. The figures below are the sums of the extracted capacitors on each net, couplings
-included, in the netlist of the sign-off run below (``signoff run signoff/athrix_column.toml -j 2``,
-extracted layout, 214.5 fF of wiring in all). Junction and gate capacitance come from the transistor
+included, in the netlist of the sign-off run below (``signoff run signoff/athrix_column.toml -j 2`` on
+eb02981, whose GDS ec930d4 draws unchanged, extracted layout, 214.5 fF of wiring in all). Junction and gate capacitance come from the transistor
 models and are not included. The storage nodes of the other 15 cells carry the same figures within
 0.01 fF.
 

@@ -314,7 +314,8 @@ Cell and column
 
 The cell is drawn once in Magic and placed 16 times in the column, every second row mirrored so that
 neighbouring rows share a supply rail (the drawn-column document gives the tile, its wells and ties, and
-the extraction). Sizes are drawn as ``make layout`` prints them.
+the extraction). Sizes are drawn as ``make layout`` prints them on ec930d4, and the wiring is that of the
+column's sign-off run on eb02981 (``signoff run signoff/athrix_column.toml``), whose GDS is the same.
 
 =====================  ========================
 Item                   Drawn

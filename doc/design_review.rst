@@ -256,7 +256,7 @@ runs are not built yet and stand in ``signoff/pending``.
      - The tile is redrawn in three rows: the S0 and S1 strip with P1 and P4 above it, and P2 and P3 one
        storage spacing higher on the same Q and QB poly lines, with the feet and access devices beside the
        VDD well and the island wells on either side. Each node is wired within its own devices: 1.47 (Q),
-       1.53 (QB), 1.41 (S0) and 1.23 fF (S1) in the column's sign-off run. The double strike at tt, 0.90 V
+       1.53 (QB), 1.41 (S0) and 1.23 fF (S1) in the column's sign-off run of eb02981. The double strike at tt, 0.90 V
        takes 2.20 ns. With a quarter of the wiring a strike at the high Q or QB flipped the cell at
        ss_cold, 0.90 V, and P2 and P3 at 0.13 um restore it (finding 26).
      - column extraction table of the drawn-column document; upset bench at every corner and supply
@@ -273,7 +273,7 @@ runs are not built yet and stand in ``signoff/pending``.
        ss_cold, 1.08 V WLS10 rose to 1.15 V, above VDD, while WLQ10 rose.
      - minor
      - Both wordlines run on Metal3, WLS over the S0 and S1 strip by the VSS edge and WLQ above the access
-       row, 5.86 um apart. Their coupling is 0.093 fF a row in the column's sign-off run.
+       row, 5.86 um apart. Their coupling is 0.093 fF a row in the column's sign-off run of eb02981.
      - column extraction table of the drawn-column document; WLS10 in the read bench's write at ss_cold,
        1.08 V (1.092 V at its peak against 1.15 V before, ``signoff sim signoff/athrix.toml read --corner ss_cold --at speed=1 --at vdd=1.08`` on f9eef13)
    * - 25

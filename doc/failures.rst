@@ -400,3 +400,10 @@ Replica loads left at the first drawn tile
   column still carried the estimates of the first drawn tile: 115 fF on its wordline, for 6.5 fF of drawn
   wordline a column, and 36 fF on RBL, for the 35.7 fF of the drawn BL. They now follow the redrawn tile,
   70 fF (3.67 fF a column) and 21 fF (21.2 fF), so SAE comes earlier, as the lighter bitlines allow.
+
+Island gate poly wider than its gate
+  The poly that joins the two fingers of P5 and P6 under their strip was drawn 0.2 um wide, the fingers'
+  length when it was written, and stayed so when P5 and P6 went to 0.18 um. It sat below the diffusion,
+  so the devices kept their length and DRC passed, but each finger's extension stood 0.01 um out on either
+  side. It is now drawn at the length of the finger's own gate, and an XOR of the two GDS files showed
+  only that poly moved (0.39 um2 over the column).

@@ -27,7 +27,7 @@ Recovery after a strike
 ``dnu_recovery``, ``dnu_recovery_low``
   On the first drawn tile the upset bench gave 2.79 ns at ss_cold, 1.08 V and 4.43 to 10 ns at 0.90 V,
   because every storage node ran on a lane across the tile. On the redrawn tile, with the adopted sizes
-  of "Double-node attempt 3", the whole sign-off run gives 3.50 ns at ss_cold, 0.90 V and at most 2.42 ns
+  of "Double-node attempt 3", the sign-off run of 9400d09 (extracted column) gives 3.50 ns at ss_cold, 0.90 V and at most 2.42 ns
   at the other corners at 0.90 V, so ``dnu_recovery_low`` is met. At 1.08 and 1.32 V it gives 0.41 to 1.21
   ns at every corner but ss_cold, and 2.12 ns at ss_cold, 1.08 V. There Q, S0 and S1 come back together
   once P1 has recharged S0, and the struck S1 has lifted the gate of P1, Q, to 0.33 V through the gate of

@@ -114,7 +114,8 @@ characterisation run of the datasheet. The strike at the low Q leaves Q at 0.20 
 
 The array column is drawn in Magic and signed off alone with `signoff run signoff/athrix_column.toml`,
 which passes. Its tile is 13.51 by 8.31 um (112.3 um2 a cell) in three rows of devices, each storage node
-is wired within its own devices (1.23 to 1.53 fF of extracted wiring a node), every diffusion of QB and the
+is wired within its own devices (1.23 to 1.53 fF of extracted wiring a node in the column's sign-off run
+of eb02981), every diffusion of QB and the
 qb_foot well lie at least 2 um from S0 and S1, and the extracted bitlines carry 21.2 fF (BL) and 25.6 fF
 (BLN) of wiring with no coupling between them.
 In that run the extracted column writes and reads both values in its first and last cells with no wrong
