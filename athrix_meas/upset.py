@@ -18,6 +18,12 @@ PEAK_DELAY = 200e-12 * 50e-12 / 150e-12 * np.log(4)
 PEAK_TOLERANCE = 25e-12
 READ_TO_STRIKE = 100e-12
 
+# the struck cell's value is read this long after its strike, well after the recovery window. A node
+# within 0.05 VDD of mid-rail holds neither value, while a low Q or QB still a PMOS threshold up after a
+# cold strike (0.28 V at ss_cold) is on its own side
+HOLD_CHECK = 30 * NS
+UNDECIDED = (0.45, 0.55)
+
 
 @dataclass(frozen=True)
 class Strike:
@@ -127,6 +133,29 @@ def strike_starts(traces, path):
     return starts
 
 
+def held_value(traces, path, strike, start, vdd):
+    """1 when the struck cell holds its stored value HOLD_CHECK after the strike, 0 when it holds the other."""
+    t = traces["time"]
+    when = start + HOLD_CHECK
+    if t[-1] < when:
+        raise MeasureError(f"the trace ends at {t[-1]:.6g} s, before cell {strike.cell} is read at {when:.6g} s")
+
+    rails = cell_rails(strike.stored)
+    levels = {}
+    for node in rails:
+        level = float(np.interp(when, t, _column(traces, f"v({cell_node('xcolumn', strike.cell, node)})", path)))
+        if UNDECIDED[0] * vdd < level < UNDECIDED[1] * vdd:
+            raise MeasureError(f"{node} of cell {strike.cell} is at {level:.4g} V {HOLD_CHECK / NS:.0f} ns after strike {strike.tag}")
+        levels[node] = level > 0.5 * vdd
+
+    if all(levels[node] == bool(rail) for node, rail in rails.items()):
+        return 1
+    if all(levels[node] != bool(rail) for node, rail in rails.items()):
+        return 0
+    states = ", ".join(f"{node} {int(high)}" for node, high in levels.items())
+    raise MeasureError(f"cell {strike.cell} holds neither value {HOLD_CHECK / NS:.0f} ns after strike {strike.tag}: {states}")
+
+
 def read_before(traces, path, strike, start, vdd):
     """DOUT bit of the read ahead of an after-read strike, checking that the strike follows the word line."""
     t = traces["time"]
@@ -150,6 +179,8 @@ def measure_upset(folder, vdd):
     worst = {}
     reads = []
     failures = []
+    flipped = {}
+    undecided = []
 
     # a strike that cannot be judged voids the figure of its group alone, so that row reads as not measured
     for strike, start in zip(STRIKES, strike_starts(traces, path)):
@@ -161,6 +192,15 @@ def measure_upset(folder, vdd):
         except MeasureError as error:
             failures.append((strike, error))
             continue
+
+        # only the 20 fC strikes are counted; the 40 fC ones are judged by their window alone
+        if strike.charge == SINGLE:
+            try:
+                flipped[strike.tag] = 1 - held_value(traces, path, strike, start, vdd)
+            except FormatError:
+                raise
+            except MeasureError as error:
+                undecided.append((strike, error))
 
         if strike.read:
             reads.append(bit == strike.stored)
@@ -179,5 +219,14 @@ def measure_upset(folder, vdd):
     for group in ("snu", "dnu", "dnu40"):
         if group not in void:
             yield f"{group}_ns", worst[group] / NS
+    for tag, flip in flipped.items():
+        yield f"flipped_{tag}", flip
+    for strike, error in undecided:
+        print(f"upset: the value after strike {strike.tag} is not judged: {error}", file=sys.stderr)
+    missing = [strike.tag for strike in STRIKES if strike.charge == SINGLE and strike.tag not in flipped]
+    if missing:
+        print(f"upset: flips is not given, since strikes {', '.join(missing)} are not judged", file=sys.stderr)
+    else:
+        yield "flips", sum(flipped.values())
     yield "strikes", len(STRIKES)
     yield "strikes_measured", len(STRIKES) - len(failures)

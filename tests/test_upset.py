@@ -8,7 +8,7 @@ from athrix_meas import FormatError, MeasureError, cell_rails, read_figures
 from athrix_meas import __main__ as cli
 from athrix_meas import upset
 from athrix_meas.plans import cell_node
-from athrix_meas.upset import PEAK_DELAY, STRIKES, WINDOW, measure_upset
+from athrix_meas.upset import HOLD_CHECK, PEAK_DELAY, SINGLE, STRIKES, WINDOW, measure_upset
 
 VDD = 1.2
 NS = 1e-9
@@ -120,7 +120,7 @@ def test_figures_of_a_clean_run(tmp_path, monkeypatch, capsys):
     assert run_cli(tmp_path, monkeypatch) == 0
     figures = read_figures(capsys.readouterr().out)
 
-    assert len(figures) == 14 * 6 + 2 + 6
+    assert len(figures) == 14 * 6 + 2 + 6 + 12 + 1
     assert figures["strikes_measured"] == 14
     assert figures["strikes"] == 14
     assert figures["snu_ns"] == pytest.approx(0.86, abs=1e-4)
@@ -128,6 +128,8 @@ def test_figures_of_a_clean_run(tmp_path, monkeypatch, capsys):
     assert figures["dnu40_ns"] == pytest.approx(1.52, abs=1e-4)
     assert figures["read_ok"] == 1
     assert (figures["read1_dout"], figures["read0_dout"]) == (1, 0)
+    assert figures["flips"] == 0
+    assert all(figures[f"flipped_{strike.tag}"] == 0 for strike in STRIKES if strike.charge == SINGLE)
 
     # a low node returns to its hold level before it reaches its rail band
     assert figures["snu_q0_ns"] == pytest.approx(0.63, abs=1e-4)
@@ -188,6 +190,97 @@ def test_node_left_off_its_rail_counts_the_window(monkeypatch):
     assert figures["snu_q0_pre_ns"] == pytest.approx(WINDOW / NS)
     assert figures["snu_ns"] == pytest.approx(WINDOW / NS)
     assert figures["dnu_ns"] == pytest.approx(1.16, abs=1e-4)
+
+
+# the value that the struck cell holds long after its strike
+
+def flip(traces, tag, after=1.5):
+    """The struck cell ends holding the other value, every node at its opposite rail `after` ns on."""
+    strike = BY_TAG[tag]
+    start = START[tag]
+    for name, rail in cell_rails(strike.stored).items():
+        level, other = (VDD, HOLD_LOW) if rail else (HOLD_LOW, VDD)
+        traces[node(strike, name)] = pwl((0, level), (start, level), (start + after, other))
+
+
+@pytest.mark.parametrize("tag, figure", [("q0", "snu_q0"), ("qb1", "snu_qb1"), ("dnu1", "dnu_1"), ("read0", "snu_read0")])
+def test_flipped_cell_is_counted(monkeypatch, tag, figure):
+    traces = upset_traces()
+    flip(traces, tag)
+    figures = measure(monkeypatch, traces)
+    assert figures["flips"] == 1
+    assert figures[f"flipped_{tag}"] == 1
+    assert sum(figures[f"flipped_{strike.tag}"] for strike in STRIKES if strike.charge == SINGLE) == 1
+    assert figures[f"{figure}_ns"] == pytest.approx(WINDOW / NS)
+
+
+@pytest.mark.parametrize("tags", [("q0", "s11"), ("s11", "q0"), ("dnu0", "read1")])
+def test_every_flip_is_counted(monkeypatch, tags):
+    traces = upset_traces()
+    for tag in tags:
+        flip(traces, tag)
+    figures = measure(monkeypatch, traces)
+    assert figures["flips"] == 2
+    assert [figures[f"flipped_{tag}"] for tag in tags] == [1, 1]
+
+
+def test_cell_back_to_its_value_late_is_kept(monkeypatch):
+    traces = upset_traces()
+    strike = BY_TAG["qb0"]
+    start = START["qb0"]
+    traces[node(strike, "qb")] = pwl((0, VDD), (start, VDD), (start + 0.1, 0.3), (start + 15, 0.3), (start + 20, VDD))
+    figures = measure(monkeypatch, traces)
+    assert figures["flips"] == 0
+    assert figures["snu_qb0_ns"] == pytest.approx(WINDOW / NS)
+
+
+def test_flip_after_a_stretch_strike_is_not_counted(monkeypatch):
+    traces = upset_traces()
+    flip(traces, "dnu40_0")
+    figures = measure(monkeypatch, traces)
+    assert figures["flips"] == 0
+    assert "flipped_dnu40_0" not in figures
+    assert figures["dnu40_ns"] == pytest.approx(WINDOW / NS)
+
+
+@pytest.mark.parametrize("level, match", [(0.6, "Q of cell 4 is at 0.6 V"), (HOLD_LOW, "cell 4 holds neither value")])
+def test_cell_without_a_value_is_not_judged(monkeypatch, capsys, level, match):
+    traces = upset_traces()
+    strike = BY_TAG["q1"]
+    start = START["q1"]
+    traces[node(strike, "q")] = pwl((0, VDD), (start, VDD), (start + 0.1, VDD - 0.6), (start + 1, level))
+    figures = measure(monkeypatch, traces)
+    assert "flips" not in figures
+    assert "flipped_q1" not in figures
+    assert figures["flipped_q0"] == 0
+    err = capsys.readouterr().err
+    assert re.search(match, err)
+    assert "flips is not given, since strikes q1 are not judged" in err
+
+
+def test_trace_that_ends_before_the_last_value_is_read(monkeypatch, capsys):
+    traces = upset_traces()
+    keep = T <= (START["read0"] + 29) * NS
+    figures = measure(monkeypatch, {name: trace[keep] for name, trace in traces.items()})
+    assert "flips" not in figures
+    assert figures["flipped_read1"] == 0
+    assert "before cell 11 is read" in capsys.readouterr().err
+
+
+def test_unmeasured_strike_voids_the_count(monkeypatch, capsys):
+    traces = upset_traces()
+    traces["i(vam_s00)"] = traces["i(vam_s00)"] * 2
+    figures = measure(monkeypatch, traces)
+    assert "flips" not in figures
+    assert "strikes s00 are not judged" in capsys.readouterr().err
+
+
+def test_missing_node_of_a_counted_cell_fails(tmp_path):
+    traces = upset_traces()
+    del traces[node(BY_TAG["read0"], "s1")]
+    write_run(tmp_path, traces)
+    with pytest.raises(FormatError, match=re.escape("no column v(xcolumn.xcell11_s1)")):
+        dict(measure_upset(tmp_path, VDD))
 
 
 def test_peak_of_the_strike_pulse():
@@ -345,6 +438,8 @@ def test_strike_table_matches_the_deck():
     assert np.diff(starts) == pytest.approx(np.diff(list(START.values())) * NS, abs=1e-15)
     assert parameters["window"] == pytest.approx(WINDOW)
     assert parameters["tstop"] >= starts[-1] + WINDOW
+    counted = [start for strike, start in zip(STRIKES, starts) if strike.charge == SINGLE]
+    assert parameters["tstop"] >= counted[-1] + HOLD_CHECK
 
 
 def test_deck_writes_every_trace_the_post_step_reads():
