@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 20 270 0 0 {name=l9 lab=s1_foot}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l10 lab=VDD}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l11 lab=FOOT}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP4 model=sg13_lv_pmos w=0.4u l=0.2u ng=1 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP4 model=sg13_lv_pmos w=0.5u l=0.2u ng=1 m=1 spiceprefix=X}
 T {off, as P4, load on s1} 260 -50 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l14 lab=VDD}

@@ -1,9 +1,9 @@
 # device sizes of cells/hrlp16t.sch, w and l in um
 array set size {
-    P1 {0.4 0.2}   P4 {0.4 0.2}   P2 {1.0 0.13}   P3 {1.0 0.13}
+    P1 {0.5 0.2}   P4 {0.5 0.2}   P2 {1.0 0.13}   P3 {1.0 0.13}
     P5 {4.0 0.18}   P6 {4.0 0.18}
     N1 {0.8 0.13}  N2 {0.8 0.13}  N4 {0.8 0.13}  N5 {0.8 0.13}
-    N3 {0.2 0.13}  N6 {0.2 0.13}
+    N3 {0.4 0.13}  N6 {0.4 0.13}
     N7 {0.5 0.13}  N9 {0.5 0.13}  N8 {0.3 0.13}  N10 {0.3 0.13}
 }
 
@@ -283,8 +283,10 @@ set neck_left [expr {$neck_right - $rule(buried_layer_width)}]
 set bridge_bottom [expr {$row2 - $rule(nwell_enclosure)}]
 set bridge_top [expr {$bridge_bottom + $rule(buried_layer_width)}]
 
-# the QB side: N9 and N6 beside the well, the qb_foot well above the neck by NW.b1
-set branch_y [expr {$bridge_top + $rule(nwell_ndiff_space) + 0.5}]
+# the QB side: N9 and N6 beside the well, the qb_foot well above the neck by NW.b1; the feet
+# sit one well space above the bridge, and the poly to their gates runs 0.3 um above them
+set foot_row [expr {$bridge_top + $rule(nwell_ndiff_space)}]
+set branch_y [expr {$foot_row + [lindex $size(N6) 0] + 0.30}]
 set n9_right [expr {$vdd_well_left - $rule(nwell_ndiff_space)}]
 set n6_right $n9_right
 set qb_well_right [expr {$vdd_well_left - $rule(nwell_other_net_space)}]
@@ -326,7 +328,6 @@ set tile_width [expr {$tile_right - $tile_left}]
 set tile_height [on_grid [expr {$qb_well_bottom + $island_height + $margin}]]
 
 # small strips beside the VDD well: feet and access devices
-set foot_row [expr {$branch_y - 0.5}]
 set foot_contact [expr {$foot_row + $rule(contact_enclosure) + $rule(contact) / 2}]
 set strip_n6 [plan_strip_before $n6_right {{contact qb_foot} {gate Q N6} {contact VSS}}]
 set strip_n3 [plan_strip $n3_left {{contact VSS} {gate QB N3} {contact q_foot}}]
