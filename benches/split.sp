@@ -61,6 +61,22 @@ xcstop stop 0 cparasitic c=15f
 .ic v(xcolumn.xcell1_q)={vdd} v(xcolumn.xcell1_qb)=0 v(xcolumn.xcell1_s0)=0 v(xcolumn.xcell1_s1)={vdd}
 .ic v(xcolumn.xcell2_q)=0 v(xcolumn.xcell2_qb)={vdd} v(xcolumn.xcell2_s0)={vdd} v(xcolumn.xcell2_s1)=0
 
+* the other rows hold alternating words, because with mismatch at -40 C a cell left free can keep the
+* operating point from converging
+.ic v(xcolumn.xcell3_q)={vdd} v(xcolumn.xcell3_qb)=0 v(xcolumn.xcell3_s0)=0 v(xcolumn.xcell3_s1)={vdd}
+.ic v(xcolumn.xcell4_q)=0 v(xcolumn.xcell4_qb)={vdd} v(xcolumn.xcell4_s0)={vdd} v(xcolumn.xcell4_s1)=0
+.ic v(xcolumn.xcell5_q)={vdd} v(xcolumn.xcell5_qb)=0 v(xcolumn.xcell5_s0)=0 v(xcolumn.xcell5_s1)={vdd}
+.ic v(xcolumn.xcell6_q)=0 v(xcolumn.xcell6_qb)={vdd} v(xcolumn.xcell6_s0)={vdd} v(xcolumn.xcell6_s1)=0
+.ic v(xcolumn.xcell7_q)={vdd} v(xcolumn.xcell7_qb)=0 v(xcolumn.xcell7_s0)=0 v(xcolumn.xcell7_s1)={vdd}
+.ic v(xcolumn.xcell8_q)=0 v(xcolumn.xcell8_qb)={vdd} v(xcolumn.xcell8_s0)={vdd} v(xcolumn.xcell8_s1)=0
+.ic v(xcolumn.xcell9_q)={vdd} v(xcolumn.xcell9_qb)=0 v(xcolumn.xcell9_s0)=0 v(xcolumn.xcell9_s1)={vdd}
+.ic v(xcolumn.xcell10_q)=0 v(xcolumn.xcell10_qb)={vdd} v(xcolumn.xcell10_s0)={vdd} v(xcolumn.xcell10_s1)=0
+.ic v(xcolumn.xcell11_q)={vdd} v(xcolumn.xcell11_qb)=0 v(xcolumn.xcell11_s0)=0 v(xcolumn.xcell11_s1)={vdd}
+.ic v(xcolumn.xcell12_q)=0 v(xcolumn.xcell12_qb)={vdd} v(xcolumn.xcell12_s0)={vdd} v(xcolumn.xcell12_s1)=0
+.ic v(xcolumn.xcell13_q)={vdd} v(xcolumn.xcell13_qb)=0 v(xcolumn.xcell13_s0)=0 v(xcolumn.xcell13_s1)={vdd}
+.ic v(xcolumn.xcell14_q)=0 v(xcolumn.xcell14_qb)={vdd} v(xcolumn.xcell14_s0)={vdd} v(xcolumn.xcell14_s1)=0
+.ic v(xcolumn.xcell15_q)={vdd} v(xcolumn.xcell15_qb)=0 v(xcolumn.xcell15_s0)=0 v(xcolumn.xcell15_s1)={vdd}
+
 .meas tran wls_rise when v(wls0)={vdd/2} rise=1
 .meas tran rwl_rise when v(xreplica.rwl)={vdd/2} rise=2
 .meas tran wl_skew_ps param='(wls_rise-rwl_rise)*1e12'
