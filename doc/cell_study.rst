@@ -272,6 +272,17 @@ rows were then worked on the extracted column rather than on this bench, with th
 records ("Double-node attempt 1: P5 and P6 at minimum length", "Double-node attempt 2: P2 with P3 at
 0.13 um" and "Double-node attempt 3: P2 and P3 at 0.13 um with P5 and P6 at 0.18 um"). The third was
 adopted: P2 and P3 at 1/0.13 um and P5 and P6 at 4/0.18 um, every other size as above. No strike flips the
-cell, the settled low Q at ss_cold is 0.0861 V at 0.90 V and 0.1011 V at 1.08 V (upset bench, extracted
+cell at the five corners and three supplies of the upset bench, the settled low Q at ss_cold is 0.0861 V at 0.90 V and 0.1011 V at 1.08 V (upset bench, extracted
 column, in that record), and this bench gives a hold current of 22.55 nA a cell at ff_hot, 1.32 V, against
 11.00 nA with P2 and P3 at 0.2 um (schematic, runs of that record).
+
+Sizes against the low-node strike at 125 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With those sizes a 20 fC strike at the low Q or QB flipped the cell with the ss and sf transistors at
+0.90 V and 125 C (Design failures, "Strike at the low Q flipped the cell at 125 C"). N3 and N6 went to
+0.4/0.13 um and P1 and P4 to 0.5/0.2 um, every other size as above (Design failures, "Wider N3 slowed
+the cold double strike"). This bench then gives a hold current of 24.91 nA a cell at ff_hot, 1.32 V,
+against 22.55 nA, and a settled low Q of 0.1071 V at ss_cold, 1.08 V and 0.0924 V at ss_cold, 0.90 V
+(the four runs of ``make cell-study`` on the cells of 566843e, schematic). On the extracted column the
+settled low Q is 0.1030 V and 0.0879 V there (upset bench, sign-off run of 466bfd2).

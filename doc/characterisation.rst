@@ -12,7 +12,7 @@ target fails. A sweep that fails is recorded here like one that passes.
 target                        runs                                                    CPU-minutes   wall, 4
                                                                                                     cores
 ============================  ======================================================  ============  ========
-``characterise-corners``      read, energy, energy_write and standby at every         159           48 min
+``characterise-corners``      read, energy, energy_write and standby at every         159 to 282    48 min
                               corner, fast mode at 1.08 and 1.32 V, slow mode at
                               0.90, 1.08 and 1.32 V (100 runs)
 ``characterise-setup-hold``   setup_hold at every corner at 0.90 and 1.32 V (10       134           40 min
@@ -22,7 +22,9 @@ target                        runs                                              
 ============================  ======================================================  ============  ========
 
 Each target uses at most four cores (``-j 4``), so they are run one at a time and not with ``make -j``. The
-CPU time is the user and system time of the target's processes in the runs below.
+CPU time is the user and system time of the target's processes in the runs below, except the corner sweep's
+upper figure, which is the table script's count of elapsed time in the last sweep, where the machine was
+shared (Results).
 
 "Extracted column" means the whole macro with the drawn column, extracted with its capacitance, in every
 column position and every other block as its schematic, as ``signoff/athrix.toml`` configures it.
@@ -57,8 +59,8 @@ standby current    ``standby.idd_ua``           sum of the block supply currents
                                                 averaged once two 10 ns windows agree within 2 %
 =================  ===========================  ====================================================
 
-The energy windows are one cycle long, so they include the macro's leakage over that cycle (9.1 uA over
-6 ns at ff_hot and 1.32 V is 0.07 pJ, and over 12 ns twice that).
+The energy windows are one cycle long, so they include the macro's leakage over that cycle (12.5 uA over
+6 ns at ff_hot and 1.32 V is 0.10 pJ, and over 12 ns twice that).
 
 Setup, hold and reset
 ---------------------
@@ -151,14 +153,13 @@ Results
 Access time, energy and standby current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The commands of ``make characterise-corners`` on f9eef13 (2026-12-25), run as two makes at once, one with
-tt, ss_cold and ff_hot and one with sf_cold and fs_hot (``CHAR_CORNERS`` set on the command line, four
-cores each), with the table script run again over all 100 run folders once both had finished. Every run
-passed, with no wrong bit in the read and write-energy benches, in 164.0 CPU-minutes of ngspice and 30
-minutes of wall time. The runs at tt and sf_cold extracted the layout of f9eef13. While the sweep ran the
-layout was rebuilt from eb02981, whose only change draws the poly under P5 and P6 0.01 um narrower on each
-side of a finger, and the runs at ss_cold, ff_hot and fs_hot extracted that layout. The storage nodes,
-bitlines and wordlines of the two carry the same wiring to 0.01 fF.
+The commands of ``make characterise-corners`` on the cells of 466bfd2 (2026-12-26), run as two makes at
+once, one with tt, ss_cold and ff_hot and one with sf_cold and fs_hot (``CHAR_CORNERS`` set on the command
+line, four cores each, the second with ``CHAR`` set to a folder of its own), with the table script run again
+over all 100 run folders once both had finished. Every run passed, with no wrong bit in the read and
+write-energy benches. The table script counts 282.1 CPU-minutes of ngspice, a count of each run's elapsed
+time that ``make crossings``, running beside the sweep on the same eight cores, inflated, and the sweep took
+48 minutes of wall time. Every run extracted the layout of 466bfd2.
 
 Access time (ns):
 
@@ -177,11 +178,11 @@ Read energy (pJ a read):
 =========  ==========  ==========  ==========  ==========  ==========
 corner     fast 1.08   fast 1.32   slow 0.90   slow 1.08   slow 1.32
 =========  ==========  ==========  ==========  ==========  ==========
-tt         2.55        3.88        1.74        2.57        3.93
+tt         2.55        3.88        1.75        2.57        3.93
 ss_cold    2.49        3.81        1.69        2.49        3.80
-ff_hot     2.71        4.13        1.93        2.80        4.27
+ff_hot     2.71        4.13        1.93        2.81        4.28
 sf_cold    2.50        3.82        1.71        2.50        3.85
-fs_hot     2.65        4.01        1.83        2.69        4.09
+fs_hot     2.66        4.02        1.84        2.70        4.09
 =========  ==========  ==========  ==========  ==========  ==========
 
 Write energy (pJ a write):
@@ -189,11 +190,11 @@ Write energy (pJ a write):
 =========  ==========  ==========  ==========  ==========  ==========
 corner     fast 1.08   fast 1.32   slow 0.90   slow 1.08   slow 1.32
 =========  ==========  ==========  ==========  ==========  ==========
-tt         4.11        6.37        2.76        4.12        6.39
-ss_cold    3.90        6.11        2.56        3.89        6.11
-ff_hot     4.72        7.34        3.25        4.79        7.47
-sf_cold    4.22        6.62        2.84        4.24        6.61
-fs_hot     4.19        6.51        2.81        4.21        6.53
+tt         4.14        6.44        2.78        4.15        6.46
+ss_cold    3.94        6.15        2.57        3.94        6.16
+ff_hot     4.78        7.42        3.29        4.85        7.55
+sf_cold    4.28        6.69        2.86        4.28        6.68
+fs_hot     4.23        6.58        2.84        4.25        6.60
 =========  ==========  ==========  ==========  ==========  ==========
 
 Standby current (uA):
@@ -201,11 +202,11 @@ Standby current (uA):
 =========  ==========  ==========  ==========  ==========  ==========
 corner     fast 1.08   fast 1.32   slow 0.90   slow 1.08   slow 1.32
 =========  ==========  ==========  ==========  ==========  ==========
-tt         0.0489      0.10        0.0322      0.0481      0.0989
-ss_cold    0.00385     0.0119      0.00142     0.00355     0.0113
-ff_hot     10.21       11.99       9.05        10.15       11.92
-sf_cold    0.0132      0.033       0.00626     0.0126      0.0322
-fs_hot     1.90        2.28        1.69        1.90        2.29
+tt         0.0511      0.105       0.0335      0.0502      0.104
+ss_cold    0.00401     0.0125      0.00148     0.00371     0.0119
+ff_hot     10.65       12.55       9.41        10.58       12.47
+sf_cold    0.0136      0.0344      0.00644     0.0131      0.0335
+fs_hot     2.04        2.45        1.81        2.04        2.46
 =========  ==========  ==========  ==========  ==========  ==========
 
 Kickback (mV):
@@ -213,26 +214,28 @@ Kickback (mV):
 =========  ==========  ==========  ==========  ==========  ==========
 corner     fast 1.08   fast 1.32   slow 0.90   slow 1.08   slow 1.32
 =========  ==========  ==========  ==========  ==========  ==========
-tt         39.44       52.13       30.80       39.38       51.89
-ss_cold    40.37       54.59       27.11       40.33       55.26
-ff_hot     35.83       47.40       27.37       36.03       47.75
-sf_cold    40.25       56.18       28.96       40.31       56.59
-fs_hot     34.66       47.36       27.57       34.85       46.49
+tt         39.48       52.18       30.84       39.43       51.96
+ss_cold    40.37       54.64       27.12       40.37       55.02
+ff_hot     35.73       47.42       27.39       36.06       47.76
+sf_cold    40.27       56.23       28.97       40.33       56.67
+fs_hot     34.67       47.37       27.63       34.86       46.55
 =========  ==========  ==========  ==========  ==========  ==========
 
 The access time is longest at ss_cold (2.39 ns in the fast mode at 1.08 V and 4.80 ns in the slow mode at
 0.90 V) and shortest at ff_hot. A write costs 1.5 to 1.8 times a read, because the precharge restores a
-bitline of every column from near 0 V (1.80 of 4.11 pJ at tt, 1.08 V, fast mode, against 0.32 of 2.55 pJ on
+bitline of every column from near 0 V (1.81 of 4.14 pJ at tt, 1.08 V, fast mode, against 0.32 of 2.55 pJ on
 a read, where the sense amplifiers take 0.79 pJ, the replica timer 0.79 pJ and the control 0.38 pJ). At one
-supply the slow mode costs up to 3.5 % more per read than the fast mode, for its larger bitline swing (584
-against 513 mV at tt, 1.08 V). Standby follows the fast process and the heat, 11.99 uA at ff_hot and 1.32 V,
-and the mode changes it by 0.07 uA at most. The kickback is at most 40.4 mV at 1.08 V and 56.6 mV at 1.32 V,
+supply the slow mode costs up to 3.6 % more per read than the fast mode, for its larger bitline swing (584
+against 513 mV at tt, 1.08 V). Standby follows the fast process and the heat, 12.5 uA at ff_hot and 1.32 V,
+and the mode changes it by 0.08 uA at most. The kickback is at most 40.4 mV at 1.08 V and 56.6 mV at 1.32 V,
 where it passes the design's own bound of 50 mV, which is judged at 1.08 V only. Each block's share of every
 energy and current is in ``build/characterisation/corners.csv``.
 
 The sweep of the first drawn tile (3715b2e, 194.0 CPU-minutes while other runs shared the machine) gave
 2.55 and 5.19 ns at ss_cold, 2.70 pJ for a read and 4.78 pJ for a write at tt, 1.08 V, and 8.85 uA of
-standby at ff_hot, 1.32 V.
+standby at ff_hot, 1.32 V. The sweep of the redrawn tile with the earlier N3, N6, P1 and P4 (f9eef13,
+164.0 CPU-minutes) gave the same access times, 4.11 pJ for a write at tt, 1.08 V and 11.99 uA of standby
+at ff_hot, 1.32 V.
 
 Input timing
 ~~~~~~~~~~~~

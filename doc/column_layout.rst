@@ -9,7 +9,7 @@ equals the schematic of the cell. ``make layout`` writes ``build/layout/athrix_c
 Tile
 ----
 
-The tile is 13.51 um wide and 8.31 um high (112.27 um2), as ``make layout`` prints it on ec930d4. The column of 16
+The tile is 13.51 um wide and 8.31 um high (112.27 um2), as ``make layout`` prints it on 466bfd2. The column of 16
 tiles is 13.51 um by 133.36 um including the half rails at both ends, and the sign-off run below gives
 1802.5 um2 for its bounding box, which includes the substrate ties on the two end rails.
 
@@ -31,9 +31,9 @@ the left with the qb_foot well of P6 above them, and N3 and N7 on the right with
 P5 and P6 are each drawn as two fingers of 2 um that share the Q or QB diffusion between them, and LVS
 merges the fingers into the schematic's one device.
 
-N1 and N2 share their foot diffusion, as do N4 and N5, and the foot nodes have no contact. N3 and N6
-(0.2 um) are narrower than a contact with its active enclosure, so their end diffusions are widened to
-0.30 um and step down 0.07 um (Gat.d) before the gate.
+N1 and N2 share their foot diffusion, as do N4 and N5, and the foot nodes have no contact. N3 and N6 sit
+one well space above the bridge of the VDD well, and the poly branches to their gates run 0.3 um above
+their 0.4 um diffusion.
 
 Storage-node wiring
 -------------------
@@ -88,7 +88,7 @@ Node spacing
 ------------
 
 ``make layout`` prints the smallest drawn spacing between the diffusions of each pair of storage nodes
-(the table below is its output on ec930d4),
+(the table below is its output on 466bfd2),
 and the same with the island wells included. The q_foot well is counted with Q and the qb_foot well with
 QB, because each holds the source diffusion of P5 or P6 on that node. The figures include the mirrored
 rows above and below and the columns that abut on either side. Every diffusion of QB and the qb_foot well
@@ -127,8 +127,8 @@ Extraction
 capacitance only. A cell's storage nodes are named ``xcell0_q``, ``xcell0_qb``, ``xcell0_s0`` and
 ``xcell0_s1`` there, and the foot nodes ``xcell0_s0_foot``, ``xcell0_s1_foot``, ``xcell0_q_foot`` and
 ``xcell0_qb_foot``. The figures below are the sums of the extracted capacitors on each net, couplings
-included, in the netlist of the sign-off run below (``signoff run signoff/athrix_column.toml -j 2`` on
-eb02981, whose GDS ec930d4 draws unchanged, extracted layout, 214.5 fF of wiring in all). Junction and gate capacitance come from the transistor
+included, in the netlist of the sign-off run below (``signoff run signoff/athrix_column.toml`` in the
+clean-clone ``.ci/run`` of 466bfd2, extracted layout, 215.0 fF of wiring in all). Junction and gate capacitance come from the transistor
 models and are not included. The storage nodes of the other 15 cells carry the same figures within
 0.01 fF.
 
@@ -139,13 +139,13 @@ BL              21.2
 BLN             25.6
 BL to BLN       0
 WLS0            3.67
-WLQ0            1.69
-WLS0 to WLQ0    0.093
-xcell0_q        1.47
+WLQ0            1.70
+WLS0 to WLQ0    0.091
+xcell0_q        1.48
 xcell0_qb       1.53
 xcell0_s0       1.41
-xcell0_s1       1.23
-xcell0_q_foot   0.59
+xcell0_s1       1.24
+xcell0_q_foot   0.60
 xcell0_qb_foot  0.79
 ==============  ===========
 
@@ -178,8 +178,8 @@ Planted fault, P5 and P6 wells on VDD      LVS fails, q_foot and qb_foot unmatch
 Planted fault, N8 and N10 on swapped BLs    column_function fails, 5 of 5 reads wrong      caught
 =========================================  ==============================================  =========
 
-In the clean-clone ``.ci/run`` of 9400d09 the drawn column's configuration took 6 s for DRC, 1 s each for
-LVS and extraction, 21 s for the ten column_function runs and 36 s for its two planted faults, on eight
+In the clean-clone ``.ci/run`` of 466bfd2 the drawn column's configuration took 7 s for DRC, 1 s each for
+LVS and extraction, 28 s for the ten column_function runs and 43 s for its two planted faults, on eight
 cores.
 
 .. image:: plots/column_layout.png

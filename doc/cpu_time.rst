@@ -172,27 +172,40 @@ is not counted.
 Budget
 ------
 
-The whole run is within the plan's 180 CPU-minutes, at 168.9 CPU-minutes in the clean-clone run of 9400d09
-(2026-12-25, 1,530 s on 8 cores), and 18.9 above its aim of 150. The run of f9eef13, with the same benches
-and figures, printed 177.4 CPU-minutes in 1,585 s, which is the spread between runs on this machine. Against
-the run of 298c01d (168.5 CPU-minutes), the sum of ``cpu_s`` over each bench's runs gives:
+The clean-clone ``.ci/run`` of 466bfd2 (2026-12-26, 2,025 s on 8 cores) printed 230.8 CPU-minutes, above
+the plan's budget of 180 and its aim of 150. On two cores of that machine it would take at least 116
+minutes of the 120 that CI has. The earlier runs below, 168.9 CPU-minutes for 9400d09 and 177.4 for
+f9eef13, were made on another machine. The design of 466bfd2 adds ten upset runs (the rows on the value
+after a strike, 5.7 CPU-minutes for all 25 upset runs), and its cell does not change the work of the
+whole-macro benches: a pattern run at tt, 1.08 V, fast mode, took 2,716 Newton iterations on e1ccb48 and
+2,723 on the present design, 150 and 153 s side by side on this machine (``signoff sim
+signoff/athrix.toml pattern --corner tt --at speed=1 --at vdd=1.08``). The rest is the time of an
+iteration, 53 to 56 ms on this machine in the whole-macro benches of the run of 466bfd2 against 42 to 47 ms
+in the earlier ones. The sum of ``cpu_s`` over each bench's runs gives:
 
-=========================  =====  =======  =======  =======
-bench                      runs   298c01d  f9eef13  9400d09
-=========================  =====  =======  =======  =======
-checkerboard               8      58.9     63.6     59.9
-pattern                    15     31.0     32.8     30.4
-read                       12     21.4     21.8     20.5
-split                      80     18.7     19.3     19.2
-sa_offset                  120    2.1      2.2      2.0
-standby, energy            2      2.0      2.3      2.1
-=========================  =====  =======  =======  =======
+=========================  =====  =======  =======  =======  =======
+bench                      runs   298c01d  f9eef13  9400d09  466bfd2
+=========================  =====  =======  =======  =======  =======
+checkerboard               8      58.9     63.6     59.9     86.9
+pattern                    15     31.0     32.8     30.4     39.9
+read                       12     21.4     21.8     20.5     27.6
+split                      80     18.7     19.3     19.2     24.3
+sa_offset                  120    2.1      2.2      2.0      3.0
+standby, energy            2      2.0      2.3      2.1      2.9
+=========================  =====  =======  =======  =======  =======
+
+The Newton iterations of the run of 466bfd2 are 93,072 (checkerboard), 48,120 (pattern), 33,397 (read)
+and 258,057 (split). Against the run of 9400d09 on the earlier machine (168.9 CPU-minutes in 1,530 s),
+the whole run took 1.37 times the CPU and the whole-macro benches 1.31 to 1.45 times. The budget is
+therefore missed on this machine. Whether the present design keeps it on the earlier one was not run, and
+no bench was made cheaper for it here.
 
 The checkerboard takes trtol 12 in place of 14 since the redrawn tile (Design failures, "Checkerboard part
 stopped by the time step on the redrawn tile"), and took 1.0 to 4.7 CPU-minutes more. The redrawn column holds
 half the extracted wiring of the first one (214.5 against 430.8 fF), which did not shorten
-the runs, since the transistors set the time of an iteration. On two cores the run would take at least 85 to 89
-minutes of wall time, within the 120 that CI has. The checkerboard, pattern and read benches remain above
-their aims: each whole-macro cycle that switches costs 400 to 700 iterations of about 45 ms, and the
+the runs, since the transistors set the time of an iteration. On two cores of the earlier machine the runs of
+f9eef13 and 9400d09 would take at least 85 to 89 minutes of wall time. The checkerboard, pattern and read
+benches remain above their aims: each whole-macro cycle that switches costs 400 to 700 iterations of 42 to
+56 ms, and the
 locked rows fix the cycles (20 a part in the checkerboard's march, four in each of 15 pattern runs, three
 in each of 12 read runs).

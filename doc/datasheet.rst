@@ -121,8 +121,8 @@ slow   0.90     9.0, 9.3     8.4          9.0 ns
 In each failing run the cycle after the write was lost. DONE was already low at its edge, but the cycle
 flag, which DONE holds clear through an asynchronous reset, had not yet recovered from it. The benches of
 the specification run at 6 ns (fast) and 12 ns (slow). The input timing and the minimum cycle were
-characterised on the first drawn tile and were not run again on the redrawn one, whose reads end earlier
-(access 2.39 in place of 2.55 ns at ss_cold, 1.08 V).
+characterised on the first drawn tile and were not run again on the redrawn one or on the present cell
+sizes, whose reads end earlier (access 2.39 in place of 2.55 ns at ss_cold, 1.08 V).
 
 Access time, energy and standby current
 ---------------------------------------
@@ -132,49 +132,51 @@ opposite data and the read that follows it. Read and write energy are the macro'
 times VDD, at the benches' cycle of 6 ns (fast) and 12 ns (slow), with every word held, and the write inverts
 every bit of a held word. Standby is the VDD current with the clock stopped and every word held, once
 settled. Every figure comes from the extracted column, run by the commands of ``make
-characterise-corners`` on f9eef13 (2026-12-25), the corner's temperature kept and the supply set as given
-(the characterisation document names the layout of each corner).
+characterise-corners`` on the cells and layout of 466bfd2 (2026-12-26), the corner's temperature kept and
+the supply set as given.
 
 =======  ====  =======  ========  =========  ==========  ============
 corner   mode  VDD (V)  taa (ns)  read (pJ)  write (pJ)  standby (uA)
 =======  ====  =======  ========  =========  ==========  ============
-tt       fast  1.08     1.89      2.55       4.11        0.0489
-tt       fast  1.32     1.21      3.88       6.37        0.101
-tt       slow  0.90     3.21      1.74       2.76        0.0322
-tt       slow  1.08     1.93      2.57       4.12        0.0481
-tt       slow  1.32     1.24      3.93       6.39        0.0989
-ss_cold  fast  1.08     2.39      2.49       3.9         0.00385
-ss_cold  fast  1.32     1.39      3.81       6.11        0.0119
-ss_cold  slow  0.90     4.8       1.69       2.56        0.00142
-ss_cold  slow  1.08     2.46      2.49       3.89        0.00355
-ss_cold  slow  1.32     1.43      3.8        6.11        0.0113
-ff_hot   fast  1.08     1.5       2.71       4.72        10.2
-ff_hot   fast  1.32     1.08      4.13       7.34        12
-ff_hot   slow  0.90     2.21      1.93       3.25        9.05
-ff_hot   slow  1.08     1.53      2.8        4.79        10.1
-ff_hot   slow  1.32     1.1       4.27       7.47        11.9
-sf_cold  fast  1.08     1.88      2.5        4.22        0.0132
-sf_cold  fast  1.32     1.16      3.82       6.62        0.033
-sf_cold  slow  0.90     3.46      1.71       2.84        0.00626
-sf_cold  slow  1.08     1.92      2.5        4.24        0.0126
-sf_cold  slow  1.32     1.18      3.85       6.61        0.0322
-fs_hot   fast  1.08     1.91      2.65       4.19        1.9
-fs_hot   fast  1.32     1.31      4.01       6.51        2.28
-fs_hot   slow  0.90     2.97      1.83       2.81        1.69
-fs_hot   slow  1.08     1.95      2.69       4.21        1.9
-fs_hot   slow  1.32     1.33      4.09       6.53        2.29
+tt       fast  1.08     1.89      2.55       4.14        0.0511
+tt       fast  1.32     1.21      3.88       6.44        0.105
+tt       slow  0.90     3.21      1.75       2.78        0.0335
+tt       slow  1.08     1.93      2.57       4.15        0.0502
+tt       slow  1.32     1.24      3.93       6.46        0.104
+ss_cold  fast  1.08     2.39      2.49       3.94        0.00401
+ss_cold  fast  1.32     1.39      3.81       6.15        0.0125
+ss_cold  slow  0.90     4.8       1.69       2.57        0.00148
+ss_cold  slow  1.08     2.46      2.49       3.94        0.00371
+ss_cold  slow  1.32     1.43      3.8        6.16        0.0119
+ff_hot   fast  1.08     1.5       2.71       4.78        10.7
+ff_hot   fast  1.32     1.08      4.13       7.42        12.5
+ff_hot   slow  0.90     2.21      1.93       3.29        9.41
+ff_hot   slow  1.08     1.53      2.81       4.85        10.6
+ff_hot   slow  1.32     1.1       4.28       7.55        12.5
+sf_cold  fast  1.08     1.88      2.5        4.28        0.0136
+sf_cold  fast  1.32     1.16      3.82       6.69        0.0344
+sf_cold  slow  0.90     3.46      1.71       2.86        0.00644
+sf_cold  slow  1.08     1.92      2.5        4.28        0.0131
+sf_cold  slow  1.32     1.18      3.85       6.68        0.0335
+fs_hot   fast  1.08     1.91      2.66       4.23        2.04
+fs_hot   fast  1.32     1.31      4.02       6.58        2.45
+fs_hot   slow  0.90     2.97      1.84       2.84        1.81
+fs_hot   slow  1.08     1.95      2.7        4.25        2.04
+fs_hot   slow  1.32     1.33      4.09       6.6         2.46
 =======  ====  =======  ========  =========  ==========  ============
 
-At the specification's own points the sign-off run of 9400d09 gives 3.17 pJ for a fast-mode read at tt,
-1.2 V and 27 C, within the limit of 4 pJ, and 11.99 uA of standby at ff_hot, 1.32 V and 125 C, above the
+At the specification's own points the sign-off run of 466bfd2 gives 3.17 pJ for a fast-mode read at tt,
+1.2 V and 27 C, within the limit of 4 pJ, and 12.55 uA of standby at ff_hot, 1.32 V and 125 C, above the
 limit of 5 uA. At the energy point the sense amplifiers take 1.00 pJ, the replica timer and its column
 0.99 pJ, the control 0.46 pJ, the precharge and bitlines 0.40 pJ and the row decoder 0.32 pJ. Of the
-standby current the cells draw 5.70 uA, the control 1.88, the row decoder 1.46, the precharge supply 1.35,
-the timer 0.89, the sense amplifiers 0.63 and the write drivers 0.07 uA. Standby is out of reach after
+standby current the cells draw 6.25 uA, the control 1.88, the row decoder 1.46, the precharge supply 1.35,
+the timer 0.90, the sense amplifiers 0.63 and the write drivers 0.07 uA. Standby is out of reach after
 three recorded attempts ("standby, attempt 1" to "attempt 3"), because the 272 cells, the control and the
 leakage of the precharged bitlines into the cells draw more than 5 uA before any other periphery
-(rows-not-met document). The cells' share doubled with P2 and P3 at 0.13 um, which keep a single strike
-from flipping the cell at ss_cold, 0.90 V (record "Double-node attempt 2").
+(rows-not-met document). The cells' share doubled with P2 and P3 at 0.13 um, which keep a strike at the
+high Q or QB from flipping the cell at ss_cold, 0.90 V (record "Double-node attempt 2"). N3 and N6 at
+0.4 um with P1 and P4 at 0.5 um, which keep a strike at the low Q or QB from flipping it at 125 C, add
+0.55 uA.
 
 Sense amplifier
 ---------------
@@ -183,19 +185,19 @@ Each column's sense amplifier is a StrongARM latch with a NAND SR latch behind i
 the next read. Its input pair is 0.8/0.13 um and its latch devices 1 um wide, sized for at least 8 sigma of
 untrimmed offset at the replica's split floor. The floor is the split at SAE, mean less 3 sigma over 20
 mismatch samples, at ss_cold, where the cell current is lowest, and the slow mode taps six replica cells so
-that its floor matches that of the fast mode. The rows take the worse of tt and ss_cold, and the spread at tt
-puts the lower figure there. The input pair's gate area sets both the offset and the
+that its floor matches that of the fast mode. The rows take the worse of tt and ss_cold, which is ss_cold in
+both modes. The input pair's gate area sets both the offset and the
 charge that the pair draws from the bitlines as it turns on, so it was taken as small as the floor allows.
-All figures are from the sign-off run of 9400d09 (split and offset on transistors with mismatch, read on
+All figures are from the sign-off run of 466bfd2 (split and offset on transistors with mismatch, read on
 the extracted column).
 
 =================================================  ==================================================
 quantity                                           figure
 =================================================  ==================================================
-split at SAE, mean less 3 sigma, ss_cold           206.8 mV (fast, 1.08 V), 197.9 mV (slow, 0.90 V)
-the same at tt                                     209.3 mV (fast, 1.08 V), 203.1 mV (slow, 0.90 V)
+split at SAE, mean less 3 sigma, ss_cold           211.1 mV (fast, 1.08 V), 211.2 mV (slow, 0.90 V)
+the same at tt                                     217.3 mV (fast, 1.08 V), 215.7 mV (slow, 0.90 V)
 untrimmed offset sigma, worst of tt and ss_cold    21.6 mV (tt, 1.08 V, 30 samples)
-split in offset sigmas (6 required)                9.57 (fast), 9.16 (slow)
+split in offset sigmas (6 required)                9.77 (fast), 9.77 (slow)
 kickback on the high bitline within the SAE edge   40.4 mV at ss_cold, 1.08 V (bound of 50 mV)
 =================================================  ==================================================
 
@@ -221,7 +223,7 @@ gives the window's length. The time back to within 0.1 VDD of each node's level 
 given beside it.
 
 The tables give every strike's recovery in the sign-off run (``signoff run signoff/athrix.toml`` in
-``.ci/run`` on a clean clone of 9400d09, extracted column). Each cell gives the time back into the band and
+``.ci/run`` on a clean clone of 466bfd2, extracted column). Each cell gives the time back into the band and
 the time back to within 0.1 VDD of the level before the strike, in ns, and 10 is the whole window (no
 return). After a read the struck Q starts from the level the read left (Q 1.08 V and S1 1.06 V at tt,
 1.08 V). At 1.32 V a 20 fC strike at a low S0 or S1, or at a high QB, moves it by less than the 0.132 V
@@ -232,20 +234,20 @@ At 0.90 V (band / back to the level before the strike, ns):
 ============================  =============  =============  =============  =============  =============
 strike                        tt             ss_cold        ff_hot         sf_cold        fs_hot
 ============================  =============  =============  =============  =============  =============
-stored 0, Q                   10 / 10        10 / 10        4.04 / 2.48    10 / 10        10 / 10
-stored 0, QB                  0.36 / 0.36    0.54 / 0.54    0.30 / 0.30    0.35 / 0.35    0.40 / 0.40
-stored 0, S0                  0.88 / 0.88    10 / 1.24      0.78 / 0.78    0.82 / 0.82    1.00 / 1.00
-stored 0, S1                  0.40 / 0.40    0.55 / 0.55    0.37 / 0.37    0.48 / 0.48    0.39 / 0.39
-stored 1, Q                   0.36 / 0.36    0.54 / 0.54    0.30 / 0.30    0.35 / 0.35    0.40 / 0.40
-stored 1, QB                  10 / 10        10 / 10        4.06 / 2.49    10 / 10        10 / 10
-stored 1, S0                  0.40 / 0.40    0.55 / 0.55    0.37 / 0.37    0.49 / 0.49    0.39 / 0.39
-stored 1, S1                  0.88 / 0.88    10 / 1.25      0.78 / 0.78    0.82 / 0.82    1.00 / 1.00
-stored 1, Q after a read      0.36 / 0.36    0.53 / 0.53    0.30 / 0.30    0.34 / 0.34    0.39 / 0.39
-stored 0, QB after a read     0.36 / 0.36    0.54 / 0.53    0.30 / 0.30    0.34 / 0.34    0.39 / 0.39
-stored 0, S0 and S1           2.20 / 2.20    3.50 / 3.50    1.44 / 1.44    2.42 / 2.42    1.95 / 1.95
-stored 1, S0 and S1           2.19 / 2.19    3.50 / 3.50    1.44 / 1.44    2.42 / 2.42    1.94 / 1.94
-stored 0, S0 and S1, 40 fC    2.39 / 2.39    3.44 / 3.43    1.62 / 1.62    2.71 / 2.71    2.14 / 2.14
-stored 1, S0 and S1, 40 fC    2.37 / 2.37    3.44 / 3.44    1.62 / 1.62    2.69 / 2.69    2.13 / 2.13
+stored 0, Q                   10 / 10        10 / 10        4.22 / 2.55    10 / 10        10 / 10
+stored 0, QB                  0.37 / 0.37    10 / 0.55      0.30 / 0.30    0.35 / 0.35    0.40 / 0.40
+stored 0, S0                  0.74 / 0.74    10 / 1.04      0.67 / 0.67    0.70 / 0.70    0.83 / 0.83
+stored 0, S1                  0.40 / 0.40    0.57 / 0.55    0.37 / 0.37    0.49 / 0.49    0.39 / 0.39
+stored 1, Q                   0.37 / 0.37    10 / 0.55      0.30 / 0.30    0.35 / 0.35    0.40 / 0.40
+stored 1, QB                  10 / 10        10 / 10        4.24 / 2.56    10 / 10        10 / 10
+stored 1, S0                  0.40 / 0.40    0.59 / 0.55    0.37 / 0.37    0.49 / 0.49    0.39 / 0.39
+stored 1, S1                  0.74 / 0.74    10 / 1.05      0.67 / 0.67    0.70 / 0.70    0.83 / 0.83
+stored 1, Q after a read      0.36 / 0.36    10 / 0.54      0.30 / 0.30    0.34 / 0.34    0.40 / 0.39
+stored 0, QB after a read     0.36 / 0.36    10 / 0.54      0.30 / 0.30    0.34 / 0.34    0.40 / 0.39
+stored 0, S0 and S1           1.85 / 1.85    3.55 / 3.55    1.21 / 1.21    2.05 / 2.05    1.65 / 1.65
+stored 1, S0 and S1           1.86 / 1.86    3.54 / 3.54    1.22 / 1.22    2.05 / 2.05    1.65 / 1.65
+stored 0, S0 and S1, 40 fC    2.03 / 2.03    3.43 / 3.42    1.45 / 1.45    2.24 / 2.24    1.85 / 1.85
+stored 1, S0 and S1, 40 fC    2.03 / 2.03    3.42 / 3.41    1.44 / 1.44    2.24 / 2.24    1.85 / 1.85
 ============================  =============  =============  =============  =============  =============
 
 At 1.08 V (band / back to the level before the strike, ns):
@@ -253,20 +255,20 @@ At 1.08 V (band / back to the level before the strike, ns):
 ============================  =============  =============  =============  =============  =============
 strike                        tt             ss_cold        ff_hot         sf_cold        fs_hot
 ============================  =============  =============  =============  =============  =============
-stored 0, Q                   10 / 10        10 / 10        2.89 / 1.89    10 / 10        10 / 6.85
+stored 0, Q                   10 / 10        10 / 10        3.00 / 1.93    10 / 10        10 / 7.23
 stored 0, QB                  0.24 / 0.24    0.32 / 0.32    0.19 / 0.19    0.21 / 0.21    0.28 / 0.28
-stored 0, S0                  0.61 / 0.61    0.72 / 0.72    0.59 / 0.59    0.55 / 0.55    0.69 / 0.69
-stored 0, S1                  0.24 / 0.24    0.45 / 0.26    0.26 / 0.26    0.24 / 0.24    0.27 / 0.27
+stored 0, S0                  0.52 / 0.52    10 / 0.62      0.51 / 0.51    0.47 / 0.47    0.59 / 0.59
+stored 0, S1                  0.24 / 0.24    0.51 / 0.26    0.26 / 0.26    0.24 / 0.24    0.27 / 0.27
 stored 1, Q                   0.24 / 0.24    0.32 / 0.32    0.19 / 0.19    0.21 / 0.21    0.28 / 0.28
-stored 1, QB                  10 / 10        10 / 10        2.91 / 1.90    10 / 10        10 / 6.89
-stored 1, S0                  0.24 / 0.24    0.45 / 0.26    0.26 / 0.26    0.24 / 0.24    0.27 / 0.27
-stored 1, S1                  0.61 / 0.61    0.72 / 0.72    0.58 / 0.58    0.55 / 0.55    0.69 / 0.69
-stored 1, Q after a read      0.24 / 0.24    0.31 / 0.31    0.18 / 0.19    0.20 / 0.21    0.27 / 0.27
-stored 0, QB after a read     0.24 / 0.24    0.31 / 0.31    0.19 / 0.19    0.20 / 0.21    0.27 / 0.27
-stored 0, S0 and S1           1.13 / 1.13    2.12 / 2.12    0.67 / 0.67    1.21 / 1.21    1.11 / 1.11
-stored 1, S0 and S1           1.14 / 1.14    2.12 / 2.12    0.68 / 0.68    1.21 / 1.21    1.11 / 1.11
-stored 0, S0 and S1, 40 fC    1.50 / 1.50    2.32 / 2.32    1.22 / 1.22    1.55 / 1.55    1.46 / 1.46
-stored 1, S0 and S1, 40 fC    1.50 / 1.50    2.31 / 2.31    1.22 / 1.22    1.55 / 1.55    1.45 / 1.45
+stored 1, QB                  10 / 10        10 / 10        3.01 / 1.94    10 / 10        10 / 7.26
+stored 1, S0                  0.24 / 0.24    0.51 / 0.26    0.26 / 0.26    0.24 / 0.24    0.27 / 0.27
+stored 1, S1                  0.52 / 0.52    10 / 0.62      0.51 / 0.51    0.47 / 0.47    0.59 / 0.59
+stored 1, Q after a read      0.24 / 0.24    0.32 / 0.32    0.19 / 0.19    0.21 / 0.21    0.28 / 0.27
+stored 0, QB after a read     0.24 / 0.24    0.32 / 0.32    0.19 / 0.19    0.21 / 0.21    0.28 / 0.27
+stored 0, S0 and S1           0.83 / 0.83    1.61 / 1.61    0.53 / 0.53    0.93 / 0.93    0.77 / 0.77
+stored 1, S0 and S1           0.84 / 0.84    1.62 / 1.62    0.53 / 0.53    0.93 / 0.93    0.77 / 0.77
+stored 0, S0 and S1, 40 fC    1.33 / 1.33    1.98 / 1.98    1.10 / 1.10    1.39 / 1.39    1.31 / 1.31
+stored 1, S0 and S1, 40 fC    1.33 / 1.33    1.98 / 1.98    1.10 / 1.10    1.39 / 1.39    1.31 / 1.31
 ============================  =============  =============  =============  =============  =============
 
 At 1.32 V (band / back to the level before the strike, ns):
@@ -274,55 +276,67 @@ At 1.32 V (band / back to the level before the strike, ns):
 ============================  =============  =============  =============  =============  =============
 strike                        tt             ss_cold        ff_hot         sf_cold        fs_hot
 ============================  =============  =============  =============  =============  =============
-stored 0, Q                   10 / 10        10 / 10        2.04 / 1.43    10 / 10        7.54 / 3.90
+stored 0, Q                   10 / 10        10 / 10        2.09 / 1.45    10 / 10        7.98 / 4.08
 stored 0, QB                  0.00 / 0.00    0.14 / 0.14    0.00 / 0.00    0.00 / 0.00    0.14 / 0.14
-stored 0, S0                  0.44 / 0.44    0.46 / 0.46    0.45 / 0.45    0.40 / 0.40    0.51 / 0.51
-stored 0, S1                  0.00 / 0.00    0.23 / 0.00    0.00 / 0.00    0.00 / 0.00    0.00 / 0.00
+stored 0, S0                  0.39 / 0.39    0.41 / 0.41    0.39 / 0.39    0.35 / 0.35    0.44 / 0.44
+stored 0, S1                  0.00 / 0.00    0.25 / 0.00    0.00 / 0.00    0.00 / 0.00    0.00 / 0.00
 stored 1, Q                   0.00 / 0.00    0.14 / 0.14    0.00 / 0.00    0.00 / 0.00    0.14 / 0.14
-stored 1, QB                  10 / 10        10 / 10        2.04 / 1.43    10 / 10        7.58 / 3.93
-stored 1, S0                  0.00 / 0.00    0.23 / 0.00    0.00 / 0.00    0.00 / 0.00    0.00 / 0.00
-stored 1, S1                  0.44 / 0.44    0.46 / 0.46    0.45 / 0.45    0.40 / 0.40    0.51 / 0.51
+stored 1, QB                  10 / 10        10 / 10        2.09 / 1.45    10 / 10        8.01 / 4.10
+stored 1, S0                  0.00 / 0.00    0.25 / 0.00    0.00 / 0.00    0.00 / 0.00    0.00 / 0.00
+stored 1, S1                  0.39 / 0.39    0.41 / 0.41    0.39 / 0.39    0.35 / 0.35    0.43 / 0.43
 stored 1, Q after a read      0.00 / 0.00    0.13 / 0.14    0.00 / 0.00    0.00 / 0.00    0.14 / 0.14
-stored 0, QB after a read     0.00 / 0.00    0.13 / 0.14    0.00 / 0.00    0.00 / 0.00    0.14 / 0.14
-stored 0, S0 and S1           0.44 / 0.44    0.50 / 0.50    0.45 / 0.45    0.41 / 0.41    0.51 / 0.51
-stored 1, S0 and S1           0.44 / 0.44    0.50 / 0.50    0.45 / 0.45    0.41 / 0.41    0.51 / 0.51
-stored 0, S0 and S1, 40 fC    1.05 / 1.05    1.31 / 1.31    0.91 / 0.91    1.05 / 1.05    1.07 / 1.07
-stored 1, S0 and S1, 40 fC    1.05 / 1.05    1.31 / 1.31    0.90 / 0.90    1.05 / 1.05    1.06 / 1.06
+stored 0, QB after a read     0.00 / 0.00    0.14 / 0.15    0.00 / 0.00    0.00 / 0.00    0.14 / 0.14
+stored 0, S0 and S1           0.39 / 0.39    0.42 / 0.42    0.40 / 0.40    0.36 / 0.36    0.44 / 0.44
+stored 1, S0 and S1           0.39 / 0.39    0.42 / 0.42    0.39 / 0.39    0.36 / 0.36    0.44 / 0.44
+stored 0, S0 and S1, 40 fC    0.89 / 0.89    1.15 / 1.15    0.73 / 0.73    0.86 / 0.86    0.92 / 0.92
+stored 1, S0 and S1, 40 fC    0.89 / 0.89    1.15 / 1.15    0.73 / 0.73    0.87 / 0.87    0.93 / 0.93
 ============================  =============  =============  =============  =============  =============
 
 
 Single-node recovery, out of reach
   Single-node recovery misses its limits of 2 ns (1.08 V and up) and 4 ns (0.90 V) at every corner but
-  ff_hot, where it takes 2.04 ns at 1.32 V, 2.91 ns at 1.08 V and 4.06 ns at 0.90 V. The low one of Q and
+  ff_hot, where it takes 2.09 ns at 1.32 V, 3.01 ns at 1.08 V and 4.24 ns at 0.90 V. The low one of Q and
   QB is pulled down only through P5 or P6. After a strike lifts it, it falls quickly to about one PMOS
-  threshold and then only by subthreshold current, so it stays above its band for microseconds. Three
-  attempts on each row are recorded ("snu_recovery, attempt 1" to "attempt 3" and "snu_recovery_low,
-  attempt 1" to "attempt 3"), and the rows are printed unmet and out of reach. The analysis is in the
-  rows-not-met document and the one-cell study. No strike flips the cell at any corner or supply.
+  threshold and then only by subthreshold current, so it stays above its band for microseconds. At
+  ss_cold a strike at another node of the cell also leaves the low Q or QB a few millivolts above its
+  band for longer than the window (0.091 V against 0.090 V at 0.90 V, 0.113 V against 0.108 V at
+  1.08 V). Three attempts on each row are recorded ("snu_recovery, attempt 1" to "attempt 3" and
+  "snu_recovery_low, attempt 1" to "attempt 3"), and the rows are printed unmet and out of reach. The
+  analysis is in the rows-not-met document and the one-cell study.
+
+Value after a strike
+  The upset bench also reads every storage node of the struck cell 30 ns after each 20 fC strike and
+  counts the strikes after which the cell holds the other value (``flips``). The count is 0 at every
+  corner and supply, with the ss and sf transistors at 0.90 V and 125 C, and in each of eight
+  mismatch samples of the column and its periphery at tt, 0.90 V, 125 C (rows ``upset_flips``,
+  ``upset_flips_hot`` and ``upset_flips_mismatch``, same run). A strike at the low Q or QB is the
+  weakest single strike when hot. It lifts Q, N6 then pulls qb_foot, which is also the n-well of P6,
+  to VSS, and QB drains into that well while P5 and N3 bring Q back. With N3 and N6 at 0.4 um the cell
+  holds such a strike of 25 fC at every corner at 0.90 V and 125 C, while at ss_cold, 0.90 V a strike
+  of 25 fC at the high Q or QB flips it (``signoff sim signoff/athrix.toml upset --at qs=25e-15`` on
+  466bfd2, extracted column, each cell read 30 ns after its strike).
 
 Double-node recovery
-  The double strike recovers within 4 ns at 0.90 V at every corner (3.50 ns at ss_cold), and within 2 ns
-  at 1.08 and 1.32 V at every corner but ss_cold, where it takes 2.12 ns at 1.08 V. There Q, S0 and S1
-  come back together once S0 is recharged through P1, whose gate Q the struck S1 has lifted to about
-  0.33 V through the gate of P5. P2 and P3 at 0.2 um would give 1.98 ns, but they let a 20 fC strike at
-  the high Q or QB flip the cell at ss_cold, 0.90 V, so the cell keeps them at 0.13 um and the 1.08 V row
-  stands open with three records ("Double-node attempt 1" to "attempt 3"). At 40 fC (stretch rows) the
-  double strike recovers in 0.91 to 2.32 ns from 1.08 V up and in 1.62 to 3.44 ns at 0.90 V.
+  The double strike recovers within 4 ns at 0.90 V at every corner (3.55 ns at ss_cold), and within 2 ns
+  at 1.08 and 1.32 V at every corner (1.62 ns at ss_cold, 1.08 V). At 40 fC (stretch rows) it recovers
+  in 0.73 to 1.98 ns from 1.08 V up and in 1.44 to 3.43 ns at 0.90 V. At ss_cold Q, S0 and S1 come back
+  together once S0 is recharged through P1, whose gate Q the struck S1 has lifted through the gate of
+  P5, and P1 and P4 are 0.5 um wide for that return.
 
 Cell and column
 ---------------
 
 The cell is drawn once in Magic and placed 16 times in the column, every second row mirrored so that
 neighbouring rows share a supply rail (the drawn-column document gives the tile, its wells and ties, and
-the extraction). Sizes are drawn as ``make layout`` prints them on ec930d4, and the wiring is that of the
-column's sign-off run on eb02981 (``signoff run signoff/athrix_column.toml``), whose GDS is the same.
+the extraction). Sizes are drawn as ``make layout`` prints them on 466bfd2, and the wiring is that of the
+column's sign-off run in the clean-clone ``.ci/run`` of 466bfd2 (``signoff run signoff/athrix_column.toml``).
 
 =====================  ========================
 Item                   Drawn
 =====================  ========================
 cell (tile)            13.51 um by 8.31 um, 112.27 um2
 column of 16 cells     13.51 um by 133.36 um, 1801.7 um2
-storage-node wiring    1.47 fF (Q), 1.53 fF (QB), 1.41 fF (S0), 1.23 fF (S1), extracted
+storage-node wiring    1.48 fF (Q), 1.53 fF (QB), 1.41 fF (S0), 1.24 fF (S1), extracted
 bitline wiring         21.2 fF (BL), 25.6 fF (BLN), no coupling between them, extracted
 =====================  ========================
 
@@ -376,7 +390,7 @@ simulations on transistors, reads a word of ones in the model and on the whole m
 two fast-mode access times. The specification holds the model within 15 % of the transistors at each
 corner.
 
-The fitted parameters and both access times of the sign-off run of 9400d09 (model bench at 1.08 V and fast
+The fitted parameters and both access times of the sign-off run of 466bfd2 (model bench at 1.08 V and fast
 mode at each corner, blocks and macro on the extracted column) are:
 
 ====================================  =========  =========  =========  =========  =========
@@ -385,19 +399,19 @@ quantity                              tt         ss_cold    ff_hot     sf_cold  
 CLK to ACT (ps)                       306        386        232        292        307
 ACT to WLEN (ps)                      278        349        217        264        287
 WLEN to wordline (ps)                 415        523        333        419        416
-replica wordline to RBL start (ps)    83.2       83.5       71.6       59.5       107
-C_RBL (fF)                            133        174        88.6       167        78.7
+replica wordline to RBL start (ps)    80.8       83.3       67         59.5       106
+C_RBL (fF)                            137        174        98.3       167        78.9
 I_REPLICA (uA)                        51.2       40         59.1       45.1       53.7
 V_DET (V)                             0.605      0.573      0.646      0.625      0.592
 detector to SAE (ps)                  181        224        154        187        185
 I_CELL (uA)                           51.2       40         59.1       45.1       53.7
-C_BL (fF)                             40.4       39         40.2       38         42.6
+C_BL (fF)                             40.4       39         40.2       38.1       42.6
 T_SENSE (ps)                          170        209        148        184        165
 TAU (ps)                              10.1       11.5       10.2       10.2       10.8
 output stage, rise (ps)               354        443        293        350        371
 model access (ns)                     1.88       2.37       1.5        1.87       1.89
 macro access (ns)                     1.91       2.43       1.52       1.91       1.94
-error (%)                             2.04       2.62       1.11       1.97       2.19
+error (%)                             2.04       2.59       1.1        1.98       2.16
 ====================================  =========  =========  =========  =========  =========
 
 The model reads 1.1 to 2.6 % early at every corner. It takes the replica wordline to rise with a data
@@ -429,7 +443,7 @@ flow_hold          0.033 ns (fast corner)                      not negative
 flow_violations    0                                           0
 =================  ==========================================  ======================
 
-These figures come from the ``logic`` and ``flow`` benches of the sign-off run of 9400d09. OpenSTA also
+These figures come from the ``logic`` and ``flow`` benches of the sign-off run of 466bfd2. OpenSTA also
 times the enable of each clock gate against CLK with the cell's own setup and hold arcs, on the path from
 the CE or WE pin through an input buffer, a NAND2 and an inverter (``signoff sim signoff/athrix.toml flow`` on a221860,
 routed control: 0.135 ns of setup slack at the slow corner and 0.074 ns of hold slack at the fast corner). The flow puts the two gates
@@ -448,6 +462,6 @@ Plots
 .. image:: plots/column_layout.png
 
 The plots are drawn by ``scripts/plot_figures.py``. The read cycle is the read bench at ss_cold, 1.08 V,
-fast mode, and the strikes are the upset bench at tt, 1.08 V, both from the sign-off run of 9400d09 on the
+fast mode, and the strikes are the upset bench at tt, 1.08 V, both from the sign-off run of 466bfd2 on the
 extracted column. Access time against supply comes from the characterisation table above, and the layout
 plot from ``make layout-plot``.

@@ -323,3 +323,8 @@ runs are not built yet and stand in ``signoff/pending``.
        its column matches the SPICE column with its cells (256 transistors, 36 ports).
      - column LVS; planted fault with the island taps on VDD
        (``tests/faults/island_wells_tapped_to_vdd.patch``), caught by LVS
+   * - 30
+     - A 20 fC strike at the low Q or QB flipped the cell at ss and sf, 0.90 V, 125 C.
+     - blocks the specification
+     - N3 and N6 at 0.4 um, P1 and P4 at 0.5 um.
+     - ``upset_flips``, ``upset_flips_hot``, ``upset_flips_mismatch``

@@ -359,7 +359,8 @@ A single strike flipped the cell on the redrawn tile
   about three quarters of their wiring. The struck QB fell to -0.44 V, and P2 and P4, whose gate it is,
   lifted Q and S1 before P3 could restore it. N1 and N2 then pulled S0 down, and P6 held QB low. The first
   drawn tile had stood the same strike (10 / 0.61 ns in the datasheet of its sign-off run). P2 and P3 were
-  shortened together to 1/0.13 um, and no strike flips the cell at any corner or supply. At 0.15 um the
+  shortened together to 1/0.13 um, and no strike of the upset bench then flipped the cell at its five
+  corners and three supplies. At 0.15 um the
   cell still flipped. The shorter pair adds 2.9 uA of standby at ff_hot (records "Double-node attempt 2" and
   "Double-node attempt 3", upset bench at every corner on the extracted column).
 
@@ -407,3 +408,32 @@ Island gate poly wider than its gate
   so the devices kept their length and DRC passed, but each finger's extension stood 0.01 um out on either
   side. It is now drawn at the length of the finger's own gate, and an XOR of the two GDS files showed
   only that poly moved (0.39 um2 over the column).
+
+Strike at the low Q flipped the cell at 125 C
+  A 20 fC strike at the low Q of a stored 0, or the low QB of a stored 1, left the cell holding the other
+  value with the ss and sf transistors at 0.90 V and 125 C, and in two of eight mismatch samples at tt,
+  0.90 V, 125 C. With Q struck high, N6 pulls qb_foot, which is also the n-well of P6, to VSS, and QB
+  drains into that well through the source junction of P6 while S0 sags with it. Q has only P5 and N3
+  (then 0.2 um), whose gate is the sagging QB, to come down, and P2 and P4 turned on first. The upset
+  bench read each strike only within its 10 ns window, where a flip gives the window's length as the
+  single-node miss does, and no bench ran slow transistors at 125 C. The bench now reads the struck cell
+  30 ns after each 20 fC strike, three rows hold that count at 0, and N3 and N6 are 0.4 um wide. A strike
+  at the low Q then holds to 25 fC at ss, sf, tt, ff and fs, 0.90 V, 125 C, where 0.3 um flipped at
+  22.5 fC (upset bench with the strike charge changed, on the drawn column at 0.4 um, and on the earlier
+  extraction with N3 and N6 resized in its netlist at 0.3 um).
+
+Wider N3 slowed the cold double strike
+  With N3 and N6 at 0.4 um the double strike at ss_cold, 0.90 V took 4.24 ns against the 4 ns of
+  ``dnu_recovery_low`` (3.50 ns at 0.2 um, 3.82 ns at 0.3 um, 4.66 ns at 0.6 um). The strike on S1 lifts
+  q_foot through the gate of P5, and the narrow N3 had let it rise to 0.72 V. Its fall afterwards pulled S1
+  and Q down, which helped P1 recharge S0. P1 and P4 at 0.5 um recharge S0 faster and give 3.55 ns on the
+  drawn column. At 0.6 um the gate leakage of P1 lifted the settled low Q at ss_cold, 0.90 V to 0.0896 V,
+  against the band's 0.090 V (upset bench on the extracted column with the devices resized in its netlist,
+  then on the redrawn extraction).
+
+Split bench operating point lost with free rows
+  With N3 and N6 at 0.4 um, two of the 80 split runs of a clean-clone run stopped in their operating point
+  at ss_cold (fast mode sample 19, slow mode sample 4): gmin and source stepping failed, and the transient
+  operating point ended with 'timestep too small'. The bench held only the three rows that it writes and
+  reads, and left the other thirteen cells free. They now hold alternating words from ``.ic``, and all 80
+  runs converge (``signoff sim signoff/athrix.toml split`` at tt and ss_cold in both modes).

@@ -9,8 +9,10 @@ Recovery after a strike
 -----------------------
 
 ``snu_recovery``, ``snu_recovery_low``
-  The upset bench (``signoff run``, whole, and ``signoff sim ... upset``) gave 10 ns, the length of each
-  strike's window, at every corner and supply where the figure is measured. On the adopted cell
+  The sign-off run of 466bfd2 gives 2.09 ns at ff_hot, 1.32 V, 3.01 ns at ff_hot, 1.08 V, 4.24 ns at
+  ff_hot, 0.90 V, 8.01 ns at fs_hot, 1.32 V and 10 ns, the window, at every other corner and supply.
+  On the first drawn tile the upset bench (``signoff run``, whole, and ``signoff sim ... upset``) gave
+  10 ns at every corner and supply where the figure was measured. On the adopted cell
   ``signoff sim ... upset`` gives 3.70 ns at ff_hot, 1.08 V, 5.33 ns at ff_hot, 0.90 V, and 10 ns at tt,
   ss_cold, sf_cold and fs_hot. The low one of Q and QB is
   lifted to 0.7 to 0.9 V by the strike, returns quickly to about one PMOS threshold and then only by
@@ -25,17 +27,12 @@ Recovery after a strike
   extracted column.
 
 ``dnu_recovery``, ``dnu_recovery_low``
-  On the first drawn tile the upset bench gave 2.79 ns at ss_cold, 1.08 V and 4.43 to 10 ns at 0.90 V,
-  because every storage node ran on a lane across the tile. On the redrawn tile, with the adopted sizes
-  of "Double-node attempt 3", the sign-off run of 9400d09 (extracted column) gives 3.50 ns at ss_cold, 0.90 V and at most 2.42 ns
-  at the other corners at 0.90 V, so ``dnu_recovery_low`` is met. At 1.08 and 1.32 V it gives 0.41 to 1.21
-  ns at every corner but ss_cold, and 2.12 ns at ss_cold, 1.08 V. There Q, S0 and S1 come back together
-  once P1 has recharged S0, and the struck S1 has lifted the gate of P1, Q, to 0.33 V through the gate of
-  P5. P2 and P3 at 0.2 um give 1.98 ns but let a 20 fC strike at the high Q or QB flip the cell at ss_cold,
-  0.90 V. Three attempts on the redrawn tile stand in their own records, "Double-node attempt 1: P5 and P6
-  at minimum length", "Double-node attempt 2: P2 with P3 at 0.13 um" and "Double-node attempt 3: P2 and P3
-  at 0.13 um with P5 and P6 at 0.18 um", with the screens of other sizings in the third. ``dnu_recovery``
-  stays pending with 2.12 ns, its best figure on a cell that no single strike flips.
+  Both rows are met. On the first drawn tile the upset bench gave 2.79 ns at ss_cold, 1.08 V and 4.43 to
+  10 ns at 0.90 V, because every storage node ran on a lane across the tile. On the redrawn tile the cell of
+  "Double-node attempt 3" gave 2.12 ns at ss_cold, 1.08 V (three records, "Double-node attempt 1" to
+  "attempt 3"). With N3 and N6 at 0.4 um and P1 and P4 at 0.5 um the sign-off run of 466bfd2 gives 0.36 to
+  1.62 ns from 1.08 V up and 1.21 to 3.55 ns at 0.90 V, the longest at ss_cold (Design failures, "Wider
+  N3 slowed the cold double strike").
 
 Standby current
 ---------------
@@ -98,6 +95,13 @@ On the extracted column
   cells 5.70, control 1.88, decoder 1.46, precharge 1.35, timer 0.89, sense amplifiers 0.63 and write
   drivers 0.07 uA (``signoff sim signoff/athrix.toml standby --corner ff_hot``, records "Double-node
   attempt 2" and "attempt 3"). The shorter P2 and P3 double the cells' share.
+
+  With N3 and N6 at 0.4 um and P1 and P4 at 0.5 um, which keep a strike at the low Q or QB from flipping
+  the cell at 125 C, the sign-off run of 466bfd2 gives 12.55 uA: cells 6.25, control 1.88, decoder 1.46,
+  precharge 1.35, timer 0.90, sense amplifiers 0.63 and write drivers 0.07 uA. Of the 0.55 uA added,
+  0.47 uA comes with N3 and N6 alone (standby bench at ff_hot on the extracted column with the devices
+  resized in its netlist), whose off current draws the forward-biased source junction of P5 or P6 when
+  its node is high.
 
 Only PMOS were lengthened, because in the kit's ff model at 125 C an off sg13_lv NMOS leaks more at a
 longer length (Design failures, "Longer NMOS leaks more").

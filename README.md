@@ -49,7 +49,7 @@ setup and hold of every input as measured on the extracted column and the contro
 ## Results
 
 The figures below come from the whole `signoff run signoff/athrix.toml` that `.ci/run` made on a clean
-clone of 9400d09 (2026-12-25), with the extracted column in every column position, unless the row names
+clone of 466bfd2 (2026-12-26), with the extracted column in every column position, unless the row names
 another run. Rows marked open stand in `signoff/pending`, with their analysis in the document on rows not
 met, and the rows out of reach have three recorded attempts each.
 
@@ -62,25 +62,28 @@ met, and the rows out of reach have three recorded attempts each.
 | taa_slow: slow-mode access, 0.90 V | 12 ns | 4.80 ns | ss_cold | met |
 | taa_slow_hot: slow process, 125 C, 0.90 V | 12 ns | 3.97 ns | ss, 125 C | met |
 | taa_slow_cold (stretch): 0.90 V, -40 C | 8 ns | 4.80 ns | ss_cold | met |
-| split_fast: mean less 3 sigma, 20 samples | over 6 offset sigma | 206.8 mV, 9.57 sigma | ss_cold | met |
-| split_slow: the same at 0.90 V | over 6 offset sigma | 197.9 mV, 9.16 sigma | ss_cold | met |
+| split_fast: mean less 3 sigma, 20 samples | over 6 offset sigma | 211.1 mV, 9.77 sigma | ss_cold | met |
+| split_slow: the same at 0.90 V | over 6 offset sigma | 211.2 mV, 9.77 sigma | ss_cold | met |
 | sa_offset_sigma (stretch): 30 samples, untrimmed, sense amplifier schematic | 12 mV | 21.6 mV | tt, 1.08 V | missed |
 | kickback (the design's own): high bitline within the SAE edge, fast mode, 1.08 V | 50 mV | 40.4 mV | ss_cold | met |
-| snu_recovery, snu_recovery_low | 2 ns, 4 ns | 2.04 ns at ff_hot, 1.32 V, 4.06 ns at ff_hot, 0.90 V; 10 ns (window) elsewhere; no strike flips the cell | every corner | open, out of reach |
-| dnu_recovery: 20 fC at S0 and S1 | 2 ns | 0.41 to 1.21 ns; 2.12 ns | ss_cold, 1.08 V | open (three records) |
-| dnu_recovery_low: the same at 0.90 V | 4 ns | 1.44 to 3.50 ns | ss_cold | met |
-| dnu_40fc, dnu_40fc_low (stretch) | 2 ns, 4 ns | 0.91 to 2.32 ns; 1.62 to 3.44 ns | ss_cold | missed; met |
-| standby: clock stopped, ff_hot | 5 uA | 11.99 uA | ff_hot | open, out of reach |
+| snu_recovery, snu_recovery_low | 2 ns, 4 ns | 2.09 ns at ff_hot, 1.32 V, 4.24 ns at ff_hot, 0.90 V; 10 ns (window) elsewhere | every corner | open, out of reach |
+| upset_flips (the design's own): 20 fC strikes after which the struck cell holds the other value, read 30 ns on | 0 | 0 at every corner and supply | | met |
+| upset_flips_hot (the design's own): the same with the ss and sf transistors at 0.90 V, 125 C | 0 | 0 | | met |
+| upset_flips_mismatch (the design's own): the same in 8 mismatch samples at tt, 0.90 V, 125 C | 0 | 0 in every sample | | met |
+| dnu_recovery: 20 fC at S0 and S1 | 2 ns | 0.36 to 1.62 ns | ss_cold, 1.08 V | met |
+| dnu_recovery_low: the same at 0.90 V | 4 ns | 1.21 to 3.55 ns | ss_cold | met |
+| dnu_40fc, dnu_40fc_low (stretch) | 2 ns, 4 ns | 0.73 to 1.98 ns; 1.44 to 3.43 ns | ss_cold | met; met |
+| standby: clock stopped, ff_hot | 5 uA | 12.55 uA | ff_hot | open, out of reach |
 | read_energy: one fast read, tt | 4 pJ | 3.17 pJ | tt | met |
 | column_function: drawn column alone | 0 wrong bits | 0 at every corner, 0.90 and 1.32 V (`signoff run signoff/athrix_column.toml`) | | met |
-| model_taa: model against transistors, fast-mode access, 1.08 V | 15 % | 1.11 to 2.62 % (model 2.37 ns, macro 2.43 ns) | ss_cold | met |
+| model_taa: model against transistors, fast-mode access, 1.08 V | 15 % | 1.10 to 2.59 % (model 2.37 ns, macro 2.43 ns) | ss_cold | met |
 | logic_bench: self-checking bench around the model | 0 failures | 0 of 441 checks | | met |
 | logic_reset: unknown outputs under reset, RTL and gates | 0 | 0 | | met |
 | flow_setup, flow_hold: routed control, 5% derate | 0 ns | 0.074 ns setup (slow), 0.033 ns hold (fast) | | met |
 | flow_violations: detailed routing | 0 | 0 | | met |
 
 The split figures above are the mean less 3 sigma of the 20 samples of each mode, the lower of tt and
-ss_cold (209.3 and 203.1 mV at tt). The sense amplifiers are sized for at least 8 sigma of untrimmed
+ss_cold (217.3 and 215.7 mV at tt). The sense amplifiers are sized for at least 8 sigma of untrimmed
 offset at that floor, with a 0.8 um input pair whose small gate area also bounds the kickback, which misses
 the stretch row on the offset. At SAE the high bitline falls 40.4 mV within the SAE edge at ss_cold,
 1.08 V, fast mode (`kickback_mv`), and 60 mV until the precharge starts again (`high_drop_mv`). The read
@@ -108,14 +111,14 @@ each input, the minimum cycle in each mode and the recovery of every strike.
 The plots are drawn by `scripts/plot_figures.py`: the read bench at ss_cold, 1.08 V, fast mode, and the
 upset bench at tt, 1.08 V, from the sign-off run named above, and access time against supply from the
 characterisation run of the datasheet. The strike at the low Q leaves Q at 0.20 V after 10 ns, above its
-0.108 V band, while the double strike on S0 and S1 recovers in 1.13 ns (stored 0) and 1.14 ns (stored 1).
+0.108 V band, while the double strike on S0 and S1 recovers in 0.83 ns (stored 0) and 0.84 ns (stored 1).
 
 ## Drawn column
 
 The array column is drawn in Magic and signed off alone with `signoff run signoff/athrix_column.toml`,
 which passes. Its tile is 13.51 by 8.31 um (112.3 um2 a cell) in three rows of devices, each storage node
-is wired within its own devices (1.23 to 1.53 fF of extracted wiring a node in the column's sign-off run
-of eb02981), every diffusion of QB and the
+is wired within its own devices (1.24 to 1.53 fF of extracted wiring a node in the column's sign-off run
+of that clean clone), every diffusion of QB and the
 qb_foot well lie at least 2 um from S0 and S1, and the extracted bitlines carry 21.2 fF (BL) and 25.6 fF
 (BLN) of wiring with no coupling between them.
 In that run the extracted column writes and reads both values in its first and last cells with no wrong
@@ -195,9 +198,10 @@ in `signoff/pending`, so the macro is not signed off yet.
 
 `make check` is the test command, and `.ci/run` runs it after installing pytest and NumPy. It prints its
 wall time and, with the shell's `times`, the CPU time of every process it started, beside the plan's budget of
-180 CPU-minutes. The clean-clone run of 9400d09 named above took 1,530 s on 8 cores and 168.9 CPU-minutes
-(the document on CPU time gives each bench). The run of f9eef13, whose design differs only in 0.01 um of
-poly beside the gates of P5 and P6, gave the same figures in 1,585 s and 177.4 CPU-minutes.
+180 CPU-minutes. The clean-clone run of 466bfd2 named above took 2,025 s on 8 cores and 230.8 CPU-minutes,
+above that budget. The earlier design took 168.9 to 177.4 CPU-minutes on another machine, and an iteration
+of the whole-macro benches took 53 to 56 ms on the machine of 466bfd2 against 42 to 47 ms there (the
+document on CPU time gives each bench).
 
 `make` also solves the macro's operating point in reset once, at tt and 1.2 V, and writes the level of
 every node of the periphery, as a fraction of VDD, into build/nodeset as `.ic` lines. The whole-macro
@@ -205,8 +209,8 @@ benches include it beside the `.ic` of every cell's word and start their transie
 (`uic`), with no operating point of their own; at another corner the reset cycle settles the difference.
 The standby bench alone solves its operating point, with these levels as `.nodeset`, so that the cells
 start at their settled hold levels. The benches that only read or hold a word start with it latched
-instead of writing it (read, standby, energy), and the benches that judge only wrong bits (checkerboard,
-pattern) use a truncation-error factor of 14 in place of 7.
+instead of writing it (read, standby, energy), and the checkerboard, which judges only wrong bits, uses a
+truncation-error factor of 12 in place of 7 and a relative tolerance of 2e-3.
 
 Every bench that instantiates `athrix_column` simulates its extracted netlist (capacitance only) in every
 column position, because `signoff/athrix.toml` lists the column with its layout. The extracted column is
