@@ -2,11 +2,12 @@ Athrix datasheet
 ================
 
 Athrix is a 256-bit static memory (16 words of 16 bits) on IHP SG13G2, built from sg13_lv devices on one
-supply, whose every bit recovers from a particle strike. It holds the configuration and state of a
-safety controller where ECC on so small a store would cost too much area and delay. Each bit is an
-HRLP16T cell, which stores its value on four nodes (Q, QB, S0 and S1), so that a strike at any one of
-them, or at S0 and S1 together, decays back to the stored value (Design of A Highly Reliable and Low-Power
-SRAM With Double-Node Upset Recovery for Safety-critical Applications, Section II.B).
+supply, whose every bit recovers from the particle strike that the Upsets section defines. It holds the
+configuration and state of a safety controller where ECC on so small a store would cost too much area and
+delay. Each bit is an HRLP16T cell, which stores its value on four nodes (Q, QB, S0 and S1), so that a
+strike at any one of them, or at S0 and S1 together, decays back to the stored value for a strike of 20 fC
+with time constants of 200 ps and 50 ps (Design of A Highly Reliable and Low-Power SRAM With Double-Node
+Upset Recovery for Safety-critical Applications, Section II.B).
 
 The macro is clocked by the system and times itself. A rising CLK edge with CE high starts a cycle, which
 reads or writes one word. The SPEED pin selects the fast mode, which reads within 5 ns from 1.08 to 1.32 V,
@@ -98,6 +99,12 @@ RST_N recovery           1.15             0.20
 RST_N removal            -0.28            0.01
 CLK to Q, slowest        1.25 (DIN_Q)     0.28
 =======================  ===============  ===============
+
+Every figure is taken at the pins with each input driven by a kit sg13g2_buf_2. RST_N drives the resets of
+22 flip-flops, the nor2b of the cycle flag and the latches of the 16 sense amplifiers, so a small driver
+gives it a slow edge at the pin, and its recovery counts from the pin's crossing of 0.5 VDD. Through a kit
+sg13g2_buf_1 at ss_cold, 0.90 V, a release 2 ns before the first edge at the buffer's input loses that
+cycle.
 
 The rising setup of CE and WE is set by the clock gates, whose latch must see the enable before CLK rises,
 and the DIN registers take their clock through the gates, so DIN must be held 0.61 ns after the edge at
@@ -212,10 +219,14 @@ Upsets
 A strike is a current source from the struck node to VSS, I(t) = Q / (ta - tb) (exp(-t/ta) - exp(-t/tb)),
 with Q = 20 fC (40 fC for the stretch rows), ta = 200 ps and tb = 50 ps, so it peaks at 63 uA 92 ps after
 it starts for 20 fC. Each strike drives its node toward the opposite rail. A node at 1 loses the charge and
-a node at 0 gains it. The upset bench strikes its own cell of the drawn column for each of the eight
-single-node cases (Q, QB, S0 and S1 in both stored values), the double strike on S0 and S1 in both values,
-a strike right after a read of the struck cell, and the double strike at 40 fC, each from the cell's
-settled hold level.
+a node at 0 gains it. A sharper strike of the same charge is not recovered: with time constants of 50 ps
+and 5 ps, a 20 fC strike at the high Q or QB flips the cell at tt, 1.08 V (``signoff sim
+signoff/athrix.toml upset --corner tt --at vdd=1.08 --at ta=50e-12 --at tb=5e-12`` on a8f2d1e, extracted
+column, each cell read 30 ns after its strike, the strikes after a read included).
+
+The upset bench strikes its own cell of the drawn column for each of the eight single-node cases (Q, QB,
+S0 and S1 in both stored values), the double strike on S0 and S1 in both values, a strike right after a
+read of the struck cell, and the double strike at 40 fC, each from the cell's settled hold level.
 
 Recovery is counted from the start of the strike to the moment after which every storage node of the
 struck cell stays within 0.1 VDD of its rail to the end of the 10 ns window. A node that never returns

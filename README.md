@@ -4,8 +4,9 @@ Athrix is a 256-bit (16 words of 16 bits) soft-error-hardened SRAM hard macro on
 sg13_lv devices on one supply. It holds the configuration and state of an automotive safety controller,
 where ECC on so small a store would cost too much area and delay. Every bit is an HRLP16T cell, which
 stores its value on four nodes (Q, QB, S0, S1) so that a strike at one of them, or at S0 and S1 together,
-decays back to the stored value. The SPEED pin selects the fast mode (1.08 to 1.32 V, 5 ns read) or the
-slow mode (0.90 to 1.32 V, a larger bitline split). Both modes run from -40 to 125 C.
+decays back to the stored value for a strike of 20 fC with time constants of 200 ps and 50 ps. The SPEED
+pin selects the fast mode (1.08 to 1.32 V, 5 ns read) or the slow mode (0.90 to 1.32 V, a larger bitline
+split). Both modes run from -40 to 125 C.
 
 ```
         ADDR[3:0]  DIN[15:0]  WE  CE  SPEED  RST_N  CLK
