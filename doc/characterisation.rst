@@ -17,14 +17,15 @@ target                        runs                                              
                               0.90, 1.08 and 1.32 V (100 runs)
 ``characterise-setup-hold``   setup_hold at every corner at 0.90 and 1.32 V (10       134           40 min
                               runs)
-``characterise-cycle``        cycle at ss_cold, four periods in each mode (8 runs)    12            4 min
-``characterise``              the three above, one after another                      305           92 min
+``characterise-cycle``        cycle at ss_cold, four periods in each mode (8 runs)    12 to 21      4 to 6 min
+``characterise``              the three above, one after another                      305 to 437    92 min and
+                                                                                                    more
 ============================  ======================================================  ============  ========
 
 Each target uses at most four cores (``-j 4``), so they are run one at a time and not with ``make -j``. The
 CPU time is the user and system time of the target's processes in the runs below, except the corner sweep's
 upper figure, which is the table script's count of elapsed time in the last sweep, where the machine was
-shared (Results).
+shared (Results). The lower figures come from the earlier runs, the upper ones from those of 2026-12-26.
 
 "Extracted column" means the whole macro with the drawn column, extracted with its capacitance, in every
 column position and every other block as its schematic, as ``signoff/athrix.toml`` configures it.
@@ -288,32 +289,31 @@ all within these figures.
 Cycle time
 ~~~~~~~~~~
 
-``make characterise-cycle``, working tree of 2026-12-25 08:26 UTC (commit e20ddf9 with the characterisation
-benches, post steps and targets added), ss_cold, 8 runs, extracted column. The DONE fall is the latest over
-the three cycles from their CLK edge, and the margin is the least time from DONE falling to the next edge.
+``make characterise-cycle`` on 25b5afd (2026-12-26), ss_cold, 8 runs, extracted column, 20.6 CPU-minutes of
+ngspice by the table script's count. The DONE fall is the latest over the three cycles from their CLK edge,
+and the margin is the least time from DONE falling to the next edge.
 
 ======  =======  ===========  ==============  ===========  ==========  ===========  =======
 mode    VDD (V)  period (ns)  DONE fall (ns)  margin (ns)  wrong bits  lost cycles  verdict
 ======  =======  ===========  ==============  ===========  ==========  ===========  =======
-fast    1.08     5.2          4.36            0.84         0           0            passes
-fast    1.08     4.8          4.42            0.38         0           0            passes
-fast    1.08     4.6          4.48            0.12         16          1            fails
-fast    1.08     4.4          4.37            0.03         16          1            fails
-slow    0.90     9.6          8.34            1.26         0           0            passes
-slow    0.90     9.3          8.46            0.84         0           0            passes
-slow    0.90     9.0          10.17           -1.18        16          1            fails
-slow    0.90     8.4          8.31            0.09         16          1            fails
+fast    1.08     5.2          4.10            1.10         0           0            passes
+fast    1.08     4.8          4.11            0.69         0           0            passes
+fast    1.08     4.6          4.08            0.52         0           0            passes
+fast    1.08     4.4          4.18            0.22         16          1            fails
+slow    0.90     9.6          7.85            1.76         0           0            passes
+slow    0.90     9.3          7.83            1.47         0           0            passes
+slow    0.90     9.0          7.86            1.15         0           0            passes
+slow    0.90     8.4          7.90            0.50         16          1            fails
 ======  =======  ===========  ==============  ===========  ==========  ===========  =======
 
-The minimum cycle is therefore 4.8 ns in the fast mode and 9.3 ns in the slow mode, and it lies above 4.6 and
-9.0 ns. The write cycle ends last in every run, and in every failing run the edge that follows it starts no
-cycle in time. DONE is below VDD/2 at that edge, but ACT, whose reset DONE holds through the nor2b, has not
-recovered, so the read of row 5 is lost (16 wrong bits). At 9.0 ns in the slow mode the edge came 0.48 ns after
-DONE fell and ACT rose about 2 ns late, so that cycle's DONE was still high at the next edge, which was lost
-too. The shortest passing periods left 0.38 ns (fast mode, 1.08 V) and 0.84 ns (slow mode, 0.90 V) between
-DONE falling and the next edge, and the longest failing ones 0.12 and 0.48 ns, which is of the order of
-RST_N's recovery to ACT at these corners. DONE falls up to 0.12 ns later at the shorter periods. The benches'
-own cycles of 6 and 12 ns leave 1.6 and 3.6 ns after DONE falls at ss_cold.
+The minimum cycle is therefore 4.6 ns in the fast mode and 9.0 ns in the slow mode, and it lies above 4.4 and
+8.4 ns. In both failing runs the edge after the write starts no cycle in time. DONE is below VDD/2 at that edge, but ACT, whose reset DONE holds through the
+nor2b, has not recovered, so the read of row 5 is lost (16 wrong bits). The shortest passing periods left
+0.52 ns (fast mode, 1.08 V) and 1.15 ns (slow mode, 0.90 V) between DONE falling and the next edge, and the
+failing ones 0.22 and 0.50 ns, which is of the order of RST_N's recovery to ACT at these corners.
+
+The same target on e20ddf9, with the first drawn tile and earlier cell sizes, gave 4.8 ns (fast) and 9.3 ns
+(slow), with DONE falling 4.36 to 4.48 ns and 8.31 to 10.17 ns after the edge.
 
 Sweeps that failed
 ~~~~~~~~~~~~~~~~~~

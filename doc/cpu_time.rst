@@ -173,8 +173,9 @@ Budget
 ------
 
 The clean-clone ``.ci/run`` of 466bfd2 (2026-12-26, 2,025 s on 8 cores) printed 230.8 CPU-minutes, above
-the plan's budget of 180 and its aim of 150. On two cores of that machine it would take at least 116
-minutes of the 120 that CI has. The earlier runs below, 168.9 CPU-minutes for 9400d09 and 177.4 for
+the plan's budget of 180 and its aim of 150, and that of 25b5afd, with the same design and the same
+figures, printed 251.6 CPU-minutes in 2,214 s on the same machine. On two cores of that machine the run
+would take at least 116 to 126 minutes, against the 120 that CI has. The earlier runs below, 168.9 CPU-minutes for 9400d09 and 177.4 for
 f9eef13, were made on another machine. The design of 466bfd2 adds ten upset runs (the rows on the value
 after a strike, 5.7 CPU-minutes for all 25 upset runs), and its cell does not change the work of the
 whole-macro benches: a pattern run at tt, 1.08 V, fast mode, took 2,716 Newton iterations on e1ccb48 and

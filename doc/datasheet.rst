@@ -115,21 +115,21 @@ In the fast mode's range the control's routed netlist, which carries hold buffer
 setup and 0 ns hold of its constraints at the kit's slow and fast corners (Control logic, below).
 
 The minimum cycle is set at ss_cold, the slowest corner, where the read bench ran at shortened periods
-(``make characterise-cycle`` on 92d2390, 2026-12-25, extracted column). A period passes when every cycle ends
-with DONE low before the next edge and every read is right.
+(``make characterise-cycle`` on 25b5afd, 2026-12-26, extracted column). A period passes when every cycle
+ends with DONE low before the next edge and every read is right.
 
-=====  =======  ===========  ===========  ===============
-mode   VDD (V)  passes (ns)  fails (ns)   minimum cycle
-=====  =======  ===========  ===========  ===============
-fast   1.08     4.8, 5.2     4.4, 4.6     4.8 ns
-slow   0.90     9.0, 9.3     8.4          9.0 ns
-=====  =======  ===========  ===========  ===============
+=====  =======  ================  ===========  ===============
+mode   VDD (V)  passes (ns)       fails (ns)   minimum cycle
+=====  =======  ================  ===========  ===============
+fast   1.08     4.6, 4.8, 5.2     4.4          4.6 ns
+slow   0.90     9.0, 9.3, 9.6     8.4          9.0 ns
+=====  =======  ================  ===========  ===============
 
 In each failing run the cycle after the write was lost. DONE was already low at its edge, but the cycle
 flag, which DONE holds clear through an asynchronous reset, had not yet recovered from it. The benches of
-the specification run at 6 ns (fast) and 12 ns (slow). The input timing and the minimum cycle were
-characterised on the first drawn tile and were not run again on the redrawn one or on the present cell
-sizes, whose reads end earlier (access 2.39 in place of 2.55 ns at ss_cold, 1.08 V).
+the specification run at 6 ns (fast) and 12 ns (slow). The input timing was characterised on the first
+drawn tile and was not run again, since its bench holds the control with the loads of its outputs and no
+cell.
 
 Access time, energy and standby current
 ---------------------------------------

@@ -200,7 +200,7 @@ in `signoff/pending`, so the macro is not signed off yet.
 `make check` is the test command, and `.ci/run` runs it after installing pytest and NumPy. It prints its
 wall time and, with the shell's `times`, the CPU time of every process it started, beside the plan's budget of
 180 CPU-minutes. The clean-clone run of 466bfd2 named above took 2,025 s on 8 cores and 230.8 CPU-minutes,
-above that budget. The earlier design took 168.9 to 177.4 CPU-minutes on another machine, and an iteration
+above that budget, and that of 25b5afd, with the same figures, 2,214 s and 251.6 CPU-minutes. The earlier design took 168.9 to 177.4 CPU-minutes on another machine, and an iteration
 of the whole-macro benches took 53 to 56 ms on the machine of 466bfd2 against 42 to 47 ms there (the
 document on CPU time gives each bench).
 
