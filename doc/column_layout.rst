@@ -129,7 +129,9 @@ capacitance only. A cell's storage nodes are named ``xcell0_q``, ``xcell0_qb``, 
 ``xcell0_qb_foot``. The figures below are the sums of the extracted capacitors on each net, couplings
 included, in the netlist of the sign-off run below (``signoff run signoff/athrix_column.toml`` in the
 clean-clone ``.ci/run`` of 466bfd2, extracted layout, 215.0 fF of wiring in all). Junction and gate capacitance come from the transistor
-models and are not included. The storage nodes of the other 15 cells carry the same figures within
+models and are not included. The island wells of P5 and P6 meet the p-substrate in a junction that neither
+the extraction nor the transistor models hold, so its capacitance and leakage on q_foot and qb_foot are not
+simulated. The storage nodes of the other 15 cells carry the same figures within
 0.01 fF.
 
 ==============  ===========
