@@ -11,7 +11,7 @@ C {devices/ipin.sym} -300 -40 0 0 {name=p4 lab=WLQ}
 C {devices/iopin.sym} -300 -20 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -300 0 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 model=sg13_lv_pmos w=0.5u l=0.2u ng=1 m=1 spiceprefix=X}
-T {restores S0 after a double strike against the gate of P6, at 0.90 V, -40 C. Its gate leakage into Q lifts the cold hold level, so it is no wider} 60 -50 0 0 0.2 0.2 {}
+T {restores S0 after a double strike against the gate of P6 at 0.90 V, -40 C, no wider since its gate leakage into Q lifts the cold hold level} 60 -50 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=Q}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=S0}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 180 300 0 0 {name=l38 lab=S0}
 C {devices/lab_pin.sym} 220 330 0 0 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 220 300 0 0 {name=l40 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MN3 model=sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1 spiceprefix=X}
-T {pulls a struck low Q back before QB drains into the qb_foot well at 125 C. Its off current draws the P5 well diode when Q is high, so it is no wider} 460 250 0 0 0.2 0.2 {}
+T {pulls a struck low Q back before QB drains into the qb_foot well at 125 C, no wider since its off current draws the P5 well diode when Q is high} 460 250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l41 lab=q_foot}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l42 lab=QB}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l43 lab=VSS}
