@@ -106,12 +106,20 @@ def strike_start(t, current, name):
     return start
 
 
+def cell_traces(traces, path, strike):
+    """Trace of every storage node of the struck cell."""
+    return {
+        node: _column(traces, f"v({cell_node('xcolumn', strike.cell, node)})", path)
+        for node in cell_rails(strike.stored)
+    }
+
+
 def measure_strike(traces, path, strike, start, vdd):
     """Recovery of one strike from the upset bench traces."""
     t = traces["time"]
     end = start + WINDOW
     rails = cell_rails(strike.stored)
-    nodes = {node: _column(traces, f"v({cell_node('xcolumn', strike.cell, node)})", path) for node in rails}
+    nodes = cell_traces(traces, path, strike)
     check_hold(t, nodes, rails, vdd, start, strike.cell)
 
     charges = {node: _charge(t, _column(traces, strike.current(node), path), start, end) for node in strike.struck}
@@ -142,8 +150,8 @@ def held_value(traces, path, strike, start, vdd):
 
     rails = cell_rails(strike.stored)
     levels = {}
-    for node in rails:
-        level = float(np.interp(when, t, _column(traces, f"v({cell_node('xcolumn', strike.cell, node)})", path)))
+    for node, trace in cell_traces(traces, path, strike).items():
+        level = float(np.interp(when, t, trace))
         if UNDECIDED[0] * vdd < level < UNDECIDED[1] * vdd:
             raise MeasureError(f"{node} of cell {strike.cell} is at {level:.4g} V {HOLD_CHECK / NS:.0f} ns after strike {strike.tag}")
         levels[node] = level > 0.5 * vdd

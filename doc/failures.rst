@@ -437,3 +437,16 @@ Split bench operating point lost with free rows
   operating point ended with 'timestep too small'. The bench held only the three rows that it writes and
   reads, and left the other thirteen cells free. They now hold alternating words from ``.ic``, and all 80
   runs converge (``signoff sim signoff/athrix.toml split`` at tt and ss_cold in both modes).
+
+Branch poly over the wider feet
+  With N3 and N6 at 0.4 um the column failed DRC in 32 places (Gat.d, poly 0.07 um from active): the
+  feet were placed 0.5 um under the poly that brings Q and QB to their gates, which left 0.035 um beside
+  the wider diffusion. The feet now sit one well space above the bridge of the VDD well and the poly runs
+  0.3 um above their diffusion, whatever its width (``signoff run signoff/athrix_column.toml``, DRC clean).
+
+Cold low node read as undecided
+  The first count of flips took a node between 0.25 and 0.75 VDD as holding neither value, and at ss_cold
+  the low Q after a strike at it still stood at 0.28 V 30 ns later (0.31 VDD at 0.90 V), so the count was
+  not given there (``signoff sim signoff/athrix.toml upset``, extracted column). That node is a PMOS
+  threshold up and on its own side of mid-rail, so only a node within 0.05 VDD of mid-rail is now
+  undecided, and a test holds a low Q at 0.31 VDD as kept.

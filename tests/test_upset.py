@@ -234,6 +234,18 @@ def test_cell_back_to_its_value_late_is_kept(monkeypatch):
     assert figures["snu_qb0_ns"] == pytest.approx(WINDOW / NS)
 
 
+def test_low_node_still_a_threshold_up_is_kept(monkeypatch):
+    # a cold strike leaves the low Q near 0.3 VDD for microseconds, on its own side of mid-rail
+    traces = upset_traces()
+    strike = BY_TAG["q0"]
+    start = START["q0"]
+    traces[node(strike, "q")] = pwl((0, HOLD_LOW), (start, HOLD_LOW), (start + 0.1, 0.7), (start + 2, 0.37))
+    figures = measure(monkeypatch, traces)
+    assert figures["flips"] == 0
+    assert figures["flipped_q0"] == 0
+    assert figures["snu_q0_ns"] == pytest.approx(WINDOW / NS)
+
+
 def test_flip_after_a_stretch_strike_is_not_counted(monkeypatch):
     traces = upset_traces()
     flip(traces, "dnu40_0")
